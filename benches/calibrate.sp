@@ -1,0 +1,109 @@
+lavbiascal calibration at start-up, whole circuit
+
+* INCLUDE
+.include $ROOT/circuits/lavbiascal.spice
+.include $ROOT/benches/sar_cosim.spice
+.include $ROOT/benches/sar_buffers.spice
+.model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/sar_cosim.vvp"]
+
+* PARAMETERS
+.param vref=0.6 rsense=60k
+* fixed units of the trim DAC, for the LSB at SENSE
+.param nfixed=85
+.param tramp=10u tstart=1u
+.param tclk=1u
+
+* SUPPLIES
+Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
+Rdda vdda_src vdda 1
+Cdda vdda 0 100n
+Vddd vddd_src 0 {vddd}
+Rddd vddd_src vddd 1
+Cddd vddd 0 100n
+
+* CONTROLS
+Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+Rclk clk_src clk 100
+Ven en_src 0 {vddd}
+Ren en_src en 1k
+Vrecal recal_src 0 0
+Rrecal recal_src recal 1k
+Vref vref_src 0 {vref}
+Rref vref_src vref 500
+
+* PARAMETER PROBES
+Vpar_target par_target 0 {vref/rsense}
+Vpar_fixed par_fixed 0 {nfixed}
+Vpar_rsense par_rsense 0 {rsense}
+Vpar_cross par_cross 0 {tstart+tramp*2.7/vdd}
+
+* SENSE PIN
+Rsense sense 0 {rsense}
+Csense sense 0 5p
+
+* OUTPUTS AT 1.2 V
+Vout0 iout0 0 1.2
+Vout1 iout1 0 1.2
+Vout2 iout2 0 1.2
+Vout3 iout3 0 1.2
+
+* DUT
+Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok lavbiascal
+Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ half done ph_rst ph_pre ph_amp ph_lat vddd 0 sar_cosim
+
+.control
+let t_done = -1
+save v(done) v(sense) v(vddd_src) v(par_target) v(par_cross) v(par_fixed) v(par_rsense) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ i(vout0) i(vout1) i(vout2) i(vout3) v(core_ok) v(vdda)
+tran 20n 62u
+
+* START-UP TIME FROM THE STIMULUS
+let threshold = v(vddd_src)[0] / 2
+let t_cross = v(par_cross)[0]
+meas tran t_done when v(done)=$&threshold rise=1
+let t_last = time[length(time) - 1]
+if t_done > 0 and t_done < t_last - 6u
+  let done_us = (t_done - t_cross) * 1e6
+  echo "done_us = $&done_us"
+
+  * TRIM WORD
+  let t_read = t_done + 0.5u
+  let code = 0
+  let weight = 64
+  foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
+    meas tran level find v($bit) at=$&t_read
+    if level > threshold
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
+  echo "code = $&code"
+
+  * OUTPUT ERROR AFTER TRIM
+  let target = v(par_target)[0]
+  let t_from = t_done + 2u
+  let t_to = t_done + 6u
+  let err_pct = 0
+  foreach out vout0 vout1 vout2 vout3
+    meas tran current avg i($out) from=$&t_from to=$&t_to
+    let err = 100 * abs(-current / target - 1)
+    echo "err_$out = $&err"
+    if err > err_pct
+      let err_pct = err
+    end
+  end
+  echo "err_pct = $&err_pct"
+  meas tran v_sense avg v(sense) from=$&t_from to=$&t_to
+  echo "sense_v = $&v_sense"
+  let sense_current = v_sense / v(par_rsense)[0]
+  let lsb = sense_current / (v(par_fixed)[0] + code)
+  let sense_lsb = abs(sense_current - target) / lsb
+  echo "sense_lsb = $&sense_lsb"
+else
+  echo "DONE never rose, or too late to read the outputs"
+end
+.endc
+
+.end

@@ -1,0 +1,72 @@
+lavbiascal supply currents, SAR as kit cells
+
+* INCLUDE
+.include $ROOT/circuits/lavbiascal.spice
+.include $ROOT/build/sar/sar_cells.spice
+.include $ROOT/benches/sar_buffers.spice
+
+* PARAMETERS
+.param vref=0.6 rsense=60k
+.param tclk=1u ten=2u
+
+* SUPPLIES
+* Both supplies are settled before EN rises, so the run covers only the search.
+Vdda vdda_src 0 {vdd}
+Rdda vdda_src vdda 1
+Vddd vddd_src 0 {vddd}
+Rddd vddd_src vddd 1
+
+* CONTROLS
+Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+Rclk clk_src clk 100
+Ven en_src 0 pwl(0 0 {ten} 0 {ten+5n} {vddd})
+Ren en_src en 1k
+Vrecal recal_src 0 0
+Rrecal recal_src recal 1k
+Vref vref_src 0 {vref}
+Rref vref_src vref 500
+
+* PARAMETER PROBES
+Vpar_en par_en 0 {ten}
+
+* SENSE PIN AND OUTPUTS
+Rsense sense 0 {rsense}
+Csense sense 0 5p
+Vout0 iout0 0 1.2
+Vout1 iout1 0 1.2
+Vout2 iout2 0 1.2
+Vout3 iout3 0 1.2
+
+* DUT
+Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok lavbiascal
+Xsar clk en recal core_ok dec l_t6 l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_half done l_rst l_pre l_amp l_lat
++ vddd 0 sar_cells
+Xbuffers l_t6 l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_half done l_rst l_pre l_amp l_lat
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done_out ph_rst ph_pre ph_amp ph_lat vddd 0 sar_buffers
+Cw_done done_out 0 20f
+
+.control
+let t_done = -1
+save v(done) v(core_ok) i(vdda) i(vddd) v(vddd_src) v(par_en)
+tran 20n 48u
+
+* SEARCH WINDOW
+let threshold = v(vddd_src)[0] / 2
+let t_en = v(par_en)[0]
+meas tran t_done when v(done)=$&threshold rise=1
+if t_done > 0
+  let t_settled = t_done + 2u
+  let t_end = t_done + 5u
+  meas tran iddd_avg avg i(vddd) from=$&t_en to=$&t_done
+  meas tran idda_avg avg i(vdda) from=$&t_settled to=$&t_end
+  let iddd_ua = -iddd_avg * 1e6
+  let idda_ua = -idda_avg * 1e6
+  echo "iddd_ua = $&iddd_ua"
+  echo "idda_ua = $&idda_ua"
+else
+  echo "DONE never rose"
+end
+.endc
+
+.end

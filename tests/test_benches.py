@@ -1,0 +1,128 @@
+import re
+import subprocess
+
+import pytest
+
+from decks import CASES, ROOT, run_deck
+
+TOP = "$ROOT/circuits/lavbiascal.spice"
+SAR_CELLS = "$ROOT/build/sar/sar_cells.spice"
+
+# Stand-in tops: an ideal DAC of 94 fixed units and the trim word, 80.3 nA a
+# unit, 0.2%/V of VDDA and 0.4%/V of output voltage.
+UNIT = 80.3e-9
+FIXED = 94
+LINE = 0.002
+SLOPE = 0.004
+TARGET = 0.6 / 60e3
+
+
+@pytest.fixture(scope="module", autouse=True)
+def compiled_sar():
+    subprocess.run(["make", "-C", str(ROOT), "sar"], check=True, capture_output=True)
+
+
+def stand_in(variant):
+    return {TOP: CASES / f"stub_top_{variant}.spice"}
+
+
+def search(vdda):
+    """Code that the rounding search settles on for the stand-in top."""
+    scale = 1 + LINE * (vdda - 2.7)
+    for code in range(128):
+        if UNIT * (FIXED + code + 0.5) * scale * 60e3 > 0.6:
+            return code
+    return 127
+
+
+# CALIBRATE
+
+@pytest.mark.parametrize("variant", ["a", "b"])
+def test_calibrate_known_answer(variant, tmp_path):
+    figures, log = run_deck("benches/calibrate.sp", tmp_path, stand_in(variant))
+    code = search(3.3)
+    current = UNIT * (FIXED + code) * (1 + LINE * 0.6)
+    errors = [abs(current / TARGET - 1), abs(1.02 * current * (1 + LINE * 0.6) / TARGET - 1),
+              abs(0.97 * current / TARGET - 1), abs(current / TARGET - 1)]
+    assert figures["code"] == code, log
+    assert figures["err_pct"] == pytest.approx(100 * max(errors), abs=0.01)
+    # The deck takes the LSB as the sensed current over its own count of fixed
+    # units and the code, which differs from the stand-in's count.
+    fixed = float(re.search(r"^\.param nfixed=(\d+)", (ROOT / "benches" / "calibrate.sp").read_text(), re.M)[1])
+    lsb = current / (fixed + code)
+    assert figures["sense_lsb"] == pytest.approx(abs(current - TARGET) / lsb, rel=0.01)
+    # The flag rises at 2.2 V, 7.67 us; DONE rises on the 30th clock edge
+    # after it. VDDA reaches 2.7 V at 9.18 us.
+    assert figures["done_us"] == pytest.approx(37.5025 - (1 + 10 * 2.7 / 3.3), abs=0.05)
+
+
+def test_calibrate_without_supply_flag_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/calibrate.sp", tmp_path, stand_in("dead"))
+    assert "done_us" not in figures
+    assert "err_pct" not in figures
+
+
+# LINE AND COMPLIANCE
+
+@pytest.mark.parametrize("variant", ["a", "b"])
+def test_line_known_answer(variant, tmp_path):
+    figures, log = run_deck("benches/line.sp", tmp_path, stand_in(variant))
+    # One output has the line sensitivity twice.
+    rise = (1 + LINE * 0.9) ** 2
+    fall = ((1 + LINE * (2.45 - 2.7)) / (1 + LINE * 0.9)) ** 2
+    assert figures["dev_pct"] == pytest.approx(100 * (rise - 1), rel=0.01), log
+    assert figures["low_pct"] == pytest.approx(100 * (1 - fall), rel=0.01)
+
+
+def test_line_without_held_trim_at_low_supply(tmp_path):
+    figures, log = run_deck("benches/line.sp", tmp_path, stand_in("late"))
+    assert figures["dev_pct"] == pytest.approx(100 * ((1 + LINE * 0.9) ** 2 - 1), rel=0.01), log
+    assert "low_pct" not in figures
+
+
+@pytest.mark.parametrize("variant", ["a", "b"])
+def test_compliance_known_answer(variant, tmp_path):
+    figures, log = run_deck("benches/compliance.sp", tmp_path, stand_in(variant))
+    assert figures["dev_pct"] == pytest.approx(100 * 2 * SLOPE * 1.8, rel=0.01), log
+
+
+@pytest.mark.parametrize("deck", ["benches/line.sp", "benches/compliance.sp"])
+def test_line_and_compliance_without_supply_flag(deck, tmp_path):
+    figures, log = run_deck(deck, tmp_path, stand_in("dead"))
+    assert "dev_pct" not in figures
+
+
+# POWER
+
+def test_power_known_answer(tmp_path):
+    replace = {**stand_in("a"), SAR_CELLS: CASES / "stub_sar_cells.spice"}
+    figures, log = run_deck("benches/power.sp", tmp_path, replace)
+    code = search(3.3)
+    sense = UNIT * (FIXED + code) * (1 + LINE * 0.6)
+    assert figures["idda_ua"] == pytest.approx(47 + 1e6 * sense, abs=0.05), log
+    # 20 uA of the stand-in and a little for the output buffers.
+    assert 20.0 <= figures["iddd_ua"] <= 20.3
+
+
+def test_power_without_supply_flag_gives_no_figures(tmp_path):
+    replace = {**stand_in("dead"), SAR_CELLS: CASES / "stub_sar_cells.spice"}
+    figures, log = run_deck("benches/power.sp", tmp_path, replace)
+    assert "iddd_ua" not in figures
+    assert "idda_ua" not in figures
+
+
+# RECYCLE
+
+def test_recycle_known_answer(tmp_path):
+    figures, log = run_deck("benches/recycle.sp", tmp_path, stand_in("a"))
+    assert figures["cleared"] == 1, log
+    assert figures["code"] == search(3.3)
+    assert figures["code_step"] == 0
+    # The second ramp starts 50 clocks after the first, so it ends alike.
+    assert figures["done_us"] == pytest.approx(37.5025 - (1 + 10 * 2.7 / 3.3), abs=0.05)
+
+
+def test_recycle_without_supply_flag_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/recycle.sp", tmp_path, stand_in("dead"))
+    assert "cleared" not in figures
+    assert "done_us" not in figures

@@ -1,0 +1,56 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    output = tmp_path_factory.mktemp("sar") / "sar_tb.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(output), str(ROOT / "rtl" / "sar.sv"), str(ROOT / "tests" / "sar_tb.sv")],
+        check=True,
+    )
+    return output
+
+
+def run(bench, cases):
+    result = subprocess.run(["vvp", "-n", str(bench), f"+cases={cases}"], capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_search_codes_and_sequences(bench):
+    code, output = run(bench, CASES / "sar_targets.txt")
+    summary = [line for line in output.splitlines() if line.startswith("sar_tb:")]
+    assert code == 0, output
+    assert summary, output
+    assert summary[-1].endswith(" 0 failed"), output
+    passed = int(summary[-1].split()[1])
+    assert passed > 200, output
+
+
+def test_late_decision_is_caught(bench, tmp_path):
+    # A latch that decides after the register samples must spoil the codes.
+    late = tmp_path / "sar_tb_late.sv"
+    late.write_text((ROOT / "tests" / "sar_tb.sv").read_text().replace("DecisionDelay = 40.0", "DecisionDelay = 600.0"))
+    vvp = tmp_path / "late.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "sar.sv"), str(late)], check=True)
+    code, output = run(vvp, CASES / "sar_targets.txt")
+    assert "FAIL" in output
+
+
+def test_garbled_cases_fail(bench):
+    code, output = run(bench, CASES / "sar_garbled.txt")
+    assert code != 0 or "garbled" in output
+    assert "garbled" in output
+
+
+def test_missing_cases_fail(bench, tmp_path):
+    code, output = run(bench, tmp_path / "absent.txt")
+    assert "cannot open" in output

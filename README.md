@@ -1,0 +1,68 @@
+# lavbiascal
+
+lavbiascal is a self-calibrating bias current reference for a CMOS image sensor on IHP SG13G2. At every start-up it trims a beta-multiplier core with a 7-bit current DAC until the copy of its current in an external 60 kΩ resistor matches a 0.6 V bench reference. It then delivers four 10 µA cascoded NMOS column-bias sinks. The comparison is made by a fully differential charge-transfer preamplifier without a precharge voltage and a dynamic latch on the 1.2 V supply, so the comparator draws no static current.
+
+```
+            VDDA domain, sg13_hv                                    VDDD domain, sg13_lv
+ EN ────────────[level_shifter]── EN_H            HOLD_H (VDDD absent) to every level_shifter
+          ┌──────┐ VBP,VBPC ┌──────────┐  IDAC ┌─────────────┐── IOUT<3:0>  (4 x 10 uA sinks)
+          │ core │─────────▶│ trim_dac │──────▶│ mirror_tree │── SENSE ──┬── 60 kOhm ── VSS
+          └──────┘          └──────────┘       └─────────────┘     │     └── 5 pF (off chip)
+           │ ICORE  │ VCLAMP     ▲ T_H<6:0>, HALF_H                 ▼
+  ┌────────▼─────┐  └────────────┼───────────────────────────▶┌────────────┐◀── VREF
+  │supply_monitor│        [level_shifter x8]                  │ comparator │
+  └──────────────┘               ▲ TRIM<6:0>, HALF            └────────────┘
+           │ CORE_OK         ┌─────┐ ◀──────── DEC ─────────────────┘  ▲
+           └───────────────▶ │ sar │ ── PH_RST, PH_PRE, PH_AMP, PH_LAT ┘
+                       CLK ─▶│     │ ── TRIM<6:0>, DONE
+                     RECAL ─▶└─────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures come from `signoff sim signoff/lavbiascal.toml BENCH --corner CORNER` on the schematic netlists with estimated wire loads. Nothing is drawn yet. Rows not met and parts not built are listed in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDDA | supply | VDDA | 2.7 to 3.6 V |
+| VDDD | supply | VDDD | 1.08 to 1.32 V, comparator and logic |
+| VSS | supply | | common ground |
+| CLK | input | VDDD | 1 MHz |
+| EN | input | VDDD | high runs the reference; low resets the search and turns the outputs off |
+| RECAL | input | VDDD | rising edge repeats the search |
+| VREF | input | analog | 0.6 V bench reference |
+| SENSE | analog | VDDA | external 60 kΩ and 5 pF to VSS |
+| IOUT<3:0> | output | VDDA | 10 µA cascoded NMOS sinks, 0.5 to 2.3 V compliance |
+| TRIM<6:0> | output | VDDD | trim word |
+| DONE | output | VDDD | high when the trim word is settled |
+
+## Use
+
+The project needs the machine's EDA tools on PATH (ngspice with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Yosys with read_slang), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and the sign-off command `signoff`. The sign-off is the project's judge. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+Whole-circuit calibration at the typical corner (prints the trim code, the DONE time and each output's error):
+
+    make calibrate
+
+Tests:
+
+    make test
+
+CI runs `.ci/run`, which installs the Python packages, runs `make test`, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the analog top `lavbiascal.spice` |
+| rtl/ | the SAR in SystemVerilog |
+| benches/ | ngspice testbenches and the SAR's d_cosim wrapper |
+| flow/ | Yosys script that maps the SAR onto kit cells for the power bench |
+| scripts/ | netlist conversion |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, Icarus bench of the SAR, stand-in tops, planted faults |
+| doc/ | datasheet, design review, design notes |
