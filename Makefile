@@ -21,7 +21,7 @@ $(BUILD)/sar_cells.json: rtl/sar.sv flow/synth_cells.tcl | $(BUILD)
 
 $(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.json scripts/cells_to_spice.py
 	$(PYTHON) scripts/cells_to_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice \
-	    --top sar --name sar_cells --output $@
+	    --top sar --name sar_cells --wire-load 2f --output $@
 
 $(BUILD):
 	mkdir -p $@

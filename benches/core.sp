@@ -82,7 +82,11 @@ let vclamp_v = vcl
 let vidac_v = vidac
 echo "iunit_na = $&iunit_na"
 echo "code_10ua = $&code_10ua"
-echo "loop_gain = $&loop_gain"
+* A probe that misses n1 moves nothing and would read a loop gain of 0, so a mirror change
+* under 1% of delta gives no figure.
+if dmirror > 0.01*delta_c
+  echo "loop_gain = $&loop_gain"
+end
 echo "idd_core_ua = $&idd_core_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "vclamp_v = $&vclamp_v"

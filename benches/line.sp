@@ -16,7 +16,7 @@ lavbiascal outputs against VDDA with the trim held, whole circuit
 * down to 2.45 V, just under the lowest rising trip of CORE_OK that the monitor
 * bench finds, where a search on a slow ramp can end.
 Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} 2.7 {tstep} 2.7 {tstep+2u} 3.6
-+ {tstep+12u} 3.6 {tstep+14u} 2.45)
++ {tstep+24u} 3.6 {tstep+26u} 2.45)
 Rdda vdda_src vdda 1
 Cdda vdda 0 100n
 Vddd vddd_src 0 {vddd}
@@ -55,18 +55,20 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 .control
 let t_done = -1
 save v(done) v(core_ok) v(vddd_src) v(par_step) i(vout0) i(vout1) i(vout2) i(vout3)
-tran 20n 76u
+tran 20n 100u
 
 * WINDOWS AT 2.7, 3.6 AND 2.45 V
+* Each level is read from 18 us after its step, because the bias nodes take
+* about 4 us to settle from a 0.9 V step of VDDA.
 let threshold = v(vddd_src)[0] / 2
 let t_step = v(par_step)[0]
 meas tran t_done when v(done)=$&threshold rise=1
 if t_done > 0 and t_done < t_step - 4u
   let t_low = t_step - 4u
-  let t_high = t_step + 8u
-  let t_high_end = t_step + 12u
-  let t_drop = t_step + 20u
-  let t_drop_end = t_step + 24u
+  let t_high = t_step + 20u
+  let t_high_end = t_step + 24u
+  let t_drop = t_step + 44u
+  let t_drop_end = t_step + 48u
   meas tran ok_min min v(core_ok) from=$&t_low to=$&t_drop_end
   let dev_pct = 0
   let drop_pct = 0

@@ -46,20 +46,14 @@ let hold_mid = vdda_set/2
 if vecmax(v(ok_a)) > half
   meas tran trip_v find v(vdda_a) when v(ok_a)=$&half rise=1
   echo "trip_v = $&trip_v"
-else
-  echo "trip_v = 0"
 end
 if vecmax(v(ok_b)) > half
   meas tran vddd_trip_v find v(vddd_b) when v(ok_b)=$&half rise=1
   echo "vddd_trip_v = $&vddd_trip_v"
-else
-  echo "vddd_trip_v = 0"
 end
 if vecmin(v(hold_b)) < hold_mid
   meas tran hold_v find v(vddd_b) when v(hold_b)=$&hold_mid fall=1
   echo "hold_v = $&hold_v"
-else
-  echo "hold_v = 0"
 end
 .endc
 

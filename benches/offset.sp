@@ -44,7 +44,7 @@ let runs = 0
 let d = 0
 let out = 0
 let out_first = 0
-let gain = 0
+let measured = 0
 
 * A decision at zero input, then outwards in doubling steps until DEC changes, then bisection.
 * The first two decisions also give the preamplifier gain at the end of amplify.
@@ -58,6 +58,7 @@ while const.runs lt 16 and const.stage lt 3
   meas tran out_p find v(xdut.out2) at=1.515u
   let const.d = decision gt 0.5 * supply
   let const.out = out_p - out_n
+  let const.measured = const.measured + 1 + 0 * (out_p - out_n)
   setplot const
   let runs = runs + 1
   if d
@@ -68,7 +69,7 @@ while const.runs lt 16 and const.stage lt 3
   if runs = 1
     let out_first = out
   end
-  if runs = 2
+  if runs = 2 and measured = 2
     let gain = (out - out_first) / x
   end
   if stage = 0
@@ -95,8 +96,12 @@ while const.runs lt 16 and const.stage lt 3
   end
 end
 
-let vos = 1000 * (lo + hi) / 2
-echo "vos_mv = $&vos"
+* Only a search that bracketed the threshold gives an offset, and only two measured
+* preamplifier outputs give a gain. A failed measure leaves the old value in const.
+if stage = 3
+  let vos = 1000 * (lo + hi) / 2
+  echo "vos_mv = $&vos"
+end
 echo "preamp_gain = $&gain"
 echo "search_runs = $&runs"
 .endc

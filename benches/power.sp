@@ -5,6 +5,11 @@ lavbiascal supply currents, SAR as kit cells
 .include $ROOT/build/sar/sar_cells.spice
 .include $ROOT/benches/sar_buffers.spice
 
+* OPTIONS
+* With the SAR as kit cells the transient stops with a timestep too small at the
+* default absolute tolerances. 0.1 nA and 10 uV leave the uA averages untouched.
+.option abstol=1e-10 vntol=1e-5
+
 * PARAMETERS
 .param vref=0.6 rsense=60k
 .param tclk=1u ten=2u
@@ -13,8 +18,10 @@ lavbiascal supply currents, SAR as kit cells
 * Both supplies are settled before EN rises, so the run covers only the search.
 Vdda vdda_src 0 {vdd}
 Rdda vdda_src vdda 1
+Cdda vdda 0 100n
 Vddd vddd_src 0 {vddd}
 Rddd vddd_src vddd 1
+Cddd vddd 0 100n
 
 * CONTROLS
 Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})

@@ -32,12 +32,10 @@ save v(in) v(out) v(outb) i(vdda)
 tran 0.5n 3.5u
 
 * DELAY
-meas tran rise_ns trig v(in) val=0.54 rise=1 targ v(out) val=1.8 rise=1
-meas tran fall_ns trig v(in) val=0.54 fall=1 targ v(out) val=1.8 fall=1
-let delay_ns = 1e9 * rise_ns
-if fall_ns > rise_ns
-  let delay_ns = 1e9 * fall_ns
-end
+meas tran rise_s trig v(in) val=0.54 rise=1 targ v(out) val=1.8 rise=1
+meas tran fall_s trig v(in) val=0.54 fall=1 targ v(out) val=1.8 fall=1
+* The larger of the two, in one expression so that a missing edge gives no figure.
+let delay_ns = 1e9 * (rise_s + fall_s + abs(rise_s - fall_s)) / 2
 echo "delay_ns = $&delay_ns"
 
 * STATIC CURRENT, OUTPUT HIGH AND LOW

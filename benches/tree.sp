@@ -85,8 +85,6 @@ let last = length(mag) - 1
 if $solved = 1 and mag[0] > 1 and mag[last] < 1
   meas ac unity when mag=1 fall=1
   meas ac pm_deg find margin at=unity
-else
-  echo "pm_deg = 0"
 end
 alter cbreak c=1e-18
 alter cinj c=1e-18
@@ -105,20 +103,14 @@ meas tran out_high avg i(vout0) from=11.5u to=12u
 meas tran out_down find i(vout0) at=14u
 meas tran out_low avg i(vout0) from=19.5u to=20u
 meas tran idac_before avg i(vidac) from=3.5u to=4u
-let error = 32 * abs(sense_up - sense_high) / abs(sense_high - sense_before)
-let worst = error
-let error = 32 * abs(sense_down - sense_low) / abs(sense_high - sense_low)
-if error > worst
-  let worst = error
-end
-let error = 32 * abs(out_up - out_high) / abs(out_high - out_before)
-if error > worst
-  let worst = error
-end
-let error = 32 * abs(out_down - out_low) / abs(out_high - out_low)
-if error > worst
-  let worst = error
-end
+* The worst is built from all four errors, so a step that one of them misses gives no figure.
+let sense_rise = 32 * abs(sense_up - sense_high) / abs(sense_high - sense_before)
+let sense_fall = 32 * abs(sense_down - sense_low) / abs(sense_high - sense_low)
+let out_rise = 32 * abs(out_up - out_high) / abs(out_high - out_before)
+let out_fall = 32 * abs(out_down - out_low) / abs(out_high - out_low)
+let sense_worst = (sense_rise + sense_fall + abs(sense_rise - sense_fall)) / 2
+let out_worst = (out_rise + out_fall + abs(out_rise - out_fall)) / 2
+let worst = (sense_worst + out_worst + abs(sense_worst - out_worst)) / 2
 echo "settle_lsb = $&worst"
 
 * OUTPUT CURRENT AT IDAC = 10 UA

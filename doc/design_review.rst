@@ -65,3 +65,43 @@ First review
      - None
      - No change. The comparator gets a configuration of kind analog once drawn.
      - ``signoff/comparator.toml``, not built yet
+
+Second review
+-------------
+
+A second reading of the plan brought five more cases. Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - VDDA is lost after DONE while VDDD, CLK and EN stay up. Only EN low or RECAL cleared DONE, so the old trim stood with DONE high. With EN tied to VDDD at first power-up, no EN low ever reset the logic.
+     - Stale trim with DONE high
+     - CORE_OK low resets the SAR at once, like EN low, and its release is synchronised.
+     - Own rows recycle_cleared and recycle_done (VDDA cut for 7 µs after DONE); calibrate runs with EN high from the start; ``tests/sar_tb.sv`` dips of CORE_OK during and after a search
+   * - SR2
+     - One LSB at SENSE is about 3.5 mV at slow. A comparator with the plan's 2 mV offset sigma would leave about one part in six outside one LSB, and no row measured the sensed current in LSB.
+     - Breaks the one-LSB requirement
+     - The comparator's preamplifier gain of 15 to 22 brings its offset sigma to 0.2 to 0.5 mV, about a seventh of an LSB, so no offset trim is needed.
+     - Own row sense_lsb over the mismatch run at every corner; offset_sigma
+   * - SR3
+     - With EN tied to VDDD and VDDD ramping over 1 ms, CORE_OK rose within microseconds of HOLD_H releasing at 0.6 V, and the search ran with VDDD far below 1.08 V.
+     - Wrong code held after VDDD settles
+     - The supply monitor holds CORE_OK low until VDDD passes 0.94 to 1.03 V. The comparator decides ±0.5 mV correctly at 0.9 V and the shifters switch in 4 ns at the monitor's trip, at every corner.
+     - Own row monitor_vddd (1 ms VDDD ramp at every corner)
+   * - SR4
+     - On a slow VDDA ramp the search can end just above CORE_OK's trip, and no row limited the output change from there to 3.6 V.
+     - Error outside the budget
+     - The change is limited to 0.25% from 2.45 V, under the lowest rising trip, to 3.6 V, and the budget carries it.
+     - Own row line_low at every corner. The 1 ms ramp bench judged against one LSB is not built yet.
+   * - SR5
+     - The levels of the comparator's phases after DONE were not defined, so its dynamic nodes could float, and no row saw a static current on VDDD after DONE.
+     - Static current after DONE
+     - The SAR parks with PH_RST high and the other phases low, in which every node of the comparator is driven and no path conducts.
+     - Own row comp_park (VDDD current of the parked comparator at every corner); ``tests/sar_tb.sv`` checks the parked phases

@@ -58,7 +58,7 @@ def port_list(module):
     return ports
 
 
-def convert(netlist, pin_orders, top, name):
+def convert(netlist, pin_orders, top, name, wire_load=None):
     modules = netlist.get("modules", {})
     if top not in modules:
         raise NetlistError(f"no module {top} in the netlist")
@@ -85,6 +85,9 @@ def convert(netlist, pin_orders, top, name):
                 raise NetlistError(f"cell {cell_name} ({kind}) leaves pin {pin} unconnected")
             nodes.append(net(bits[0]))
         lines.append(f"X{index} " + " ".join(nodes) + f" {kind}")
+    if wire_load:
+        for index, net_name in enumerate(sorted(set(names.values()))):
+            lines.append(f"Cw{index} {net_name} VSS {wire_load}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -96,6 +99,7 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--name", required=True, help="name of the written subcircuit")
     parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--wire-load", help="estimated wire capacitance on every net, such as 2f")
     args = parser.parse_args(argv)
 
     try:
@@ -103,7 +107,9 @@ def main(argv=None):
         pin_orders = read_pin_orders(args.library.read_text())
         if not pin_orders:
             raise NetlistError(f"no subcircuit in {args.library}")
-        body = convert(netlist, pin_orders, args.top, args.name)
+        if args.wire_load is not None and not re.fullmatch(r"\d+(\.\d+)?[fp]", args.wire_load):
+            raise NetlistError(f"wire load {args.wire_load} is not a capacitance such as 2f")
+        body = convert(netlist, pin_orders, args.top, args.name, args.wire_load)
     except (OSError, json.JSONDecodeError, NetlistError, KeyError, TypeError) as error:
         print(f"cells_to_spice: {error}", file=sys.stderr)
         return 1

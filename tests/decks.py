@@ -24,8 +24,12 @@ def header(vdd, vddd, temp):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, folder, replace=None, vdd=3.3, vddd=1.2, temp=27, minutes=5):
-    """Run a bench deck as the sign-off would, with stand-in files for some of its includes."""
+def run_deck(deck, folder, replace=None, vdd=3.3, vddd=1.2, temp=27, minutes=5, cells=None):
+    """Run a bench deck as the sign-off would, with stand-in files for some of its includes.
+
+    cells lists stand-in files for the cells that the deck instantiates by name and the
+    sign-off would supply.
+    """
     text = (ROOT / deck).read_text()
     folder = Path(folder)
     for original, stand_in in (replace or {}).items():
@@ -40,7 +44,8 @@ def run_deck(deck, folder, replace=None, vdd=3.3, vddd=1.2, temp=27, minutes=5):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
                                        + "".join(f"osdi {path}\n" for path in osdi))
     path = folder / "run.sp"
-    path.write_text(f"{title}\n{header(vdd, vddd, temp)}{body}")
+    includes = "".join(f'.include "{Path(cell).resolve()}"\n' for cell in cells or [])
+    path.write_text(f"{title}\n{header(vdd, vddd, temp)}{includes}{body}")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                           timeout=60 * minutes, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr

@@ -100,8 +100,9 @@ def test_power_known_answer(tmp_path):
     code = search(3.3)
     sense = UNIT * (FIXED + code) * (1 + LINE * 0.6)
     assert figures["idda_ua"] == pytest.approx(47 + 1e6 * sense, abs=0.05), log
-    # 20 uA of the stand-in and a little for the output buffers.
-    assert 20.0 <= figures["iddd_ua"] <= 20.3
+    # 20 uA of the stand-in and a little for the output buffers, less what the
+    # 100 nF decoupling gives up as VDDD sags by 20 uV.
+    assert 19.9 <= figures["iddd_ua"] <= 20.3
 
 
 def test_power_without_supply_flag_gives_no_figures(tmp_path):

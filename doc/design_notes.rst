@@ -1,0 +1,51 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and the fix now in the design or the benches.
+
+Core and supply monitor
+-----------------------
+
+- **Core stuck near zero current until VDDA reached about 2.1 V on a ramp.** The gates of the triode device and of the NMOS cascode came from the clamp branch, which needs core current, and the start-up branch let go too early. We moved the triode gate to VNC and gated the start-up release on VNC.
+- **Replica trip at 3.08 V cold and 2.49 V hot.** One PMOS diode, a resistor and an NMOS detector gave a strongly temperature-dependent trip. Two diodes near their zero-temperature-coefficient densities and a current-mirror detector now trip between 2.45 and 2.48 V at the three corners.
+- **CORE_OK rose at 2.16 V and then chattered.** The core detector fired at low current while the replica sink was still small. The VNC-gated start-up brings the core to nominal by about 1.65 V, before the replica trips.
+- **Timestep too small with internal nodes at -1.3 V.** The internal nodes of four-device series pull-ups caused it. Each weak pull-up is now one long device (0.3/160 µm).
+- **Timestep too small at the CORE_OK transition, with 35 µA of crowbar current.** The gates sat at mid-rail while switching. A long-gate NOR, a Schmitt trigger and 5 fF wire estimates on the monitor nodes fixed the corners that the benches run. With VDDA moved away from the corner's own value the 1 ms ramp still stops in some runs (see the datasheet's open items).
+- **Hysteresis by switching the sink's gate coupled charge into ICORE.** That made the core benches fail. The hysteresis now switches a series device.
+
+Mirror tree and level shifter
+-----------------------------
+
+- **Zero-current lock of the follower loop.** Routing the PMOS follower's drain current into the cascode-bias diode latched the loop off. The cascode bias now has its own PMOS copy of the trimmed bias leg.
+- **Oscillation at slow.** The gate-bus follower loop had no compensation. An rppd in series with a cap_cmim from IDAC to VSS adds a zero below crossover, and the phase margin is 67 to 73°.
+- **IDAC at 1.8 V at slow.** An NMOS follower alone lifts IDAC by one VGS above the gate bus, which leaves the DAC no headroom. A PMOS follower in front cancels one VGS, and IDAC sits at 0.99 to 1.13 V.
+- **Down-step undershoot of 0.18 LSB at slow.** With 1000 µm² legs the gate bus slewed on a 3x follower sink. A 4x sink brings the residue to 0.08 LSB.
+- **Full-size root cost 15 to 20° of phase margin** through channel delay. The root is half size, with its width set for a 1:1 ratio.
+- **A cascoded bias leg makes CASC at VSS a stable state.** The bias leg is left without a cascode.
+- **Operating point fails at ss and -40 °C.** Newton, gmin and source stepping all fail on the follower loop, which has no DC path at IDAC. A 1 TΩ shunt on every node (rshunt in the sign-off options) gives it one and moves no current by more than a few pA.
+- **Level shifter too slow at ss, -40 °C, 1.08 V.** A 0.5 µm thick-oxide pull-down with 1.08 V of gate drive did not switch. The pull-downs are 10 µm wide, which switch in about 3 ns.
+
+Comparator
+----------
+
+- **Static current in reset.** With the reference capacitors grounded, each PMOS conducts from VDDD into them. NMOS drain switches, open during reset, break that path.
+- **Slow 0.6 V switch.** A short thin-oxide NMOS passing 0.6 V is 2.3 MΩ at ss and -40 °C. Transmission gates with a 0.5 µm NMOS (36 kΩ) settle the gate nodes in a few ns.
+- **SR latch half-way after the operating point.** A NOR SR latch came up at 0.72 V drawing 22 µA and loaded the latch outputs unequally. Equal inverters now feed a NAND SR latch, and the benches set its state with a nodeset.
+- **229 nA of parked leakage at fast.** At 125 °C a 0.13 µm thin-oxide PMOS leaks 15 nA/µm. The logic PMOS are 0.25 µm long and the drain switches smaller, which gives 73.5 nA.
+- **Hold glitch at R1.** A hold derived from the internal reset and precharge signals dropped for 0.6 ns in the non-overlap gap. Hold now comes from PH_RST or PH_PRE directly.
+- **Inner SENSE node at 1.342 V** at fast with SENSE at VDDA. The pass devices were reduced from 2/0.5 to 0.5/1 µm, which holds it at 1.278 V.
+- **Offset bench at 28 CPU-seconds a sample.** An outward-step search followed by bisection takes about 11 s.
+
+Benches
+-------
+
+- **Trim search on DC operating points of the whole circuit.** Every operating point needed gmin stepping, took about a minute, and some failed. The line and compliance benches now run the real search in a transient and step VDDA or the outputs once DONE has risen.
+- **Search state lost between analyses.** ngspice vectors made with ``let`` belong to the current plot and vanish when an analysis starts a new one, so the state of a search is kept in ``set`` variables or made before the first analysis.
+- **A comparison inside ``let`` is read as output redirection.** Comparisons are written as ``if`` statements.
+- **A missed DONE printed an output error of 0%.** The calibration deck computed its errors from a failed measure. Every figure now depends on DONE having risen in time, and the bench tests run a stand-in whose supply flag never rises.
+- **The SAR's d_cosim model found no ports.** The project folder is substituted only in the deck, not in included files, so the model line that names the compiled SAR sits in each deck.
+- **A loop-gain probe that missed the loop printed 0.** ngspice makes a new floating node when a probed inner node does not exist, so the injection changed nothing and 0 met the row's maximum. The core deck now prints the loop gain only when the mirror moves by more than 1% of the injected current.
+- **Trip voltages printed as 0 when a flag never switched.** The monitor deck printed 0 V, which reads like a measured trip. It now prints nothing.
+- **Figures taken from only part of their inputs.** The tree's settling, the shifter's delay and the comparator's gain were each taken as a worst of several measures, and a failed measure dropped out of the comparison. Each is now one expression over every measure, which fails when any one is missing.
+- **Offset printed when the search never bracketed the threshold.** A comparator that never decided gave 3776.7 mV. The offset is now printed only when the bisection finishes.
+- **The SAR as kit cells stopped the power transient with a timestep too small.** The failure moved from 5 µs to 10 µs with 2 fF wire estimates on the synthesised nets. A tighter maximum step, trapezoidal integration or looser absolute tolerances each ran through. The power deck uses absolute tolerances of 0.1 nA and 10 µV, far below its µA averages.
