@@ -3,7 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD := build/sar
 
-.PHONY: all sar cells test signoff calibrate clean
+.PHONY: all setup sar cells test signoff calibrate plots clean
 
 all: sar cells
 
@@ -26,8 +26,12 @@ $(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.json scripts/cells_to_spice.py
 $(BUILD):
 	mkdir -p $@
 
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
 # CHECKS
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -38,6 +42,11 @@ signoff: all
 
 calibrate: all
 	signoff sim signoff/lavbiascal.toml calibrate --corner typ --samples 0
+
+# DATASHEET PLOTS
+plots: calibrate
+	$(PYTHON) scripts/plot_calibration.py build/signoff/lavbiascal.sim.calibrate/spec/calibrate/typ/calibrate.dat \
+	    --vddd 1.2 --output doc/calibration_typ.png
 
 clean:
 	rm -rf build

@@ -58,6 +58,7 @@ let t_done = -1
 save v(done) v(sense) v(vddd_src) v(par_target) v(par_cross) v(par_fixed) v(par_rsense) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vout0) i(vout1) i(vout2) i(vout3) v(core_ok) v(vdda)
 tran 20n 62u
+wrdata calibrate.dat v(vdda) v(sense) v(done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * START-UP TIME FROM THE STIMULUS
 let threshold = v(vddd_src)[0] / 2

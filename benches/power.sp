@@ -5,11 +5,6 @@ lavbiascal supply currents, SAR as kit cells
 .include $ROOT/build/sar/sar_cells.spice
 .include $ROOT/benches/sar_buffers.spice
 
-* OPTIONS
-* With the SAR as kit cells the transient stops with a timestep too small at the
-* default absolute tolerances. 0.1 nA and 10 uV leave the uA averages untouched.
-.option abstol=1e-10 vntol=1e-5
-
 * PARAMETERS
 .param vref=0.6 rsense=60k
 .param tclk=1u ten=2u
@@ -56,7 +51,9 @@ Cw_done done_out 0 20f
 .control
 let t_done = -1
 save v(done) v(core_ok) i(vdda) i(vddd) v(vddd_src) v(par_en)
-tran 20n 48u
+* The SAR's kit cells stop the transient with a timestep too small at their
+* switching edges unless the step is held to 5 ns.
+tran 5n 48u 0 5n
 
 * SEARCH WINDOW
 let threshold = v(vddd_src)[0] / 2

@@ -20,9 +20,19 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Output error after trim, every corner | at most 3 % | 0.22 % | fast |
+| Output error after trim, 10 mismatch samples a corner | at most 3 % | 1.18 % | fast |
+| Sensed current against VREF/R, mismatch | at most 1 LSB | 0.99 LSB | fast |
+| DONE after VDDA reaches 2.7 V | at most 40 µs | 33.5 µs | slow |
+| Comparator offset sigma, VDDD 1.08 V | at most 2.5 mV | 0.53 mV | 125 °C |
+| Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.12 % | fast |
+| Output change over 0.5 to 2.3 V | at most 1 % | 0.084 % | fast |
+| VDDA and VDDD supply currents | 80 µA, 30 µA | not measured | open, see `signoff/pending` |
+| Model agreement, logic bench, stock flow | | not built | open, see `signoff/pending` |
 
-Figures come from `signoff sim signoff/lavbiascal.toml BENCH --corner CORNER` on the schematic netlists with estimated wire loads. Nothing is drawn yet. Rows not met and parts not built are listed in `signoff/pending`.
+The figures come from one `signoff run signoff/lavbiascal.toml` on the schematic netlists with estimated wire loads (typical, slow and fast corners of process, supply and temperature). The datasheet in `doc/datasheet.rst` gives every row. Nothing is drawn yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
