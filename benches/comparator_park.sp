@@ -34,13 +34,13 @@ save v(dec) v(vddd) i(VDD)
 tran 100n 36u
 meas tran charge integ i(VDD) from=3u to=6u
 meas tran leak avg i(VDD) from=16u to=36u
-meas tran dec_pos find v(dec) at=3.02u
-meas tran dec_neg find v(dec) at=6.02u
+meas tran level_pos find v(dec) at=3.02u
+meas tran level_neg find v(dec) at=6.02u
 meas tran supply find v(vddd) at=6u
 let iddd = -1e9 * leak
 let energy = 1e12 * (-charge) * supply
-let up = dec_pos gt 0.5 * supply
-let down = dec_neg gt 0.5 * supply
+let up = level_pos gt 0.5 * supply
+let down = level_neg gt 0.5 * supply
 echo "iddd_na = $&iddd"
 echo "edec_pj = $&energy"
 echo "dec_pos = $&up"

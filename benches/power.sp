@@ -5,6 +5,11 @@ lavbiascal supply currents, SAR as kit cells
 .include $ROOT/build/sar/sar_cells.spice
 .include $ROOT/benches/sar_buffers.spice
 
+* OPTIONS
+* The SAR's kit cells stop the transient with a timestep too small at clock
+* edges at the usual relative tolerance of 1e-4.
+.option reltol=1e-5
+
 * PARAMETERS
 .param vref=0.6 rsense=60k
 .param tclk=1u ten=2u
@@ -51,9 +56,7 @@ Cw_done done_out 0 20f
 .control
 let t_done = -1
 save v(done) v(core_ok) i(vdda) i(vddd) v(vddd_src) v(par_en)
-* The SAR's kit cells stop the transient with a timestep too small at their
-* switching edges unless the step is held to 5 ns.
-tran 5n 48u 0 5n
+tran 20n 48u
 
 * SEARCH WINDOW
 let threshold = v(vddd_src)[0] / 2

@@ -13,6 +13,10 @@ Operation
 - The SAR synchronises CORE_OK in two clocks, holds the trim word at 64 for three clocks and then makes eight decisions of three clocks each: bits 6 to 0, then a rounding decision with the half-unit cell switched in. Rounding saturates at 127. DONE rises with the last decision, the trim word is held and the comparator stays in reset.
 - CORE_OK low or EN low resets the SAR at once and clears DONE, so a loss of VDDA starts a new search when VDDA returns. A rising edge on RECAL repeats the search.
 
+.. figure:: calibration_typ.png
+
+   SENSE and the trim word during start-up at the typical corner, VDDA ramped from 0 to 3.3 V in 10 µs from 1 µs. Made by ``make plots`` from the calibrate bench. The search settles on code 55.
+
 Decision timing (one decision, 1 MHz clock):
 
 .. list-table::

@@ -48,4 +48,5 @@ Benches
 - **Trip voltages printed as 0 when a flag never switched.** The monitor deck printed 0 V, which reads like a measured trip. It now prints nothing.
 - **Figures taken from only part of their inputs.** The tree's settling, the shifter's delay and the comparator's gain were each taken as a worst of several measures, and a failed measure dropped out of the comparison. Each is now one expression over every measure, which fails when any one is missing.
 - **Offset printed when the search never bracketed the threshold.** A comparator that never decided gave 3776.7 mV. The offset is now printed only when the bisection finishes.
-- **The SAR as kit cells stopped the power transient with a timestep too small.** The failure moved from 5 µs to 10 µs with 2 fF wire estimates on the synthesised nets. A tighter maximum step, trapezoidal integration or looser absolute tolerances each ran through. The power deck uses absolute tolerances of 0.1 nA and 10 µV, far below its µA averages.
+- **A decision flag judged by its DEC voltage.** The park deck measured DEC under the names of the decision flags, so the 4.8 µV left on DEC at fast counted against the -0.5 mV row's maximum of 0. The voltages now have names of their own.
+- **The SAR as kit cells stopped the power transient with a timestep too small.** A single kit flip-flop dividing the clock by two showed the cause. With the 1 TΩ node shunt that the tree bench needs, it stopped at a clock edge or toggled the wrong number of times, and without it, it ran correctly. The whole SAR alone still stopped at a clock edge at a relative tolerance of 1e-4, and ran through 16 µs at 1e-5. The shunt is now set in the tree bench alone, and the power deck sets a relative tolerance of 1e-5. Wire estimates of 2 fF on the synthesised nets, a 5 ns step limit and looser absolute tolerances had only moved the failure.
