@@ -1,14 +1,10 @@
-lavbiascal supply currents, SAR as kit cells
+lavbiascal supply currents
 
 * INCLUDE
 .include $ROOT/circuits/lavbiascal.spice
-.include $ROOT/build/sar/sar_cells.spice
+.include $ROOT/benches/sar_cosim.spice
 .include $ROOT/benches/sar_buffers.spice
-
-* OPTIONS
-* The SAR's kit cells stop the transient with a timestep too small at clock
-* edges at the usual relative tolerance of 1e-4.
-.option reltol=1e-5
+.model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/sar_cosim.vvp"]
 
 * PARAMETERS
 .param vref=0.6 rsense=60k
@@ -47,11 +43,11 @@ Vout3 iout3 0 1.2
 * DUT
 Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok lavbiascal
-Xsar clk en recal core_ok dec l_t6 l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_half done l_rst l_pre l_amp l_lat
-+ vddd 0 sar_cells
-Xbuffers l_t6 l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_half done l_rst l_pre l_amp l_lat
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half done_out ph_rst ph_pre ph_amp ph_lat vddd 0 sar_buffers
-Cw_done done_out 0 20f
+* The SAR runs in Icarus with kit buffers at its outputs. As kit cells at
+* transistor level it stops ngspice with a timestep too small at clock edges,
+* so the VDDD figure here leaves the logic's own current out.
+Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ half done ph_rst ph_pre ph_amp ph_lat vddd 0 sar_cosim
 
 .control
 let t_done = -1
@@ -67,9 +63,9 @@ if t_done > 0
   let t_end = t_done + 5u
   meas tran iddd_avg avg i(vddd) from=$&t_en to=$&t_done
   meas tran idda_avg avg i(vdda) from=$&t_settled to=$&t_end
-  let iddd_ua = -iddd_avg * 1e6
+  let iddd_analog_ua = -iddd_avg * 1e6
   let idda_ua = -idda_avg * 1e6
-  echo "iddd_ua = $&iddd_ua"
+  echo "iddd_analog_ua = $&iddd_analog_ua"
   echo "idda_ua = $&idda_ua"
 else
   echo "DONE never rose"

@@ -154,13 +154,13 @@ The worst figure of each row over the typical, slow and fast corners, from one `
    * - idda
      - VDDA current after calibration, typical
      - at most 80 µA
-     - not measured
-     - see open items
+     - 48.0 µA
+     - typ, from ``signoff sim`` with the SAR in Icarus
    * - iddd
      - VDDD current during calibration, logic included, typical
      - at most 30 µA
      - not measured
-     - see open items
+     - 0.57 µA without the logic, see open items
    * - core_unit
      - DAC unit current
      - 46 to 100 nA
@@ -288,7 +288,7 @@ Each run is one ngspice thread. The times are the wall time of the slowest run o
      - 3
    * - power
      - typ
-     - 236 s (stopped at 6.5 µs)
+     - 236 s with the SAR as kit cells (stopped at 6.5 µs); 225 s alone with the SAR in Icarus
      - 1
    * - offset
      - typ at 125 °C, sample 3
@@ -318,4 +318,4 @@ Each run is one ngspice thread. The times are the wall time of the slowest run o
 Open items
 ----------
 
-Every row not met and every part not built is listed in ``signoff/pending``. The model, the logic bench around it, the stock flow of the SAR, the comparator's layout and the faults that belong to them are not built. The comparator's noise has not been estimated from .noise yet.
+Every row not met and every part not built is listed in ``signoff/pending``. The power bench runs the SAR in Icarus, because the SAR as kit cells at transistor level stops ngspice with a timestep too small at a clock edge. The VDDD current is therefore measured without the logic (0.57 µA at typical), and the row that includes the logic stays open. The model, the logic bench around it, the stock flow of the SAR, the comparator's layout and the faults that belong to them are not built. The comparator's noise has not been estimated from .noise yet.

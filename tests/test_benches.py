@@ -6,7 +6,6 @@ import pytest
 from decks import CASES, ROOT, run_deck
 
 TOP = "$ROOT/circuits/lavbiascal.spice"
-SAR_CELLS = "$ROOT/build/sar/sar_cells.spice"
 
 # Stand-in tops: an ideal DAC of 94 fixed units and the trim word, 80.3 nA a
 # unit, 0.2%/V of VDDA and 0.4%/V of output voltage.
@@ -95,20 +94,19 @@ def test_line_and_compliance_without_supply_flag(deck, tmp_path):
 # POWER
 
 def test_power_known_answer(tmp_path):
-    replace = {**stand_in("a"), SAR_CELLS: CASES / "stub_sar_cells.spice"}
-    figures, log = run_deck("benches/power.sp", tmp_path, replace)
+    figures, log = run_deck("benches/power.sp", tmp_path, stand_in("a"))
     code = search(3.3)
     sense = UNIT * (FIXED + code) * (1 + LINE * 0.6)
     assert figures["idda_ua"] == pytest.approx(47 + 1e6 * sense, abs=0.05), log
     # 20 uA of the stand-in and a little for the output buffers, less what the
     # 100 nF decoupling gives up as VDDD sags by 20 uV.
-    assert 19.9 <= figures["iddd_ua"] <= 20.3
+    assert 19.9 <= figures["iddd_analog_ua"] <= 20.3
+    assert "iddd_ua" not in figures
 
 
 def test_power_without_supply_flag_gives_no_figures(tmp_path):
-    replace = {**stand_in("dead"), SAR_CELLS: CASES / "stub_sar_cells.spice"}
-    figures, log = run_deck("benches/power.sp", tmp_path, replace)
-    assert "iddd_ua" not in figures
+    figures, log = run_deck("benches/power.sp", tmp_path, stand_in("dead"))
+    assert "iddd_analog_ua" not in figures
     assert "idda_ua" not in figures
 
 

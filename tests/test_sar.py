@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -54,3 +55,20 @@ def test_garbled_cases_fail(bench):
 def test_missing_cases_fail(bench, tmp_path):
     code, output = run(bench, tmp_path / "absent.txt")
     assert "cannot open" in output
+
+
+def test_kit_cell_netlist_passes_the_same_bench(tmp_path):
+    # The synthesised netlist, with each kit cell modelled by its Liberty function.
+    netlist = ROOT / "build" / "sar" / "sar_cells.json"
+    subprocess.run(["make", "-C", str(ROOT), "cells"], check=True, capture_output=True)
+    liberty = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    cells, gates = tmp_path / "cells.v", tmp_path / "sar_gates.v"
+    script = (f"read_liberty -ignore_miss_func {liberty}; write_verilog -noattr {cells}; design -reset; "
+              f"read_json {netlist}; write_verilog -noattr {gates}")
+    subprocess.run(["yosys", "-q", "-p", script], check=True, capture_output=True, env={**os.environ, "TMPDIR": "/tmp"})
+    vvp = tmp_path / "gates.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(gates), str(ROOT / "tests" / "sar_tb.sv"), str(cells)],
+                   check=True)
+    code, output = run(vvp, CASES / "sar_targets.txt")
+    summary = [line for line in output.splitlines() if line.startswith("sar_tb:")]
+    assert summary and summary[-1].endswith(" 0 failed"), output

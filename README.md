@@ -29,10 +29,11 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Comparator offset sigma, VDDD 1.08 V | at most 2.5 mV | 0.53 mV | 125 °C |
 | Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.12 % | fast |
 | Output change over 0.5 to 2.3 V | at most 1 % | 0.084 % | fast |
-| VDDA and VDDD supply currents | 80 µA, 30 µA | not measured | open, see `signoff/pending` |
+| VDDA current after calibration | at most 80 µA | 48.0 µA | typ |
+| VDDD current during calibration, logic included | at most 30 µA | not measured | open, see `signoff/pending` |
 | Model agreement, logic bench, stock flow | | not built | open, see `signoff/pending` |
 
-The figures come from one `signoff run signoff/lavbiascal.toml` on the schematic netlists with estimated wire loads (typical, slow and fast corners of process, supply and temperature). The datasheet in `doc/datasheet.rst` gives every row. Nothing is drawn yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The figures come from one `signoff run signoff/lavbiascal.toml`, and the VDDA current from `signoff sim signoff/lavbiascal.toml power --corner typ`, on the schematic netlists with estimated wire loads (typical, slow and fast corners of process, supply and temperature). The datasheet in `doc/datasheet.rst` gives every row. Nothing is drawn yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
