@@ -1,12 +1,5 @@
 lavbiascal mirror tree step response, follower loop gain and output current
 
-* OPTIONS
-* The gate bus follower loop has no DC path at IDAC, and Newton's own stepping can fail
-* at ss and -40 C. A 1 TOhm shunt on every node gives it that path and moves no current
-* by more than a few pA. Only this bench needs it: the kit's flip-flops mis-switch with
-* it, and the whole-circuit benches start from VDDA at 0 V.
-.option rshunt=1e12
-
 * PARAMETERS
 .param t_up=4u t_down=12u
 

@@ -49,4 +49,4 @@ Benches
 - **Figures taken from only part of their inputs.** The tree's settling, the shifter's delay and the comparator's gain were each taken as a worst of several measures, and a failed measure dropped out of the comparison. Each is now one expression over every measure, which fails when any one is missing.
 - **Offset printed when the search never bracketed the threshold.** A comparator that never decided gave 3776.7 mV. The offset is now printed only when the bisection finishes.
 - **A decision flag judged by its DEC voltage.** The park deck measured DEC under the names of the decision flags, so the 4.8 µV left on DEC at fast counted against the -0.5 mV row's maximum of 0. The voltages now have names of their own.
-- **The SAR as kit cells stopped the power transient with a timestep too small.** A single kit flip-flop dividing the clock by two showed the cause. With the 1 TΩ node shunt that the tree bench needs, it stopped at a clock edge or toggled the wrong number of times, and without it, it ran correctly. The whole SAR alone still stopped at a clock edge at a relative tolerance of 1e-4, and ran through 16 µs at 1e-5. The shunt is now set in the tree bench alone, and the power deck sets a relative tolerance of 1e-5. Wire estimates of 2 fF on the synthesised nets, a 5 ns step limit and looser absolute tolerances had only moved the failure.
+- **The SAR as kit cells stopped the power transient with a timestep too small.** A single kit flip-flop dividing the clock by two showed part of the cause. With the 1 TΩ node shunt of the sign-off options it stopped at a clock edge or toggled the wrong number of times, and without it, it ran correctly. The whole SAR alone still stopped at a clock edge at a relative tolerance of 1e-4, and the whole power run stopped at 25.5 µs at 1e-5. The power bench now runs the SAR in Icarus, and the VDDD current with the logic stays open. Without the shunt, one calibrate sample at slow and the core's 1 ms start-up at typical stopped instead, so the shunt stays in the options of every bench.
