@@ -72,7 +72,7 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test`, then `s
 | circuits/ | one SPICE subcircuit a block, and the analog top `lavbiascal.spice` |
 | rtl/ | the SAR in SystemVerilog |
 | benches/ | ngspice testbenches and the SAR's d_cosim wrapper |
-| flow/ | Yosys script that maps the SAR onto kit cells for the power bench |
+| flow/ | Yosys script that maps the SAR onto kit cells, checked in Icarus against the SAR bench |
 | scripts/ | netlist conversion |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, Icarus bench of the SAR, stand-in tops, planted faults |
