@@ -26,13 +26,18 @@ def run(bench, cases):
     return result.returncode, result.stdout + result.stderr
 
 
+def summary(output):
+    """The bench's closing line, which must be there."""
+    lines = [line for line in output.splitlines() if line.startswith("sar_tb:")]
+    assert lines, output
+    return lines[-1]
+
+
 def test_search_codes_and_sequences(bench):
     code, output = run(bench, CASES / "sar_targets.txt")
-    summary = [line for line in output.splitlines() if line.startswith("sar_tb:")]
     assert code == 0, output
-    assert summary, output
-    assert summary[-1].endswith(" 0 failed"), output
-    passed = int(summary[-1].split()[1])
+    assert summary(output).endswith(" 0 failed"), output
+    passed = int(summary(output).split()[1])
     assert passed > 200, output
 
 
@@ -70,5 +75,4 @@ def test_kit_cell_netlist_passes_the_same_bench(tmp_path):
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(gates), str(ROOT / "tests" / "sar_tb.sv"), str(cells)],
                    check=True)
     code, output = run(vvp, CASES / "sar_targets.txt")
-    summary = [line for line in output.splitlines() if line.startswith("sar_tb:")]
-    assert summary and summary[-1].endswith(" 0 failed"), output
+    assert summary(output).endswith(" 0 failed"), output
