@@ -1,0 +1,57 @@
+lavbiascal mirror tree, outputs against the sensed current over mismatch
+
+* SUPPLIES
+Vdda vdda_src 0 {vdd}
+Rdda vdda_src vdda 1
+Ven en_src 0 {vdd}
+Ren en_src en_h 1k
+
+* BIAS CURRENT
+XIB1 ibias_ref ibias_ref vdda vdda sg13_hv_pmos w=2u l=10u ng=1 m=10
+XIB2 ibias ibias_ref vdda vdda sg13_hv_pmos w=2u l=10u ng=1 m=1
+XRB ibias_ref 0 0 rppd w=0.5u l=43u b=9 m=1
+
+* DAC MODEL
+* 200 unit cells of the trim DAC's kind carry about 10 uA into IDAC.
+Iref vbp 0 1u
+XDD vbp vbp vdda vdda sg13_hv_pmos w=1u l=10u ng=1 m=20
+Ibpc vbpc 0 0.5u
+XDB vbpc vbpc vdda vdda sg13_hv_pmos w=1u l=30u ng=1 m=1
+XDM main vbp vdda vdda sg13_hv_pmos w=1u l=10u ng=1 m=200
+XDMC idac vbpc main vdda sg13_hv_pmos w=2u l=2u ng=1 m=200
+Cw_idac idac 0 50f                                          ; wire estimate
+
+* SENSE PIN AND OUTPUTS
+Rsense sense 0 60k
+Csense sense 0 5p
+Vout0 iout0 0 1.2
+Vout1 iout1 0 1.2
+Vout2 iout2 0 1.2
+Vout3 iout3 0 1.2
+Vpar_rsense par_rsense 0 60k
+
+* DUT
+Xdut vdda 0 idac ibias en_h iout0 iout1 iout2 iout3 sense mirror_tree
+
+* ANALYSIS
+* The calibration sets the sensed current, so each output's error is its ratio to it.
+.control
+op
+let sense_current = v(sense) / v(par_rsense)
+if sense_current > 1u
+  let track_pct = 0
+  foreach out vout0 vout1 vout2 vout3
+    let ratio = -i($out) / sense_current
+    let dev = 100 * (ratio - 1)
+    echo "dev_$out = $&dev"
+    if abs(dev) > track_pct
+      let track_pct = abs(dev)
+    end
+  end
+  echo "track_pct = $&track_pct"
+else
+  echo "SENSE carries no current"
+end
+.endc
+
+.end
