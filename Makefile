@@ -3,7 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD := build/sar
 
-.PHONY: all setup sar cells test signoff calibrate plots clean
+.PHONY: all setup sar cells test signoff calibrate crossed plots clean
 
 all: sar cells
 
@@ -42,6 +42,14 @@ signoff: all
 
 calibrate: all
 	signoff sim signoff/lavbiascal.toml calibrate --corner typ --samples 0
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+CROSSED_BENCHES := core core_start monitor shifter tree comparator_dc comparator_park
+
+crossed: all
+	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) \
+	    --corner slow_hot,fast_cold,fast_wcs,slow_bcs --samples 0 -j 2 --out build/crossed | tee build/crossed.log
 
 # DATASHEET PLOTS
 plots: calibrate

@@ -37,7 +37,7 @@ XMBN CASC CASC VSS VSS sg13_hv_nmos w=1.2u l=20u ng=1 m=1          ; leaves abou
 XMPF VSS IDAC LIFT LIFT sg13_hv_pmos w=10u l=1u ng=1 m=1
 XMNF VDDA LIFT GATE VSS sg13_hv_nmos w=40u l=1u ng=1 m=1           ; weak inversion for the most gm per uA
 XMD IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1
-XMFS GATE IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=4            ; 4 x IBIAS
+XMFS GATE IBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=5            ; 5 x IBIAS, the gate bus slews down on 4 x at ss and 125 C
 * The long PMOS biases the PMOS follower and also lifts the gate bus out of zero at start-up.
 * Its current follows VDDA, which moves only the IDAC voltage.
 XMLB LIFT ENB VDDA VDDA sg13_hv_pmos w=0.4u l=40u ng=1 m=1            ; about 1 uA at 3.3 V
