@@ -35,7 +35,9 @@ XLH 0 hold 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=9
 * so 2.65 V is used there.
 .control
 save i(vibias) v(vdda)
-tran 1u $&tstop_c uic
+* A step of at most 0.5 us, so the monitor's switching near 2.3 V is not met with a step
+* of several microseconds (timestep too small there at ff and -40 C).
+tran 1u $&tstop_c 0 0.5u uic
 let vcheck = 2.7
 if vdda_set < 2.75
   let vcheck = 2.65
