@@ -125,3 +125,36 @@ def test_recycle_without_supply_flag_gives_no_figures(tmp_path):
     figures, log = run_deck("benches/recycle.sp", tmp_path, stand_in("dead"))
     assert "cleared" not in figures
     assert "done_us" not in figures
+
+
+# SUPPLY ORDER
+
+def test_supply_order_known_answer(tmp_path):
+    figures, log = run_deck("benches/supply_order.sp", tmp_path, stand_in("order"))
+    assert figures["off_first_ua"] == pytest.approx(0, abs=1e-4), log
+    assert figures["trim_first_v"] == pytest.approx(0, abs=1e-3)
+    assert figures["off_lost_ua"] == pytest.approx(0, abs=1e-4)
+    assert figures["trim_lost_v"] == pytest.approx(0, abs=1e-3)
+    # EN and the flag follow VDDD past 0.6 V near 17.1 us, and DONE rises on the 30th
+    # clock edge after it. VDDD reaches its value at 18 us.
+    assert figures["done_us"] == pytest.approx(46.5025 - 18, abs=0.05)
+    code = search(3.3)
+    current = UNIT * (FIXED + code) * (1 + LINE * 0.6)
+    worst = max(abs(current / TARGET - 1), abs(1.02 * current * (1 + LINE * 0.6) / TARGET - 1),
+                abs(0.97 * current / TARGET - 1))
+    assert figures["err_pct"] == pytest.approx(100 * worst, abs=0.01)
+
+
+def test_supply_order_sees_outputs_and_trim_held_without_vddd(tmp_path):
+    figures, log = run_deck("benches/supply_order.sp", tmp_path, stand_in("unheld"))
+    # Code 0 leaves 94 units in each of four outputs, and the top bit at VDDA.
+    assert figures["off_first_ua"] == pytest.approx(4 * 1e6 * UNIT * FIXED * (1 + LINE * 0.6), rel=0.03), log
+    assert figures["trim_first_v"] == pytest.approx(3.3, abs=0.01)
+    assert figures["off_lost_ua"] > 30
+    assert figures["trim_lost_v"] == pytest.approx(3.3, abs=0.01)
+
+
+def test_supply_order_without_supply_flag_gives_no_search_figures(tmp_path):
+    figures, log = run_deck("benches/supply_order.sp", tmp_path, stand_in("dead"))
+    assert "done_us" not in figures, log
+    assert "err_pct" not in figures

@@ -1,0 +1,113 @@
+lavbiascal supplies in either order and VDDD lost after DONE, whole circuit
+
+* INCLUDE
+.include $ROOT/circuits/lavbiascal.spice
+.include $ROOT/benches/sar_cosim.spice
+.include $ROOT/benches/sar_buffers.spice
+.model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/sar_cosim.vvp"]
+
+* PARAMETERS
+.param vref=0.6 rsense=60k
+.param tstart=1u tramp=10u
+.param tdon=16u tdramp=2u
+.param tdoff=58u
+.param tclk=1u
+
+* SUPPLIES
+* VDDA comes up first with VDDD absent, VDDD follows at tdon and is lost again at tdoff,
+* after DONE. EN is tied to VDDD, as the logic that drives it shares that supply.
+Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
+Rdda vdda_src vdda 1
+Cdda vdda 0 100n
+Vddd vddd_src 0 pwl(0 0 {tdon} 0 {tdon+tdramp} {vddd} {tdoff} {vddd} {tdoff+tdramp} 0)
+Rddd vddd_src vddd 1
+Cddd vddd 0 100n
+
+* CONTROLS
+Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+Rclk clk_src clk 100
+Ren vddd en 1k
+Vrecal recal_src 0 0
+Rrecal recal_src recal 1k
+Vref vref_src 0 {vref}
+Rref vref_src vref 500
+
+* PARAMETER PROBES
+Vpar_target par_target 0 {vref/rsense}
+Vpar_on par_on 0 {tdon+tdramp}
+Vpar_off par_off 0 {tdoff}
+Vpar_vddd par_vddd 0 {vddd}
+
+* SENSE PIN
+Rsense sense 0 {rsense}
+Csense sense 0 5p
+
+* OUTPUTS AT 1.2 V
+Vout0 iout0 0 1.2
+Vout1 iout1 0 1.2
+Vout2 iout2 0 1.2
+Vout3 iout3 0 1.2
+
+* DUT
+Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok lavbiascal
+Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ half done ph_rst ph_pre ph_amp ph_lat vddd 0 sar_cosim
+
+.control
+let t_done = -1
+save v(done) v(par_target) v(par_on) v(par_off) v(par_vddd) i(vout0) i(vout1) i(vout2) i(vout3)
++ v(xdut.t_h6) v(xdut.t_h5) v(xdut.t_h4) v(xdut.t_h3) v(xdut.t_h2) v(xdut.t_h1) v(xdut.t_h0) v(xdut.half_h)
+tran 20n 68u
+
+let threshold = v(par_vddd)[0] / 2
+let t_on = v(par_on)[0]
+let t_off = v(par_off)[0]
+let outputs = abs(i(vout0)) + abs(i(vout1)) + abs(i(vout2)) + abs(i(vout3))
+let trim_high = abs(v(xdut.t_h6))
+foreach bit t_h5 t_h4 t_h3 t_h2 t_h1 t_h0 half_h
+  let trim_high = (trim_high + abs(v(xdut.$bit)) + abs(trim_high - abs(v(xdut.$bit)))) / 2
+end
+
+* VDDA FIRST, VDDD ABSENT
+* Windows start 2 us after VDDA is up and 6 us after VDDD is gone.
+let t_from = 13u
+let t_to = 16u
+meas tran off_first_a max outputs from=$&t_from to=$&t_to
+meas tran trim_first_v max trim_high from=$&t_from to=$&t_to
+let off_first_ua = 1e6 * off_first_a
+echo "off_first_ua = $&off_first_ua"
+echo "trim_first_v = $&trim_first_v"
+
+* SEARCH ONCE VDDD IS UP
+meas tran t_done when v(done)=$&threshold rise=1
+if t_done > t_on and t_done < t_off - 4u
+  let done_us = (t_done - t_on) * 1e6
+  echo "done_us = $&done_us"
+  let target = v(par_target)[0]
+  let t_read = t_done + 1u
+  let t_read_end = t_off - 1u
+  let err_pct = 0
+  foreach out vout0 vout1 vout2 vout3
+    meas tran current avg i($out) from=$&t_read to=$&t_read_end
+    let err = 100 * abs(-current / target - 1)
+    if err > err_pct
+      let err_pct = err
+    end
+  end
+  echo "err_pct = $&err_pct"
+else
+  echo "DONE never rose after VDDD came up, or too late to read the outputs"
+end
+
+* VDDD LOST AFTER DONE
+let t_lost = t_off + 6u
+let t_end = t_off + 10u
+meas tran off_lost_a max outputs from=$&t_lost to=$&t_end
+meas tran trim_lost_v max trim_high from=$&t_lost to=$&t_end
+let off_lost_ua = 1e6 * off_lost_a
+echo "off_lost_ua = $&off_lost_ua"
+echo "trim_lost_v = $&trim_lost_v"
+.endc
+
+.end
