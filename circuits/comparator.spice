@@ -28,10 +28,13 @@ XCt1 b c cap_cmim w=16u l=16u m=1                                  ; C_T about 3
 XCt2 d a cap_cmim w=16u l=16u m=1
 
 * RESET OF THE TRANSFER CAPACITORS
-XMra a rst_n VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1        ; small, each junction loads C_T
-XMrc c rst_n VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMrb b rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMrd d rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* Every switch that is open on a floating node during amplify is thick-oxide. A thin-oxide
+* switch leaks 2 to 5 nA at ff and 125 C, and the mismatch of those currents gives about
+* 3.6 mV sigma of offset.
+XMra a rst_n VDDD VDDD sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1        ; 0.1 nA off at ff, 125 C, 43 kOhm on at ss, -40 C
+XMrc c rst_n VDDD VDDD sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1
+XMrb b rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1          ; 40 pA off at ff, 125 C, 13 kOhm on at ss, -40 C
+XMrd d rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * PMOS DRAIN SWITCHES
 * Open during reset, because the PMOS sources sit at VDDD while the reference capacitors are grounded.
@@ -43,14 +46,14 @@ XCr1n ni1 out1 cap_cmim w=7u l=7u m=1                              ; C_R of abou
 XCr1p pi1 out1 cap_cmim w=7u l=7u m=1                              ; common mode just below VDDD/2
 XCr2n ni2 out2 cap_cmim w=7u l=7u m=1
 XCr2p pi2 out2 cap_cmim w=7u l=7u m=1
-XMni1 ni1 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMni2 ni2 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMnp1 ni1 pre_n VDDD VDDD sg13_lv_pmos w=0.5u l=0.25u ng=1 m=1
-XMnp2 ni2 pre_n VDDD VDDD sg13_lv_pmos w=0.5u l=0.25u ng=1 m=1
-XMpi1 pi1 hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMpi2 pi2 hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMo1 out1 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMo2 out2 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMni1 ni1 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMni2 ni2 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMnp1 ni1 pre_n VDDD VDDD sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1
+XMnp2 ni2 pre_n VDDD VDDD sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1
+XMpi1 pi1 hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMpi2 pi2 hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMo1 out1 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XMo2 out2 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * LATCH
 * PMOS input pair, because the preamplifier output sits below VDDD/2.
