@@ -3,14 +3,30 @@ comparator parked after two decisions
 * PARAMETERS
 .param step=0.5m
 
+* CORE
+* EN_H and ENB_H come through the level shifter's output resistance. VBP and VBPC load the
+* DAC's 213 unit gates, whose drains go to the tree's input diode.
+Ren vdda en_h 10k
+Renb enb_h 0 10k
+Xcore vdda 0 en_h enb_h vbp vbpc ibias icore vclamp core
+XLD sd vbp vdda vdda sg13_hv_pmos w=1u l=10u ng=1 m=213
+XLDC idac vbpc sd vdda sg13_hv_pmos w=2u l=2u ng=1 m=213
+XLR idac idac 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+XLB ibias ibias 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1
+XLI icore icore 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+Cw_vbp vbp 0 100f
+Cw_vbpc vbpc 0 100f
+Cw_vclamp vclamp 0 30f
+
 * SOURCES
+VDDA vdda 0 {vdd}
 VDD vddd 0 {vddd}
-VCL vclamp 0 1.8
 VP sense_src 0 PWL(0 {0.6+step} 3u {0.6+step} 3.01u {0.6-step} 6u {0.6-step} 6.01u 0.6)
 RP sense_src inp 60k
 CP inp 0 5p
 VN vref_src 0 0.6
 RN vref_src inn 1k
+CN inn 0 1p
 
 * Two decisions from 0 and 3 us, then parked from 6 us. Each falling edge ends 3 ns after
 * the next phase has risen, as the logic may overlap its phases.
@@ -30,13 +46,14 @@ CDEC dec 0 5f
 
 * ANALYSIS
 .control
-save v(dec) v(vddd) i(VDD)
+save v(dec) v(vddd) v(vclamp) i(VDD)
 tran 100n 36u
 meas tran charge integ i(VDD) from=3u to=6u
 meas tran leak avg i(VDD) from=16u to=36u
 meas tran level_pos find v(dec) at=3.02u
 meas tran level_neg find v(dec) at=6.02u
 meas tran supply find v(vddd) at=6u
+meas tran clamp find v(vclamp) at=6u
 let iddd = -1e9 * leak
 let energy = 1e12 * (-charge) * supply
 let up = level_pos gt 0.5 * supply
@@ -45,6 +62,7 @@ echo "iddd_na = $&iddd"
 echo "edec_pj = $&energy"
 echo "dec_pos = $&up"
 echo "dec_neg = $&down"
+echo "vclamp_v = $&clamp"
 .endc
 
 .end

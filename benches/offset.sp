@@ -1,19 +1,36 @@
 comparator input offset from a bounded search of single decisions
 
-* PARAMETERS
-.param vd=0
-
-* SOURCES
+* SUPPLIES
+VDDA vdda 0 {vdd}
 VDD vddd 0 {vddd}
-VCL vclamp 0 1.8
-VP sense_src 0 {0.6+vd/2}
+
+* CORE
+* EN_H and ENB_H come through the level shifter's output resistance. VBP and VBPC load the
+* DAC's 213 unit gates, whose drains go to the tree's input diode.
+Ren vdda en_h 10k
+Renb enb_h 0 10k
+Xcore vdda 0 en_h enb_h vbp vbpc ibias icore vclamp core
+XLD sd vbp vdda vdda sg13_hv_pmos w=1u l=10u ng=1 m=213
+XLDC idac vbpc sd vdda sg13_hv_pmos w=2u l=2u ng=1 m=213
+XLR idac idac 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+XLB ibias ibias 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1
+XLI icore icore 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+Cw_vbp vbp 0 100f
+Cw_vbpc vbpc 0 100f
+Cw_vclamp vclamp 0 30f
+
+* INPUTS
+* VREF has 1 pF of pad and protection on its pin.
+VP sense_src 0 0.6
 RP sense_src inp 60k
 CP inp 0 5p
-VN vref_src 0 {0.6-vd/2}
+VN vref_src 0 0.6
 RN vref_src inn 1k
+CN inn 0 1p
 
-* Each run starts parked, then precharges, amplifies and latches once. The operating point
-* is the settled reset, so 20 ns of reset stand in for the first clock.
+* One transient makes every decision of the search, three clocks each as in the SAR. The
+* operating point is the settled reset, so 20 ns of reset stand in for the first clock. The
+* next input is applied when the latch phase ends, where the SAR loads its next trial.
 VRST rst_s 0 PULSE({vddd} 0 20n 3n 3n 2u 3u)
 VPRE pre_s 0 PULSE(0 {vddd} 20n 3n 3n 1u 3u)
 VAMP amp_s 0 PULSE(0 {vddd} 1.02u 3n 3n 0.5u 3u)
@@ -32,77 +49,153 @@ CDEC dec 0 5f
 
 * ANALYSIS
 .control
-save v(dec) v(vddd) v(xdut.out1) v(xdut.out2)
+* Twice the default truncation tolerance moves the threshold by microvolts against the
+* 0.1 mV grid and saves a sixth of the iterations.
+option trtol=14
+save v(dec) v(vddd) v(vclamp) v(xdut.out1) v(xdut.out2)
 setplot const
-let x = 0
-let lo = -1
-let hi = 1
-let step = 0.2m
-let dir = 1
+let grid = 0.1m
+let k = 0
+let lo = -1000
+let hi = 1000
+let span_up = 1
+let span_down = 1
+let inside = 0
+let o_first = 0
+let gain = 16
+let gain_ok = 0
+let theta_lo = -1
+let theta_hi = 1
+let theta = 0
+let clamp_v = 0
 let stage = 0
 let runs = 0
+let ok = 0
 let d = 0
-let out = 0
-let out_first = 0
-let measured = 0
+let o = 0
 
-* A decision at zero input, then outwards in doubling steps until DEC changes, then bisection.
-* The first two decisions also give the preamplifier gain at the end of amplify.
-while const.runs lt 16 and const.stage lt 3
-  alterparam vd = $&const.x
-  reset
-  tran 50n 1.62u
-  meas tran decision find v(dec) at=1.6u
-  meas tran supply find v(vddd) at=1.6u
-  meas tran out_n find v(xdut.out1) at=1.515u
-  meas tran out_p find v(xdut.out2) at=1.515u
+* Inputs lie on a 0.1 mV grid and the search ends when two neighbouring points decide
+* differently. The preamplifier output at the end of amplify, the gain between runs and the
+* latch threshold bounded by the decisions so far predict the next point, and steps double
+* on a side that has not been crossed, so a poor prediction costs runs but never the bracket.
+* A failed measure keeps its old value, so each one starts from an impossible value.
+while runs lt 14 and stage = 0
+  let t_amp = 1.515u + 3u * runs
+  let t_dec = 1.57u + 3u * runs
+  let t_next = 2.03u + 3u * runs
+  set amp_at = "$&t_amp"
+  set dec_at = "$&t_dec"
+  delete all
+  stop when time > $&t_next
+  if runs = 0
+    tran 50n 42.1u
+    set tran_plot = $curplot
+  else
+    let p_in = 0.6 + k * grid / 2
+    let n_in = 0.6 - k * grid / 2
+    alter VP dc = $&p_in
+    alter VN dc = $&n_in
+    resume
+  end
+  setplot $tran_plot
+  let decision = -10
+  let supply = -10
+  let out_n = -10
+  let out_p = -10
+  let clamp = -10
+  meas tran decision find v(dec) at=$dec_at
+  meas tran supply find v(vddd) at=$dec_at
+  meas tran out_n find v(xdut.out1) at=$amp_at
+  meas tran out_p find v(xdut.out2) at=$amp_at
+  meas tran clamp find v(vclamp) at=$amp_at
+  let const.ok = decision gt -5 and supply gt 0 and out_n gt -5 and out_p gt -5 and clamp gt 0
   let const.d = decision gt 0.5 * supply
-  let const.out = out_p - out_n
-  let const.measured = const.measured + 1 + 0 * (out_p - out_n)
+  let const.o = out_p - out_n
+  let const.clamp_v = clamp
   setplot const
   let runs = runs + 1
-  if d
-    let hi = x
+  if ok = 0
+    let stage = 2
   else
-    let lo = x
-  end
-  if runs = 1
-    let out_first = out
-  end
-  if runs = 2 and measured = 2
-    let gain = (out - out_first) / x
+    if runs = 1
+      let o_first = o
+    else
+      let gain = (o - o_first) / (k * grid)
+      let gain_ok = 1
+    end
+    if d
+      if k lt hi
+        let hi = k
+      end
+      if o lt theta_hi
+        let theta_hi = o
+      end
+    else
+      if k gt lo
+        let lo = k
+      end
+      if o gt theta_lo
+        let theta_lo = o
+      end
+    end
+    if hi - lo lt 1.5
+      let stage = 1
+    end
   end
   if stage = 0
-    let dir = 1 - 2 * d
-    let stage = 1
-  else
-    if stage = 1
-      if dir * (2 * d - 1) gt 0
-        let stage = 2
+    let theta = 0
+    if theta_hi lt 0
+      let theta = theta_hi - 0.5 * grid * gain
+    end
+    if theta_lo gt 0
+      let theta = theta_lo + 0.5 * grid * gain
+    end
+    if theta le theta_lo or theta ge theta_hi
+      let theta = (theta_lo + theta_hi) / 2
+    end
+    let kp = floor((theta - o_first) / (gain * grid) + 0.5)
+    if hi gt 999
+      let k = lo + span_up
+      if kp gt k
+        let k = kp
+      end
+      let span_up = 2 * span_up
+    else
+      if lo lt -999
+        let k = hi - span_down
+        if kp lt k
+          let k = kp
+        end
+        let span_down = 2 * span_down
       else
-        let step = 2 * step
+        let k = kp
+        if inside gt 1
+          let k = floor((lo + hi) / 2)
+        end
+        if k lt lo + 1
+          let k = lo + 1
+        end
+        if k gt hi - 1
+          let k = hi - 1
+        end
+        let inside = inside + 1
       end
     end
   end
-  if stage = 1
-    let x = x + dir * step
-  end
-  if stage = 2
-    if hi - lo lt 0.101m
-      let stage = 3
-    else
-      let x = (lo + hi) / 2
-    end
-  end
 end
 
-* Only a search that bracketed the threshold gives an offset, and only two measured
-* preamplifier outputs give a gain. A failed measure leaves the old value in const.
-if stage = 3
-  let vos = 1000 * (lo + hi) / 2
+* Only a search that bracketed the threshold gives an offset, and only a measured output
+* at a second input gives a gain.
+if stage = 1
+  let vos = 1000 * grid * (lo + hi) / 2
   echo "vos_mv = $&vos"
 end
-echo "preamp_gain = $&gain"
+if gain_ok = 1 and stage lt 2
+  echo "preamp_gain = $&gain"
+end
+if runs gt 0 and stage lt 2
+  echo "vclamp_v = $&clamp_v"
+end
 echo "search_runs = $&runs"
 .endc
 

@@ -174,34 +174,39 @@ def test_shifter_without_falling_edge_gives_no_delay(tmp_path):
 
 # Offset (mV), preamplifier gain, and what the search reports: the middle of its last
 # 0.1 mV bracket and the number of decisions.
-COMPARATORS = {"a": (0.37, 20, 0.35, 5), "b": (-1.13, 35, -1.15, 7)}
+COMPARATORS = {"a": (0.37, 20, 0.35, 4), "b": (-1.13, 35, -1.15, 4)}
 
 
 @pytest.mark.parametrize("variant", ["a", "b"])
 def test_offset_known_answer(variant, tmp_path):
     offset, gain, found, runs = COMPARATORS[variant]
-    figures, log = run_deck("benches/offset.sp", tmp_path, vddd=1.08, cells=cells(f"comparator_{variant}"))
+    figures, log = run_deck("benches/offset.sp", tmp_path, vddd=1.08, cells=cells(f"comparator_{variant}", "core"))
     assert not errors(log), log
     assert figures["vos_mv"] == pytest.approx(found, abs=1e-6)
     assert figures["vos_mv"] == pytest.approx(offset, abs=0.051)
     assert figures["preamp_gain"] == pytest.approx(gain, rel=1e-3)
     assert figures["search_runs"] == runs
+    # The stand-in core gives VCLAMP at 0.55 VDDA.
+    assert figures["vclamp_v"] == pytest.approx(0.55 * 3.3, abs=1e-4)
 
 
 def test_offset_without_decision_gives_no_offset(tmp_path):
-    figures, log = run_deck("benches/offset.sp", tmp_path, vddd=1.08, cells=cells("comparator_dead"))
+    figures, log = run_deck("benches/offset.sp", tmp_path, vddd=1.08, cells=cells("comparator_dead", "core"))
     assert missing(figures, "vos_mv"), log
     assert missing(figures, "preamp_gain")
-    assert figures["search_runs"] == 16
+    assert missing(figures, "vclamp_v")
+    assert figures["search_runs"] == 1
 
 
 # COMPARATOR DC
 
-@pytest.mark.parametrize("variant, clamp", [("a", 1.25), ("b", 1.15)])
+# VCLAMP from the stand-in core is 0.55 VDDA, and each stand-in clamps its own drop below it.
+@pytest.mark.parametrize("variant, clamp", [("a", 0.55 * 3.3 - 0.65), ("b", 0.55 * 3.3 - 0.75)])
 def test_comparator_dc_known_answer(variant, clamp, tmp_path):
-    figures, log = run_deck("benches/comparator_dc.sp", tmp_path, cells=cells(f"comparator_{variant}"))
+    figures, log = run_deck("benches/comparator_dc.sp", tmp_path, cells=cells(f"comparator_{variant}", "core"))
     assert not errors(log), log
     assert figures["clamp_v"] == pytest.approx(clamp, abs=1e-4)
+    assert figures["vclamp_v"] == pytest.approx(0.55 * 3.3, abs=1e-4)
     # Threshold voltages from sweeps of the same devices, at 100 nA times W/L.
     sweeps = reference(tmp_path / "reference", "\n".join([
         "Vdd vddd 0 {vddd}", "Vn gate_n 0 0", "Vp gate_p 0 0",
@@ -215,7 +220,7 @@ def test_comparator_dc_known_answer(variant, clamp, tmp_path):
 
 
 def test_comparator_dc_without_inner_node_gives_no_clamp(tmp_path):
-    figures, log = run_deck("benches/comparator_dc.sp", tmp_path, cells=cells("comparator_dead"))
+    figures, log = run_deck("benches/comparator_dc.sp", tmp_path, cells=cells("comparator_dead", "core"))
     assert missing(figures, "clamp_v"), log
 
 
@@ -229,14 +234,15 @@ PARKED = {"a": (1, 0, 40, 40e-9 * 3e-6 + 1e-6 * 0.503e-6), "b": (1, 1, 15, 15e-9
 @pytest.mark.parametrize("variant", ["a", "b"])
 def test_comparator_park_known_answer(variant, tmp_path):
     high, low, leak, charge = PARKED[variant]
-    figures, log = run_deck("benches/comparator_park.sp", tmp_path, cells=cells(f"comparator_{variant}"))
+    figures, log = run_deck("benches/comparator_park.sp", tmp_path, cells=cells(f"comparator_{variant}", "core"))
     assert not errors(log), log
     assert figures["dec_pos"] == high
     assert figures["dec_neg"] == low
     assert figures["iddd_na"] == pytest.approx(leak, abs=0.1)
     assert figures["edec_pj"] == pytest.approx(1e12 * charge * 1.2, abs=0.002)
+    assert figures["vclamp_v"] == pytest.approx(0.55 * 3.3, abs=1e-4)
 
 
 def test_comparator_park_without_decision_fails_the_high_row(tmp_path):
-    figures, log = run_deck("benches/comparator_park.sp", tmp_path, cells=cells("comparator_dead"))
+    figures, log = run_deck("benches/comparator_park.sp", tmp_path, cells=cells("comparator_dead", "core"))
     assert figures["dec_pos"] == 0, log
