@@ -31,10 +31,11 @@ CN inn 0 1p
 * One transient makes every decision of the search, three clocks each as in the SAR. The
 * operating point is the settled reset, so 20 ns of reset stand in for the first clock. The
 * next input is applied when the latch phase ends, where the SAR loads its next trial.
-VRST rst_s 0 PULSE({vddd} 0 20n 3n 3n 2u 3u)
-VPRE pre_s 0 PULSE(0 {vddd} 20n 3n 3n 1u 3u)
-VAMP amp_s 0 PULSE(0 {vddd} 1.02u 3n 3n 0.5u 3u)
-VLAT lat_s 0 PULSE(0 {vddd} 1.52u 3n 3n 0.5u 3u)
+* The phases have the logic's sub-nanosecond edges.
+VRST rst_s 0 PULSE({vddd} 0 20n 0.3n 0.3n 2u 3u)
+VPRE pre_s 0 PULSE(0 {vddd} 20n 0.3n 0.3n 1u 3u)
+VAMP amp_s 0 PULSE(0 {vddd} 1.02u 0.3n 0.3n 0.5u 3u)
+VLAT lat_s 0 PULSE(0 {vddd} 1.52u 0.3n 0.3n 0.5u 3u)
 RRST rst_s ph_rst 300
 RPRE pre_s ph_pre 300
 RAMP amp_s ph_amp 300
@@ -58,15 +59,11 @@ let grid = 0.1m
 let k = 0
 let lo = -1000
 let hi = 1000
-let span_up = 1
-let span_down = 1
-let inside = 0
+let step = 1
+let steps = 0
 let o_first = 0
-let gain = 16
+let gain = 0
 let gain_ok = 0
-let theta_lo = -1
-let theta_hi = 1
-let theta = 0
 let clamp_v = 0
 let stage = 0
 let runs = 0
@@ -74,12 +71,11 @@ let ok = 0
 let d = 0
 let o = 0
 
-* Inputs lie on a 0.1 mV grid and the search ends when two neighbouring points decide
-* differently. The preamplifier output at the end of amplify, the gain between runs and the
-* latch threshold bounded by the decisions so far predict the next point, and steps double
-* on a side that has not been crossed, so a poor prediction costs runs but never the bracket.
+* Inputs lie on a 0.1 mV grid, and the search ends when two neighbouring points decide
+* differently. From zero it steps outwards by one point five times and then doubles its
+* step, because most thresholds lie within 0.5 mV, and it bisects once it has crossed.
 * A failed measure keeps its old value, so each one starts from an impossible value.
-while runs lt 14 and stage = 0
+while runs lt 18 and stage = 0
   let t_amp = 1.515u + 3u * runs
   let t_dec = 1.57u + 3u * runs
   let t_next = 2.03u + 3u * runs
@@ -88,7 +84,7 @@ while runs lt 14 and stage = 0
   delete all
   stop when time > $&t_next
   if runs = 0
-    tran 50n 42.1u
+    tran 50n 54.1u
     set tran_plot = $curplot
   else
     let p_in = 0.6 + k * grid / 2
@@ -124,62 +120,27 @@ while runs lt 14 and stage = 0
       let gain_ok = 1
     end
     if d
-      if k lt hi
-        let hi = k
-      end
-      if o lt theta_hi
-        let theta_hi = o
-      end
+      let hi = k
     else
-      if k gt lo
-        let lo = k
-      end
-      if o gt theta_lo
-        let theta_lo = o
-      end
+      let lo = k
     end
     if hi - lo lt 1.5
       let stage = 1
     end
   end
   if stage = 0
-    let theta = 0
-    if theta_hi lt 0
-      let theta = theta_hi - 0.5 * grid * gain
-    end
-    if theta_lo gt 0
-      let theta = theta_lo + 0.5 * grid * gain
-    end
-    if theta le theta_lo or theta ge theta_hi
-      let theta = (theta_lo + theta_hi) / 2
-    end
-    let kp = floor((theta - o_first) / (gain * grid) + 0.5)
     if hi gt 999
-      let k = lo + span_up
-      if kp gt k
-        let k = kp
-      end
-      let span_up = 2 * span_up
+      let k = lo + step
     else
       if lo lt -999
-        let k = hi - span_down
-        if kp lt k
-          let k = kp
-        end
-        let span_down = 2 * span_down
+        let k = hi - step
       else
-        let k = kp
-        if inside gt 1
-          let k = floor((lo + hi) / 2)
-        end
-        if k lt lo + 1
-          let k = lo + 1
-        end
-        if k gt hi - 1
-          let k = hi - 1
-        end
-        let inside = inside + 1
+        let k = floor((lo + hi) / 2)
       end
+    end
+    let steps = steps + 1
+    if steps gt 4
+      let step = 2 * step
     end
   end
 end
