@@ -1,4 +1,4 @@
-comparator input offset from a bounded search of single decisions
+comparator input offset from a bounded search of consecutive decisions
 
 * SUPPLIES
 VDDA vdda 0 {vdd}
