@@ -3,9 +3,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD := build/sar
 
-.PHONY: all setup sar cells test signoff calibrate plots clean
+.PHONY: all setup sar cells layout test signoff calibrate plots clean
 
-all: sar cells
+all: sar cells layout
 
 # SAR FOR D_COSIM
 sar: $(BUILD)/sar_cosim.vvp
@@ -23,7 +23,18 @@ $(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.json scripts/cells_to_spice.py
 	$(PYTHON) scripts/cells_to_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice \
 	    --top sar --name sar_cells --wire-load 2f --output $@
 
-$(BUILD):
+# COMPARATOR LAYOUT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py circuits/comparator.spice | build/layout
+	$(KLAYOUT) -rd netlist=circuits/comparator.spice -rd output=$@ -r layout/comparator.py
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
+	$(KLAYOUT) -rd layout=$< -rd output=$@ -r layout/picture.py
+
+$(BUILD) build/layout:
 	mkdir -p $@
 
 # PYTHON PACKAGES

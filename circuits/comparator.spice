@@ -153,17 +153,4 @@ XMh4 hold pre_r VDDD VDDD sg13_lv_pmos w=0.6u l=0.25u ng=1 m=1
 XMh5 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMh6 hold_n hold VDDD VDDD sg13_lv_pmos w=0.6u l=0.25u ng=1 m=1
 
-* WIRE LOADS
-Cw_a a VSS 5f                                                      ; wire estimate, C_T plate and routing
-Cw_b b VSS 5f                                                      ; wire estimate
-Cw_c c VSS 5f                                                      ; wire estimate
-Cw_d d VSS 5f                                                      ; wire estimate
-Cw_ni1 ni1 VSS 3f                                                  ; wire estimate, C_R plate and routing
-Cw_ni2 ni2 VSS 3f                                                  ; wire estimate
-Cw_pi1 pi1 VSS 3f                                                  ; wire estimate
-Cw_pi2 pi2 VSS 3f                                                  ; wire estimate
-Cw_out1 out1 VSS 3f                                                ; wire estimate
-Cw_out2 out2 VSS 3f                                                ; wire estimate
-Cw_x x VSS 2f                                                      ; wire estimate
-Cw_y y VSS 2f                                                      ; wire estimate
 .ends comparator
