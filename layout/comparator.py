@@ -22,7 +22,7 @@ CAP_PATTERN = [  # bottom row first, every pair centred on the array's middle
     ["XCr2n", "XCt2", "XCt1", "XCr1n"],
 ]
 
-# Rows of transistors kept short, so that a channel holds few nets
+# Rows no longer than the capacitor array, so that few channels lie between it and its devices
 ROW_LENGTH = 36.0
 
 # DRAWING RULES IN USE (um)
@@ -32,7 +32,8 @@ PAD_H = 0.52             # M2 to M4 need 0.144 um2
 VIA = 0.19
 STRAP = 0.2
 TRACK = 0.2
-TRACK_PITCH = 0.45
+TRACK_PITCH = 0.6
+TRUNK_PITCH = 0.9        # wider, because a trunk runs past many rows
 GATE_CLEAR = 0.46        # gate strap to a source or drain landing
 UNIT_GAP = 0.6           # last strap of a unit to the first of the next
 CAP_STRAP_PITCH = 0.6
@@ -181,10 +182,74 @@ def unit_geometry(drawing, unit):
             "finger": (poly[0] - source, poly[2] - source), "active_top": active[3]}
 
 
-def build_rows(drawing, devices):
-    """Rows from the bottom up: plain NMOS and PMOS, then the matched pairs next to the capacitors."""
+def analog_nets(devices):
+    """Nets on the matched pairs' sources and drains and on the capacitors, without the supplies."""
+    by_name = {device["name"]: device for device in devices}
+    nets = set()
+    for pair in PAIRS:
+        for name in pair:
+            if name in by_name:
+                nets |= {by_name[name]["d"], by_name[name]["s"]}
+    for device in devices:
+        if device["kind"] == "cmim":
+            nets |= {device["top"], device["bottom"]}
+    return nets - {device["b"] for device in devices if "b" in device}
+
+
+def partners(devices):
+    """Net of side 1 or 2 to (its side 1 name, side): nets that differ between the members of a pair,
+    and NAME1 with NAME2."""
+    by_name = {device["name"]: device for device in devices}
+    partner = {}
+    for first, second in PAIRS:
+        if first in by_name and second in by_name:
+            for terminal in ("d", "g", "s"):
+                a, b = by_name[first][terminal], by_name[second][terminal]
+                if a != b and a not in partner and b not in partner:
+                    partner[a], partner[b] = (a, 1), (a, 2)
+    nets = {net for device in devices for key, net in device.items() if key in ("d", "g", "s", "top", "bottom")}
+    for net in sorted(nets):
+        if net.endswith("1") and net[:-1] + "2" in nets and net not in partner:
+            partner[net], partner[net[:-1] + "2"] = (net, 1), (net, 2)
+    return partner
+
+
+def mirror(partner):
+    """Net to the net that plays its part on the other side."""
+    other = {}
+    for net, (base, side) in partner.items():
+        for net_, (base_, side_) in partner.items():
+            if base_ == base and side_ != side:
+                other[net] = net_
+    return lambda net: other.get(net, net)
+
+
+def net_order(devices):
+    """Sort key of the nets in a channel, bottom first: supplies, logic, then the analog nets of side 1,
+    those of neither side and those of side 2 in mirror order, so that every analog net has the
+    mirror of its partner's neighbours. The supplies' many straps then cross no track."""
+    partner = partners(devices)
+    supplies = {device["b"] for device in devices if "b" in device}
+    analog = analog_nets(devices)
+    bases = sorted({base for base, side in partner.values()})
+
+    def key(net):
+        if net in supplies:
+            return 0, 0, 0, net
+        if net not in analog and net not in partner:
+            return 1, 0, 0, net
+        base, side = partner.get(net, (net, 0))
+        if side == 0:
+            return 2, 1, 0, net
+        return 2, 2 * (side - 1), bases.index(base) * (3 - 2 * side), net
+    return key
+
+
+def build_rows(drawing, devices, length_limit):
+    """Rows from the bottom up: logic, then the matched pairs and their neighbours next to the capacitors."""
     mos = [device for device in devices if device["kind"] in ("nmos", "pmos", "nmosHV", "pmosHV")]
     by_name = {device["name"]: device for device in mos}
+    analog = analog_nets(devices)
     matched = []
     for first, second in PAIRS:
         if first in by_name and second in by_name:
@@ -193,10 +258,29 @@ def build_rows(drawing, devices):
                 raise ValueError(f"{first} and {second} are not of one kind")
             matched.append((a["kind"], interleave(mos_units(a, True), mos_units(b, True))))
     paired = {name for pair in PAIRS for name in pair if all(member in by_name for member in pair)}
-    plain = [(device["kind"], mos_units(device, False)) for device in mos if device["name"] not in paired]
+    rest = [device for device in mos if device["name"] not in paired]
+    swap = mirror(partners(devices))
+    near, done = [], set()
+    for device in rest:
+        if device["name"] in done or not {device["d"], device["g"], device["s"]} & analog:
+            continue
+        units = mos_units(device, False)
+        done.add(device["name"])
+        for other in rest:  # the device that does the same on the other side goes beside it
+            if other["name"] not in done and other["kind"] == device["kind"] and \
+                    (other["w"], other["l"]) == (device["w"], device["l"]) and \
+                    all(other[t] == swap(device[t]) for t in ("d", "g", "s")) and \
+                    any(other[t] != device[t] for t in ("d", "g", "s")):
+                units += mos_units(other, False)
+                done.add(other["name"])
+                break
+        near.append((device["kind"], units))
+    logic = [(device["kind"], mos_units(device, False)) for device in rest
+             if not {device["d"], device["g"], device["s"]} & analog]
 
     rows = []
-    for items, kinds in ((plain, ("nmos", "pmos", "nmosHV", "pmosHV")), (matched, ("nmosHV", "pmosHV", "nmos", "pmos"))):
+    for items, kinds in ((logic, ("nmos", "pmos", "nmosHV", "pmosHV")),
+                         (matched + near, ("nmosHV", "pmosHV", "nmos", "pmos"))):
         for kind in kinds:
             row, length = [], 0.0
             for item_kind, units in items:
@@ -206,7 +290,7 @@ def build_rows(drawing, devices):
                 for unit in units:
                     shape = unit_geometry(drawing, unit)
                     size += max(shape["drain"], shape["gate"]) + UNIT_GAP
-                if row and length + size > ROW_LENGTH:
+                if row and length + size > length_limit:
                     rows.append((kind, row))
                     row, length = [], 0.0
                 row += units
@@ -324,9 +408,9 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
 
 
 # ROUTING
-def draw_channel(drawing, pins, y0, tracks):
+def draw_channel(drawing, pins, y0, tracks, order):
     """One Metal2 track a net from y0 up, a Metal3 strap from each pin. Returns the channel's top."""
-    nets = sorted({net for net, x, y in pins})
+    nets = sorted({net for net, x, y in pins}, key=order)
     for index, net in enumerate(nets):
         ty = y0 + index * TRACK_PITCH
         xs = [x for n, x, y in pins if n == net]
@@ -334,23 +418,47 @@ def draw_channel(drawing, pins, y0, tracks):
             if n == net:
                 drawing.box("Metal3", x - STRAP / 2, y, x + STRAP / 2, ty + (0.145 if ty > y else -0.145))
                 drawing.square("Via2", x, ty, VIA)
-        tracks.append([net, ty, min(xs), max(xs)])
+        tracks.append([net, ty, min(xs), max(xs), y0])
     return y0 + len(nets) * TRACK_PITCH
 
 
-def draw_tracks(drawing, tracks, ports, x0):
-    """Joins every net's tracks by a Metal3 trunk right of the rows; labels the ports."""
-    nets = sorted({track[0] for track in tracks})
+def draw_tracks(drawing, tracks, ports, x0, order, swap):
+    """Joins every net's tracks by a Metal3 trunk right of the rows; labels the ports. The analog nets'
+    trunks come first, each in its own column in channel order, and the others are packed where their
+    spans do not meet. A net and its mirror get trunks of one span and tracks of one length."""
+    nets = sorted({track[0] for track in tracks}, key=lambda net: (-order(net)[0], order(net)))
     joined = [net for net in nets if sum(track[0] == net for track in tracks) > 1]
-    trunk = {net: x0 + index * TRACK_PITCH for index, net in enumerate(joined)}
+    spans = {}
     for net in joined:
-        ys = [track[1] for track in tracks if track[0] == net]
-        drawing.box("Metal3", trunk[net] - STRAP / 2, min(ys) - 0.145, trunk[net] + STRAP / 2, max(ys) + 0.145)
-        for y in ys:
-            drawing.square("Via2", trunk[net], y, VIA)
-    labelled = set()
-    for net, y, left, right in tracks:
+        ys = [track[1] for track in tracks if track[0] in (net, swap(net))]
+        spans[net] = min(ys), max(ys)
+    columns, trunk = [], {}
+    for net in joined:
+        low, high = spans[net]
+        for index, column in enumerate(columns):
+            if order(net)[0] < 2 and all(high + 1.0 < other_low or low - 1.0 > other_high
+                                         for other_low, other_high in column):
+                column.append((low, high))
+                trunk[net] = x0 + index * TRUNK_PITCH
+                break
+        else:
+            columns.append([(low, high)] if order(net)[0] < 2 else [(-1e9, 1e9)])
+            trunk[net] = x0 + (len(columns) - 1) * TRUNK_PITCH
+    for net in joined:
+        low, high = spans[net]
+        drawing.box("Metal3", trunk[net] - STRAP / 2, low - 0.145, trunk[net] + STRAP / 2, high + 0.145)
+        for track in tracks:
+            if track[0] == net:
+                drawing.square("Via2", trunk[net], track[1], VIA)
+    ends = {}
+    for net, y, left, right, channel in tracks:
         right = max(right, trunk.get(net, right), left + 1.0)
+        for key in ((net, channel), (swap(net), channel)):
+            low, high = ends.get(key, (left, right))
+            ends[key] = min(low, left), max(high, right)
+    labelled = set()
+    for net, y, left, right, channel in tracks:
+        left, right = ends[(net, channel)]
         drawing.box("Metal2", left - 0.145, y - TRACK / 2, right + 0.145, y + TRACK / 2)
         if net in ports and net not in labelled:
             text = db.DText(net, db.DTrans(snap((left + right) / 2), snap(y)))
@@ -359,7 +467,7 @@ def draw_tracks(drawing, tracks, ports, x0):
     missing = [port for port in ports if port not in labelled]
     if missing:
         raise ValueError(f"ports with no device: {' '.join(missing)}")
-    return x0 + len(joined) * TRACK_PITCH
+    return x0 + len(columns) * TRUNK_PITCH
 
 
 def main(netlist, output):
@@ -370,24 +478,28 @@ def main(netlist, output):
     top = layout.create_cell("comparator")
     drawing = Drawing(layout, top)
 
+    order = net_order(devices)
+    caps, pattern, units = build_array(devices)
+    array_width = 0.0
+    if caps:
+        columns = max(len(row) for row in pattern) + 2
+        array_width = columns * (max(w for w, l in units.values()) + CAP_GAP_X) - CAP_GAP_X
+
     tracks, y, right = [], 0.0, 0.0
-    for kind, units in build_rows(drawing, devices):
+    for kind, row in build_rows(drawing, devices, max(ROW_LENGTH, array_width - 2.0)):
         pins = []
-        row_top, length = draw_row(drawing, kind, units, y, pins)
-        y = draw_channel(drawing, pins, row_top + 0.5, tracks) + 0.6
+        row_top, length = draw_row(drawing, kind, row, y, pins)
+        y = draw_channel(drawing, pins, row_top + 0.5, tracks, order) + 0.6
         right = max(right, length)
 
-    caps, pattern, units = build_array(devices)
     if caps:
         pins = []
-        rows = len(pattern) + 2
-        slot_h = max(l for w, l in units.values())
         channel_nets = len({caps[name][end] for row in pattern for name in row for end in ("top", "bottom")})
         array_top, array_right = draw_array(drawing, caps, pattern, units, 0.0,
                                             y + channel_nets * TRACK_PITCH + 1.0, pins)
-        draw_channel(drawing, pins, y, tracks)
+        draw_channel(drawing, pins, y, tracks, order)
         right = max(right, array_right)
-    draw_tracks(drawing, tracks, ports, right + 1.5)
+    draw_tracks(drawing, tracks, ports, right + 1.5, order, mirror(partners(devices)))
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
