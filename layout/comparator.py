@@ -22,8 +22,8 @@ CAP_PATTERN = [  # bottom row first, every pair centred on the array's middle
     ["XCr2n", "XCt2", "XCt1", "XCr1n"],
 ]
 
-# Rows no longer than the capacitor array, so that few channels lie between it and its devices
-ROW_LENGTH = 36.0
+# Half rows kept short, so that a channel holds few nets
+HALF_LENGTH = 20.0
 
 # DRAWING RULES IN USE (um)
 GRID = 0.005
@@ -107,8 +107,17 @@ class Drawing:
         self.layout, self.top = layout, top
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.variants = {}
+        self.origin, self.sign = 0.0, 1
+
+    def frame(self, origin, sign):
+        """Later x values count from origin, leftwards for sign -1, which mirrors what is drawn."""
+        self.origin, self.sign = origin, sign
+
+    def x(self, value):
+        return self.origin + self.sign * value
 
     def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = self.x(x1), self.x(x2)
         self.top.shapes(self.index[layer]).insert(
             db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
@@ -126,8 +135,11 @@ class Drawing:
         return self.variants[key]
 
     def pcell(self, name, x, y, **params):
-        cell = self.variant(name, **params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+        return self.place(self.variant(name, **params), x, y)
+
+    def place(self, cell, x, y):
+        mirror = db.DTrans.M90 if self.sign < 0 else db.DTrans.R0
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(mirror, snap(self.x(x)), snap(y))))
         return cell
 
     def shapes(self, cell, layer):
@@ -160,14 +172,6 @@ def mos_units(device, matched):
     if matched and count % 2 and half >= least and abs(half * 100 - round(half * 100)) < 1e-6:
         count, width = count * 2, half
     return [dict(device, w=snap(width)) for _ in range(count)]
-
-
-def interleave(first, second):
-    """ABBA order of two equal lists of units, or AB when each has one."""
-    order = []
-    for index, (a, b) in enumerate(zip(first, second)):
-        order += [a, b] if index % 2 == 0 else [b, a]
-    return order + first[len(second):] + second[len(first):]
 
 
 def unit_geometry(drawing, unit):
@@ -207,7 +211,7 @@ def partners(devices):
                 a, b = by_name[first][terminal], by_name[second][terminal]
                 if a != b and a not in partner and b not in partner:
                     partner[a], partner[b] = (a, 1), (a, 2)
-    nets = {net for device in devices for key, net in device.items() if key in ("d", "g", "s", "top", "bottom")}
+    nets = analog_nets(devices)
     for net in sorted(nets):
         if net.endswith("1") and net[:-1] + "2" in nets and net not in partner:
             partner[net], partner[net[:-1] + "2"] = (net, 1), (net, 2)
@@ -225,129 +229,158 @@ def mirror(partner):
 
 
 def net_order(devices):
-    """Sort key of the nets in a channel, bottom first: supplies, logic, then the analog nets of side 1,
-    those of neither side and those of side 2 in mirror order, so that every analog net has the
-    mirror of its partner's neighbours. The supplies' many straps then cross no track."""
+    """Sort key of the nets in a channel, bottom first: supplies, logic, analog. Straps cross only the
+    tracks below their own, so the supplies' many straps cross none and few cross an analog track.
+    A net and its partner lie next to each other, in opposite halves of the channel."""
     partner = partners(devices)
     supplies = {device["b"] for device in devices if "b" in device}
     analog = analog_nets(devices)
-    bases = sorted({base for base, side in partner.values()})
 
     def key(net):
-        if net in supplies:
-            return 0, 0, 0, net
-        if net not in analog and net not in partner:
-            return 1, 0, 0, net
+        group = 0 if net in supplies else 2 if net in analog or net in partner else 1
         base, side = partner.get(net, (net, 0))
-        if side == 0:
-            return 2, 1, 0, net
-        return 2, 2 * (side - 1), bases.index(base) * (3 - 2 * side), net
+        return group, base, side
     return key
 
 
-def build_rows(drawing, devices, length_limit):
-    """Rows from the bottom up: logic, then the matched pairs and their neighbours next to the capacitors."""
+def unit_length(drawing, units):
+    length = 0.0
+    for unit in units:
+        shape = unit_geometry(drawing, unit)
+        length += max(shape["drain"], shape["gate"]) + UNIT_GAP
+    return length
+
+
+def build_rows(drawing, devices, half_limit):
+    """Rows from the bottom up as (kind, left half, right half), each half listed from the middle out.
+    The logic fills both halves. Next to the capacitors the right half mirrors the left, every unit
+    there being drawn opposite the one that does its part on the other side."""
     mos = [device for device in devices if device["kind"] in ("nmos", "pmos", "nmosHV", "pmosHV")]
     by_name = {device["name"]: device for device in mos}
     analog = analog_nets(devices)
-    matched = []
+    swap = mirror(partners(devices))
+    items = []
     for first, second in PAIRS:
         if first in by_name and second in by_name:
             a, b = by_name[first], by_name[second]
             if a["kind"] != b["kind"]:
                 raise ValueError(f"{first} and {second} are not of one kind")
-            matched.append((a["kind"], interleave(mos_units(a, True), mos_units(b, True))))
+            units_a, units_b = mos_units(a, True), mos_units(b, True)
+            if len(units_a) == len(units_b):  # interdigitated across the middle: A B ... | ... B A
+                left = [units_a[0] if index % 2 == 0 else units_b[0] for index in range(len(units_a))]
+                right = [units_b[0] if index % 2 == 0 else units_a[0] for index in range(len(units_a))]
+            else:
+                left, right = units_a, units_b
+            items.append((a["kind"], left, right))
     paired = {name for pair in PAIRS for name in pair if all(member in by_name for member in pair)}
     rest = [device for device in mos if device["name"] not in paired]
-    swap = mirror(partners(devices))
-    near, done = [], set()
+    done, single = set(paired), []
     for device in rest:
         if device["name"] in done or not {device["d"], device["g"], device["s"]} & analog:
             continue
-        units = mos_units(device, False)
         done.add(device["name"])
-        for other in rest:  # the device that does the same on the other side goes beside it
+        for other in rest:  # the device that does the same on the other side
             if other["name"] not in done and other["kind"] == device["kind"] and \
                     (other["w"], other["l"]) == (device["w"], device["l"]) and \
-                    all(other[t] == swap(device[t]) for t in ("d", "g", "s")) and \
+                    all(other[t] == swap(device[t]) or not {other[t], device[t]} & analog
+                        for t in ("d", "g", "s")) and \
                     any(other[t] != device[t] for t in ("d", "g", "s")):
-                units += mos_units(other, False)
+                items.append((device["kind"], mos_units(device, False), mos_units(other, False)))
                 done.add(other["name"])
                 break
-        near.append((device["kind"], units))
-    logic = [(device["kind"], mos_units(device, False)) for device in rest
-             if not {device["d"], device["g"], device["s"]} & analog]
+        else:
+            single.append((device["kind"], mos_units(device, False), []))
+    logic = [device for device in mos if device["name"] not in done]
 
     rows = []
-    for items, kinds in ((logic, ("nmos", "pmos", "nmosHV", "pmosHV")),
-                         (matched + near, ("nmosHV", "pmosHV", "nmos", "pmos"))):
-        for kind in kinds:
-            row, length = [], 0.0
-            for item_kind, units in items:
-                if item_kind != kind:
-                    continue
-                size = 0.0
-                for unit in units:
-                    shape = unit_geometry(drawing, unit)
-                    size += max(shape["drain"], shape["gate"]) + UNIT_GAP
-                if row and length + size > length_limit:
-                    rows.append((kind, row))
-                    row, length = [], 0.0
-                row += units
-                length += size
-            if row:
-                rows.append((kind, row))
-    return rows
+    for kind in ("nmos", "pmos", "nmosHV", "pmosHV"):
+        halves, length = [[]], 0.0
+        for device in logic:
+            if device["kind"] != kind:
+                continue
+            units = mos_units(device, False)
+            size = unit_length(drawing, units)
+            if halves[-1] and length + size > half_limit:
+                halves.append([])
+                length = 0.0
+            halves[-1] += units
+            length += size
+        if halves[-1]:
+            halves.append([])
+        for index in range(0, len(halves) - 1, 2):
+            rows.append((kind, halves[index], halves[index + 1]))
+    for kind in ("nmosHV", "pmosHV", "nmos", "pmos"):
+        row = None
+        for item_kind, left, right in items + single:
+            if item_kind != kind:
+                continue
+            size = max(unit_length(drawing, left), unit_length(drawing, right))
+            if row is None or row[3] + size > half_limit:
+                row = [kind, [], [], 0.0]
+                rows.append(row)
+            row[1] += left
+            row[2] += right
+            row[3] += size
+    return [(kind, left, right) for kind, left, right, *rest in rows]
 
 
-def draw_row(drawing, kind, units, y0, pins):
-    """Draws one row from y0 up: tap, units, gate contacts. Returns the row's top."""
-    well = kind.startswith("pmos")
-    tap_height = 1.0 if well else 0.5
-    x = 0.6
-    placements = []
+def row_nets(kind, left, right):
+    return {unit[terminal] for unit in left + right for terminal in ("d", "g", "s", "b")}
+
+
+def draw_half(drawing, units, active_y, pins):
+    """Draws units outwards from the tap strap at 0 in the drawing's frame. Returns the length and top."""
+    u, top = 0.6, active_y
     for unit in units:
         shape = unit_geometry(drawing, unit)
-        placements.append((unit, shape, x))
-        x += max(shape["drain"], shape["gate"]) + UNIT_GAP
-    length = x
-
-    # tap along the row, strapped at its left end
-    tap = drawing.pcell("ntap1" if well else "ptap1", -0.3, y0, w=f"{snap(length + 0.3):.3f}u",
-                        l=f"{tap_height}u")
-    tap_net = units[0]["b"]
-    if any(unit["b"] != tap_net for unit in units):
-        raise ValueError(f"{kind} row: every body must be on {tap_net}")
-    drawing.stack(0.0, y0 + tap_height / 2, "Metal1")
-    pins.append((tap_net, 0.0, y0 + tap_height / 2))
-
-    active_y = y0 + tap_height + 0.7
-    top = active_y
-    for unit, shape, ux in placements:
-        drawing.top.insert(db.DCellInstArray(shape["cell"].cell_index(),
-                                             db.DTrans(snap(ux - shape["origin"]), snap(active_y))))
+        drawing.place(shape["cell"], u - shape["origin"], active_y)
         active_top = active_y + shape["active_top"]
 
         # source and drain landings on the first contact
         for offset, net in ((0.0, unit["s"]), (shape["drain"], unit["d"])):
-            drawing.stack(ux + offset, active_y + 0.15, "Metal1")
-            pins.append((net, ux + offset, active_y + 0.15))
+            drawing.stack(u + offset, active_y + 0.15, "Metal1")
+            pins.append((net, drawing.x(u + offset), active_y + 0.15))
 
         # gate contact above the active area, beside the drain for a short gate
-        left, right = ux + shape["finger"][0], ux + shape["finger"][1]
-        gx = ux + shape["gate"]
+        left, right = u + shape["finger"][0], u + shape["finger"][1]
+        gate = u + shape["gate"]
         drawing.box("GatPoly", left, active_top, right, active_top + 0.48)
-        drawing.box("GatPoly", min(left, gx - 0.15), active_top + 0.1, max(right, gx + 0.15), active_top + 0.48)
-        drawing.square("Cont", gx, active_top + 0.33, 0.16)
-        drawing.stack(gx, active_top + 0.33, "Metal1")
-        pins.append((unit["g"], gx, active_top + 0.33))
+        drawing.box("GatPoly", min(left, gate - 0.15), active_top + 0.1, max(right, gate + 0.15), active_top + 0.48)
+        drawing.square("Cont", gate, active_top + 0.33, 0.16)
+        drawing.stack(gate, active_top + 0.33, "Metal1")
+        pins.append((unit["g"], drawing.x(gate), active_top + 0.33))
         top = max(top, active_top + 0.6)
+        u += max(shape["drain"], shape["gate"]) + UNIT_GAP
+    return u, top
 
+
+def draw_row(drawing, kind, left, right, inner, y0, pins):
+    """Draws one row from y0 up: tap, both halves from +-inner outwards, gate contacts. Returns its top."""
+    well = kind.startswith("pmos")
+    tap_height = 1.0 if well else 0.5
+    body = {unit["b"] for unit in left + right}
+    if len(body) != 1:
+        raise ValueError(f"{kind} row: bodies on {' '.join(sorted(body))}")
+    body = body.pop()
+    active_y = y0 + tap_height + 0.7
+    extent, top = [0.0, 0.0], active_y
+    for index, (units, sign) in enumerate(((left, -1), (right, 1))):
+        drawing.frame(sign * inner, sign)
+        if units or index == 1 and not left:
+            drawing.stack(0.0, y0 + tap_height / 2, "Metal1")
+            pins.append((body, drawing.x(0.0), y0 + tap_height / 2))
+        extent[index], half_top = draw_half(drawing, units, active_y, pins)
+        top = max(top, half_top)
+    drawing.frame(0.0, 1)
+
+    # tap and wells across the whole row
+    x1, x2 = -inner - extent[0], inner + extent[1]
+    drawing.pcell("ntap1" if well else "ptap1", x1, y0, w=f"{snap(x2 - x1):.3f}u", l=f"{tap_height}u")
     if well:
-        drawing.box("NWell", -0.9, y0 - 0.5, length + 0.5, top + 0.1)
+        drawing.box("NWell", x1 - 0.6, y0 - 0.5, x2 + 0.6, top + 0.1)
     if kind.endswith("HV"):
-        drawing.box("ThickGateOx", -0.9, y0 - 0.5, length + 0.5, top + 0.1)
-    return top, length
+        drawing.box("ThickGateOx", x1 - 0.6, y0 - 0.5, x2 + 0.6, top + 0.1)
+    return top, x1, x2
 
 
 # CAPACITOR ARRAY
@@ -385,9 +418,12 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
             mx, my = snap(sx + (slot_w - w) / 2), snap(sy + (slot_h - l) / 2)
             drawing.pcell("cmim", mx, my, w=f"{w:.3f}u", l=f"{l:.3f}u")
             landing_y = sy - CAP_GAP_Y + 2.6
-            if name:
+            if name and sx + slot_w / 2 <= 0.0:
                 top_x = sx + CAP_MARGIN_X + 2 * (row - 1) * CAP_STRAP_PITCH
                 bottom_x = top_x + CAP_STRAP_PITCH
+            elif name:  # right of the middle, the mirror image
+                top_x = sx + slot_w - CAP_MARGIN_X - 2 * (row - 1) * CAP_STRAP_PITCH
+                bottom_x = top_x - CAP_STRAP_PITCH
             else:
                 top_x = sx + slot_w / 2
             # top plate down to a landing below the plates
@@ -408,12 +444,25 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
 
 
 # ROUTING
-def draw_channel(drawing, pins, y0, tracks, order):
+def channel_nets(nets, order, shield):
+    """Nets of a channel from the bottom up, with a shield track on each side of every analog track,
+    so that a net and its partner see the same neighbours."""
+    stack = []
+    for net in sorted(nets, key=order):
+        if order(net)[0] == 2:
+            stack += [shield, net]
+        else:
+            stack.append(net)
+    return stack + [shield] if stack and stack[-1] != shield and order(stack[-1])[0] == 2 else stack
+
+
+def draw_channel(drawing, pins, y0, tracks, order, shield):
     """One Metal2 track a net from y0 up, a Metal3 strap from each pin. Returns the channel's top."""
-    nets = sorted({net for net, x, y in pins}, key=order)
+    nets = channel_nets({net for net, x, y in pins}, order, shield)
+    every = [x for net, x, y in pins]
     for index, net in enumerate(nets):
         ty = y0 + index * TRACK_PITCH
-        xs = [x for n, x, y in pins if n == net]
+        xs = [x for n, x, y in pins if n == net] or every
         for n, x, y in pins:
             if n == net:
                 drawing.box("Metal3", x - STRAP / 2, y, x + STRAP / 2, ty + (0.145 if ty > y else -0.145))
@@ -422,43 +471,51 @@ def draw_channel(drawing, pins, y0, tracks, order):
     return y0 + len(nets) * TRACK_PITCH
 
 
-def draw_tracks(drawing, tracks, ports, x0, order, swap):
-    """Joins every net's tracks by a Metal3 trunk right of the rows; labels the ports. The analog nets'
-    trunks come first, each in its own column in channel order, and the others are packed where their
-    spans do not meet. A net and its mirror get trunks of one span and tracks of one length."""
-    nets = sorted({track[0] for track in tracks}, key=lambda net: (-order(net)[0], order(net)))
-    joined = [net for net in nets if sum(track[0] == net for track in tracks) > 1]
+def plan_trunks(channels, devices):
+    """Metal3 trunk x of each net that has tracks in more than one channel, in the gap between the
+    halves: the other nets packed in the middle where their spans do not meet, a side 1 net left of
+    them and its partner as far right."""
+    partner, order = partners(devices), net_order(devices)
     spans = {}
-    for net in joined:
-        ys = [track[1] for track in tracks if track[0] in (net, swap(net))]
-        spans[net] = min(ys), max(ys)
-    columns, trunk = [], {}
-    for net in joined:
+    for index, nets in enumerate(channels):
+        for net in nets:
+            low, high = spans.get(net, (index, index))
+            spans[net] = min(low, index), max(high, index)
+    joined = {net for net, (low, high) in spans.items() if high > low}
+    joined |= {net for net in spans for other in spans
+               if net in partner and other in partner and partner[net][0] == partner[other][0]
+               and other in joined}
+    columns, column_of = [], {}
+    for net in sorted((net for net in joined if net not in partner), key=order):
         low, high = spans[net]
         for index, column in enumerate(columns):
-            if order(net)[0] < 2 and all(high + 1.0 < other_low or low - 1.0 > other_high
-                                         for other_low, other_high in column):
+            if all(high < other_low or low > other_high for other_low, other_high in column):
                 column.append((low, high))
-                trunk[net] = x0 + index * TRUNK_PITCH
+                column_of[net] = index
                 break
         else:
-            columns.append([(low, high)] if order(net)[0] < 2 else [(-1e9, 1e9)])
-            trunk[net] = x0 + (len(columns) - 1) * TRUNK_PITCH
+            columns.append([(low, high)])
+            column_of[net] = len(columns) - 1
+    middle = (len(columns) - 1) / 2
+    trunk = {net: snap((index - middle) * TRUNK_PITCH) for net, index in column_of.items()}
+    bases = sorted({partner[net][0] for net in joined if net in partner})
     for net in joined:
-        low, high = spans[net]
-        drawing.box("Metal3", trunk[net] - STRAP / 2, low - 0.145, trunk[net] + STRAP / 2, high + 0.145)
-        for track in tracks:
-            if track[0] == net:
-                drawing.square("Via2", trunk[net], track[1], VIA)
-    ends = {}
-    for net, y, left, right, channel in tracks:
-        right = max(right, trunk.get(net, right), left + 1.0)
-        for key in ((net, channel), (swap(net), channel)):
-            low, high = ends.get(key, (left, right))
-            ends[key] = min(low, left), max(high, right)
+        if net in partner:
+            base, side = partner[net]
+            trunk[net] = snap((2 * side - 3) * (middle + 1 + bases.index(base)) * TRUNK_PITCH)
+    return trunk
+
+
+def draw_tracks(drawing, tracks, ports, trunk):
+    """Joins each net's tracks by its trunk and labels the ports."""
+    for net, x in trunk.items():
+        ys = [track[1] for track in tracks if track[0] == net]
+        drawing.box("Metal3", x - STRAP / 2, min(ys) - 0.145, x + STRAP / 2, max(ys) + 0.145)
+        for y in ys:
+            drawing.square("Via2", x, y, VIA)
     labelled = set()
     for net, y, left, right, channel in tracks:
-        left, right = ends[(net, channel)]
+        left, right = min(left, trunk.get(net, left)), max(right, trunk.get(net, right), left + 1.0)
         drawing.box("Metal2", left - 0.145, y - TRACK / 2, right + 0.145, y + TRACK / 2)
         if net in ports and net not in labelled:
             text = db.DText(net, db.DTrans(snap((left + right) / 2), snap(y)))
@@ -467,7 +524,6 @@ def draw_tracks(drawing, tracks, ports, x0, order, swap):
     missing = [port for port in ports if port not in labelled]
     if missing:
         raise ValueError(f"ports with no device: {' '.join(missing)}")
-    return x0 + len(columns) * TRUNK_PITCH
 
 
 def main(netlist, output):
@@ -480,26 +536,28 @@ def main(netlist, output):
 
     order = net_order(devices)
     caps, pattern, units = build_array(devices)
-    array_width = 0.0
+    rows = build_rows(drawing, devices, HALF_LENGTH)
+    channels = [row_nets(*row) for row in rows]
     if caps:
-        columns = max(len(row) for row in pattern) + 2
-        array_width = columns * (max(w for w, l in units.values()) + CAP_GAP_X) - CAP_GAP_X
+        channels.append({caps[name][end] for line in pattern for name in line for end in ("top", "bottom")})
+    shield = "VSS" if "VSS" in ports else sorted(device["b"] for device in devices if "b" in device)[0]
+    channels = [set(channel_nets(nets, order, shield)) for nets in channels]
+    trunk = plan_trunks(channels, devices)
+    inner = max([abs(x) for x in trunk.values()] + [0.0]) + 0.8
 
-    tracks, y, right = [], 0.0, 0.0
-    for kind, row in build_rows(drawing, devices, max(ROW_LENGTH, array_width - 2.0)):
+    tracks, y = [], 0.0
+    for kind, left, right in rows:
         pins = []
-        row_top, length = draw_row(drawing, kind, row, y, pins)
-        y = draw_channel(drawing, pins, row_top + 0.5, tracks, order) + 0.6
-        right = max(right, length)
-
+        row_top, x1, x2 = draw_row(drawing, kind, left, right, inner, y, pins)
+        y = draw_channel(drawing, pins, row_top + 0.5, tracks, order, shield) + 0.6
     if caps:
         pins = []
-        channel_nets = len({caps[name][end] for row in pattern for name in row for end in ("top", "bottom")})
-        array_top, array_right = draw_array(drawing, caps, pattern, units, 0.0,
-                                            y + channel_nets * TRACK_PITCH + 1.0, pins)
-        draw_channel(drawing, pins, y, tracks, order)
-        right = max(right, array_right)
-    draw_tracks(drawing, tracks, ports, right + 1.5, order, mirror(partners(devices)))
+        slot_w = max(w for w, l in units.values())
+        width = (max(len(line) for line in pattern) + 2) * (slot_w + CAP_GAP_X) - CAP_GAP_X
+        draw_array(drawing, caps, pattern, units, snap(-width / 2),
+                   y + len(channel_nets(channels[-1], order, shield)) * TRACK_PITCH + 1.0, pins)
+        draw_channel(drawing, pins, y, tracks, order, shield)
+    draw_tracks(drawing, tracks, ports, trunk)
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
