@@ -34,6 +34,7 @@ STRAP = 0.2
 TRACK = 0.2
 TRACK_PITCH = 0.6
 TRUNK_PITCH = 0.9        # wider, because a trunk runs past many rows
+SHIELD = True
 GATE_CLEAR = 0.46        # gate strap to a source or drain landing
 UNIT_GAP = 0.6           # last strap of a unit to the first of the next
 CAP_STRAP_PITCH = 0.6
@@ -444,21 +445,27 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
 
 
 # ROUTING
-def channel_nets(nets, order, shield):
-    """Nets of a channel from the bottom up, with a shield track on each side of every analog track,
-    so that a net and its partner see the same neighbours."""
+def channel_nets(nets, order, shield, turns):
+    """Nets of a channel from the bottom up. A net and its partner lie one above the other, in turn
+    from one of their channels to the next, so that on the whole they cross as many straps. Shields,
+    where asked for, go on each side of every analog track."""
+    def key(net):
+        group, base, side = order(net)
+        return group, base, -side if turns.get(base, 0) % 2 else side
     stack = []
-    for net in sorted(nets, key=order):
-        if order(net)[0] == 2:
+    for net in sorted(nets, key=key):
+        if order(net)[0] == 2 and shield:
             stack += [shield, net]
         else:
             stack.append(net)
-    return stack + [shield] if stack and stack[-1] != shield and order(stack[-1])[0] == 2 else stack
+    return stack + [shield] if shield and stack and order(stack[-1])[0] == 2 else stack
 
 
-def draw_channel(drawing, pins, y0, tracks, order, shield):
+def draw_channel(drawing, pins, y0, tracks, order, shield, turns):
     """One Metal2 track a net from y0 up, a Metal3 strap from each pin. Returns the channel's top."""
-    nets = channel_nets({net for net, x, y in pins}, order, shield)
+    nets = channel_nets({net for net, x, y in pins}, order, shield, turns)
+    for base in {order(net)[1] for net in nets if order(net)[2]}:
+        turns[base] = turns.get(base, 0) + 1
     every = [x for net, x, y in pins]
     for index, net in enumerate(nets):
         ty = y0 + index * TRACK_PITCH
@@ -540,23 +547,23 @@ def main(netlist, output):
     channels = [row_nets(*row) for row in rows]
     if caps:
         channels.append({caps[name][end] for line in pattern for name in line for end in ("top", "bottom")})
-    shield = "VSS" if "VSS" in ports else sorted(device["b"] for device in devices if "b" in device)[0]
-    channels = [set(channel_nets(nets, order, shield)) for nets in channels]
+    shield = SHIELD and ("VSS" if "VSS" in ports else sorted(device["b"] for device in devices if "b" in device)[0])
+    channels = [set(channel_nets(nets, order, shield, {})) for nets in channels]
     trunk = plan_trunks(channels, devices)
     inner = max([abs(x) for x in trunk.values()] + [0.0]) + 0.8
 
-    tracks, y = [], 0.0
+    tracks, y, turns = [], 0.0, {}
     for kind, left, right in rows:
         pins = []
         row_top, x1, x2 = draw_row(drawing, kind, left, right, inner, y, pins)
-        y = draw_channel(drawing, pins, row_top + 0.5, tracks, order, shield) + 0.6
+        y = draw_channel(drawing, pins, row_top + 0.5, tracks, order, shield, turns) + 0.6
     if caps:
         pins = []
         slot_w = max(w for w, l in units.values())
         width = (max(len(line) for line in pattern) + 2) * (slot_w + CAP_GAP_X) - CAP_GAP_X
         draw_array(drawing, caps, pattern, units, snap(-width / 2),
-                   y + len(channel_nets(channels[-1], order, shield)) * TRACK_PITCH + 1.0, pins)
-        draw_channel(drawing, pins, y, tracks, order, shield)
+                   y + len(channel_nets(channels[-1], order, shield, {})) * TRACK_PITCH + 1.0, pins)
+        draw_channel(drawing, pins, y, tracks, order, shield, turns)
     draw_tracks(drawing, tracks, ports, trunk)
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
