@@ -188,7 +188,8 @@ def unit_geometry(drawing, unit):
 
 
 def analog_nets(devices):
-    """Nets on the matched pairs' sources and drains and on the capacitors, without the supplies."""
+    """Nets on the matched pairs' sources and drains and on the capacitors, and the nets that these
+    drive through gates, without the supplies."""
     by_name = {device["name"]: device for device in devices}
     nets = set()
     for pair in PAIRS:
@@ -198,25 +199,73 @@ def analog_nets(devices):
     for device in devices:
         if device["kind"] == "cmim":
             nets |= {device["top"], device["bottom"]}
-    return nets - {device["b"] for device in devices if "b" in device}
+    supplies = {device["b"] for device in devices if "b" in device}
+    nets -= supplies
+    # and what those nets drive, such as the latch's load inverters
+    # and all that they drive through gates, such as the latch's set-reset stage
+    grown = True
+    while grown:
+        driven = {net for device in devices if device.get("g") in nets
+                  for net in (device["d"], device["s"])} - supplies
+        grown = not driven <= nets
+        nets |= driven
+    return nets
 
 
-def partners(devices):
+def partners(devices, extend=True):
     """Net of side 1 or 2 to (its side 1 name, side): nets that differ between the members of a pair,
-    and NAME1 with NAME2."""
+    NAME1 with NAME2, and then nets that differ between twins."""
     by_name = {device["name"]: device for device in devices}
+    members = [(by_name[first], by_name[second]) for first, second in PAIRS
+               if first in by_name and second in by_name]
+    # a net on the same terminal of both members of a pair belongs to neither side
+    shared = {a[terminal] for a, b in members for terminal in ("d", "g", "s") if a[terminal] == b[terminal]}
     partner = {}
-    for first, second in PAIRS:
-        if first in by_name and second in by_name:
-            for terminal in ("d", "g", "s"):
-                a, b = by_name[first][terminal], by_name[second][terminal]
-                if a != b and a not in partner and b not in partner:
-                    partner[a], partner[b] = (a, 1), (a, 2)
-    nets = analog_nets(devices)
+    for first, second in members:
+        for terminal in ("d", "g", "s"):
+            a, b = first[terminal], second[terminal]
+            if a != b and not {a, b} & shared and a not in partner and b not in partner:
+                partner[a], partner[b] = (a, 1), (a, 2)
+    nets = analog_nets(devices) - shared
     for net in sorted(nets):
         if net.endswith("1") and net[:-1] + "2" in nets and net not in partner:
             partner[net], partner[net[:-1] + "2"] = (net, 1), (net, 2)
+    while extend:
+        extend = False
+        for device, other in twins(devices, partner):
+            for terminal in ("d", "g", "s") if other else ():
+                a, b = device[terminal], other[terminal]
+                if a != b and not {a, b} & shared and a not in partner and b not in partner:
+                    partner[a], partner[b] = (a, 1), (a, 2)
+                    extend = True
     return partner
+
+
+def twins(devices, partner):
+    """Devices off the matched pairs but on their nets, each with the device that does its part on the
+    other side, or alone."""
+    analog = analog_nets(devices)
+    swap = mirror(partner)
+    paired = {name for name in sum(PAIRS, ())}
+    rest = [device for device in devices if device["kind"] in MOS.values() and device["name"] not in paired
+            and {device["d"], device["g"], device["s"]} & analog]
+    found, done = [], set()
+    for device in rest:
+        if device["name"] in done:
+            continue
+        done.add(device["name"])
+        for other in rest:
+            if other["name"] not in done and other["kind"] == device["kind"] and \
+                    (other["w"], other["l"]) == (device["w"], device["l"]) and \
+                    all(other[t] == swap(device[t]) or not {other[t], device[t]} & set(partner)
+                        for t in ("d", "g", "s")) and \
+                    any(other[t] == swap(device[t]) != device[t] for t in ("d", "g", "s")):
+                found.append((device, other))
+                done.add(other["name"])
+                break
+        else:
+            found.append((device, None))
+    return found
 
 
 def mirror(partner):
@@ -255,40 +304,24 @@ def unit_length(drawing, units):
 def build_rows(drawing, devices, half_limit):
     """Rows from the bottom up as (kind, left half, right half), each half listed from the middle out.
     The logic fills both halves. Next to the capacitors the right half mirrors the left, every unit
-    there being drawn opposite the one that does its part on the other side."""
+    there being drawn opposite the one that does its part on the other side, and a matched pair's
+    units are set A | B in one row and B | A in the next, a common centroid."""
     mos = [device for device in devices if device["kind"] in ("nmos", "pmos", "nmosHV", "pmosHV")]
     by_name = {device["name"]: device for device in mos}
-    analog = analog_nets(devices)
-    swap = mirror(partners(devices))
     items = []
     for first, second in PAIRS:
         if first in by_name and second in by_name:
             a, b = by_name[first], by_name[second]
             if a["kind"] != b["kind"]:
                 raise ValueError(f"{first} and {second} are not of one kind")
-            units_a, units_b = mos_units(a, True), mos_units(b, True)
-            if len(units_a) == len(units_b):  # interdigitated across the middle: A B ... | ... B A
-                left = [units_a[0] if index % 2 == 0 else units_b[0] for index in range(len(units_a))]
-                right = [units_b[0] if index % 2 == 0 else units_a[0] for index in range(len(units_a))]
-            else:
-                left, right = units_a, units_b
-            items.append((a["kind"], left, right))
+            items.append((a["kind"], mos_units(a, True), mos_units(b, True)))
     paired = {name for pair in PAIRS for name in pair if all(member in by_name for member in pair)}
-    rest = [device for device in mos if device["name"] not in paired]
     done, single = set(paired), []
-    for device in rest:
-        if device["name"] in done or not {device["d"], device["g"], device["s"]} & analog:
-            continue
+    for device, other in twins(devices, partners(devices)):
         done.add(device["name"])
-        for other in rest:  # the device that does the same on the other side
-            if other["name"] not in done and other["kind"] == device["kind"] and \
-                    (other["w"], other["l"]) == (device["w"], device["l"]) and \
-                    all(other[t] == swap(device[t]) or not {other[t], device[t]} & analog
-                        for t in ("d", "g", "s")) and \
-                    any(other[t] != device[t] for t in ("d", "g", "s")):
-                items.append((device["kind"], mos_units(device, False), mos_units(other, False)))
-                done.add(other["name"])
-                break
+        if other:
+            items.append((device["kind"], mos_units(device, False), mos_units(other, False)))
+            done.add(other["name"])
         else:
             single.append((device["kind"], mos_units(device, False), []))
     logic = [device for device in mos if device["name"] not in done]
@@ -311,18 +344,27 @@ def build_rows(drawing, devices, half_limit):
         for index in range(0, len(halves) - 1, 2):
             rows.append((kind, halves[index], halves[index + 1]))
     for kind in ("nmosHV", "pmosHV", "nmos", "pmos"):
-        row = None
-        for item_kind, left, right in items + single:
+        couple = None
+        for item_kind, first, second in items + single:
             if item_kind != kind:
                 continue
-            size = max(unit_length(drawing, left), unit_length(drawing, right))
-            if row is None or row[3] + size > half_limit:
-                row = [kind, [], [], 0.0]
-                rows.append(row)
-            row[1] += left
-            row[2] += right
-            row[3] += size
-    return [(kind, left, right) for kind, left, right, *rest in rows]
+            size = max(unit_length(drawing, first), unit_length(drawing, second))
+            if couple is None or min(row[3] for row in couple) + size / 2 > half_limit:
+                couple = [[kind, [], [], 0.0], [kind, [], [], 0.0]]
+                rows += couple
+            if len(first) == len(second) and len(first) > 1:  # A | B in one row, B | A in the next
+                half = len(first) // 2
+                for row, left, right in ((couple[0], first[half:], second[half:]),
+                                         (couple[1], second[:half], first[:half])):
+                    row[1] += left
+                    row[2] += right
+                    row[3] += max(unit_length(drawing, left), unit_length(drawing, right))
+            else:
+                row = min(couple, key=lambda row: row[3])
+                row[1] += first
+                row[2] += second
+                row[3] += size
+    return [(kind, left, right) for kind, left, right, *rest in rows if left or right]
 
 
 def row_nets(kind, left, right):
@@ -445,85 +487,120 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
 
 
 # ROUTING
-def channel_nets(nets, order, shield, turns):
-    """Nets of a channel from the bottom up. A net and its partner lie one above the other, in turn
-    from one of their channels to the next, so that on the whole they cross as many straps. Shields,
-    where asked for, go on each side of every analog track."""
-    def key(net):
-        group, base, side = order(net)
-        return group, base, -side if turns.get(base, 0) % 2 else side
-    stack = []
-    for net in sorted(nets, key=key):
-        if order(net)[0] == 2 and shield:
-            stack += [shield, net]
-        else:
-            stack.append(net)
-    return stack + [shield] if shield and stack and order(stack[-1])[0] == 2 else stack
+def channel_lines(pins, order, partner):
+    """Tracks of a channel from the bottom up, each a list of (net, half, x of its straps). A net of
+    either side is split at the middle, and its piece in each half shares a line with its partner's
+    piece in the other half, so that the two are mirror images."""
+    halves = {}
+    for net, x, y in pins:
+        half = "F" if net not in partner else "L" if x < 0 else "R"
+        halves.setdefault((net, half), []).append(x)
+    by_base = {}
+    for (net, half), xs in halves.items():
+        if half == "F":
+            by_base[(order(net), 0)] = [(net, half, xs)]
+    for (net, half), xs in halves.items():
+        if half != "F":
+            base, side = partner[net]
+            line = 0 if (side == 1) == (half == "L") else 1
+            by_base.setdefault((order(net)[:2] + (0,), 1 + line), []).append((net, half, xs))
+    return [by_base[key] for key in sorted(by_base)]
 
 
-def draw_channel(drawing, pins, y0, tracks, order, shield, turns):
-    """One Metal2 track a net from y0 up, a Metal3 strap from each pin. Returns the channel's top."""
-    nets = channel_nets({net for net, x, y in pins}, order, shield, turns)
-    for base in {order(net)[1] for net in nets if order(net)[2]}:
-        turns[base] = turns.get(base, 0) + 1
-    every = [x for net, x, y in pins]
-    for index, net in enumerate(nets):
-        ty = y0 + index * TRACK_PITCH
-        xs = [x for n, x, y in pins if n == net] or every
-        for n, x, y in pins:
-            if n == net:
-                drawing.box("Metal3", x - STRAP / 2, y, x + STRAP / 2, ty + (0.145 if ty > y else -0.145))
-                drawing.square("Via2", x, ty, VIA)
-        tracks.append([net, ty, min(xs), max(xs), y0])
-    return y0 + len(nets) * TRACK_PITCH
+def plan_trunks(channels, partner, link_index, keep_out):
+    """Trunk x for each (net, half) that reaches more than one line, and the links that join a net's
+    two halves. The nets of neither side are packed in the middle where their spans do not meet; a
+    base's four half-trunks lie outside them, each the mirror image of its partner's."""
+    spans, halves = {}, {}
+    for index, lines in enumerate(channels):
+        for line in lines:
+            for net, half, xs in line:
+                low, high = spans.get((net, half), (index, index))
+                spans[(net, half)] = min(low, index), max(high, index)
+                halves.setdefault(net, set()).add(half)
+    linked = sorted((net for net in halves if halves[net] == {"L", "R"}), key=lambda net: partner[net])
+    for net in linked:
+        for half in "LR":
+            low, high = spans[(net, half)]
+            spans[(net, half)] = min(low, link_index), max(high, link_index)
+    joined = [key for key, (low, high) in spans.items() if high > low]
 
-
-def plan_trunks(channels, devices):
-    """Metal3 trunk x of each net that has tracks in more than one channel, in the gap between the
-    halves: the other nets packed in the middle where their spans do not meet, a side 1 net left of
-    them and its partner as far right."""
-    partner, order = partners(devices), net_order(devices)
-    spans = {}
-    for index, nets in enumerate(channels):
-        for net in nets:
-            low, high = spans.get(net, (index, index))
-            spans[net] = min(low, index), max(high, index)
-    joined = {net for net, (low, high) in spans.items() if high > low}
-    joined |= {net for net in spans for other in spans
-               if net in partner and other in partner and partner[net][0] == partner[other][0]
-               and other in joined}
     columns, column_of = [], {}
-    for net in sorted((net for net in joined if net not in partner), key=order):
-        low, high = spans[net]
+    for key in sorted((key for key in joined if key[1] == "F"), key=lambda key: key[0]):
+        low, high = spans[key]
         for index, column in enumerate(columns):
             if all(high < other_low or low > other_high for other_low, other_high in column):
                 column.append((low, high))
-                column_of[net] = index
+                column_of[key] = index
                 break
         else:
             columns.append([(low, high)])
-            column_of[net] = len(columns) - 1
-    middle = (len(columns) - 1) / 2
-    trunk = {net: snap((index - middle) * TRUNK_PITCH) for net, index in column_of.items()}
-    bases = sorted({partner[net][0] for net in joined if net in partner})
-    for net in joined:
-        if net in partner:
+            column_of[key] = len(columns) - 1
+    # distances from the middle that keep clear of the capacitor straps, which come down through the gap
+    def clear(x):
+        return all(abs(x - other) > 0.6 for other in keep_out) and all(abs(-x - other) > 0.6 for other in keep_out)
+    free = (snap(index * TRUNK_PITCH / 2) for index in range(10000))
+    free = (x for x in free if clear(x))
+    distance = next(free)
+    slots = [distance] if distance == 0.0 else [-distance, distance]
+    while len(slots) < len(columns):
+        distance = next(free)
+        slots += [-distance, distance]
+    trunk = {key: slots[index] for key, index in column_of.items()}
+    bases = sorted({partner[net][0] for net, half in joined if half != "F"} | {partner[net][0] for net in linked})
+    reach = {base: (next(free), next(free)) for base in bases}
+    for (net, half) in joined:
+        if half != "F":
             base, side = partner[net]
-            trunk[net] = snap((2 * side - 3) * (middle + 1 + bases.index(base)) * TRUNK_PITCH)
-    return trunk
+            inner, outer = reach[base]
+            # L of side 1 and R of side 2 outside, the other two inside
+            distance = outer if (side == 1) == (half == "L") else inner
+            trunk[(net, half)] = (1 if half == "R" else -1) * distance
+    # side 1 links in base order and side 2 in reverse, so that each link has its partner's neighbours
+    nested = sorted((net for net in linked if partner[net][1] == 1), key=lambda net: partner[net]) + \
+        sorted((net for net in linked if partner[net][1] == 2), key=lambda net: partner[net], reverse=True)
+    links = [[(net, "F", [trunk[(net, "L")], trunk[(net, "R")]])] for net in nested]
+    return trunk, links
 
 
-def draw_tracks(drawing, tracks, ports, trunk):
-    """Joins each net's tracks by its trunk and labels the ports."""
-    for net, x in trunk.items():
-        ys = [track[1] for track in tracks if track[0] == net]
-        drawing.box("Metal3", x - STRAP / 2, min(ys) - 0.145, x + STRAP / 2, max(ys) + 0.145)
+def draw_channel(drawing, pins, lines, y0, trunk, tracks):
+    """One Metal2 line a track from y0 up, a Metal3 strap from each pin to its piece."""
+    line_of = {}
+    for index, line in enumerate(lines):
+        for net, half, xs in line:
+            for x in xs:
+                line_of[(net, x)] = index
+    for net, x, y in pins:
+        ty = y0 + line_of[(net, x)] * TRACK_PITCH
+        drawing.box("Metal3", x - STRAP / 2, y, x + STRAP / 2, ty + (0.145 if ty > y else -0.145))
+        drawing.square("Via2", x, ty, VIA)
+    for index, line in enumerate(lines):
+        y = y0 + index * TRACK_PITCH
+        for net, half, xs in line:
+            ends = xs + ([trunk[(net, half)]] if (net, half) in trunk else [])
+            left, right = min(ends), max(ends)
+            if right - left < 1.0:
+                left, right = (left, left + 1.0) if half != "L" else (right - 1.0, right)
+            drawing.box("Metal2", left - 0.145, y - TRACK / 2, right + 0.145, y + TRACK / 2)
+            tracks.append((net, half, y, left, right))
+    return y0 + len(lines) * TRACK_PITCH
+
+
+def draw_trunks(drawing, tracks, ports, trunk, swap):
+    """Joins each half-net's tracks by its trunk and labels the ports. A trunk runs as far as its
+    mirror image, whose link lies elsewhere."""
+    reach = {}
+    for (net, half), x in trunk.items():
+        reach[(net, half)] = [y for net_, half_, y, left, right in tracks
+                              if net_ == net and (half_ == half or half_ == "F" and left <= x <= right)]
+    for (net, half), x in trunk.items():
+        ys = reach[(net, half)]
+        image = reach.get((swap(net), {"L": "R", "R": "L"}.get(half, half)), ys)
+        drawing.box("Metal3", x - STRAP / 2, min(ys + image) - 0.145, x + STRAP / 2, max(ys + image) + 0.145)
         for y in ys:
             drawing.square("Via2", x, y, VIA)
     labelled = set()
-    for net, y, left, right, channel in tracks:
-        left, right = min(left, trunk.get(net, left)), max(right, trunk.get(net, right), left + 1.0)
-        drawing.box("Metal2", left - 0.145, y - TRACK / 2, right + 0.145, y + TRACK / 2)
+    for net, half, y, left, right in tracks:
         if net in ports and net not in labelled:
             text = db.DText(net, db.DTrans(snap((left + right) / 2), snap(y)))
             drawing.top.shapes(drawing.layout.layer(10, 25)).insert(text)
@@ -533,39 +610,58 @@ def draw_tracks(drawing, tracks, ports, trunk):
         raise ValueError(f"ports with no device: {' '.join(missing)}")
 
 
-def main(netlist, output):
-    ports, devices = read_netlist(netlist)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+def draw(layout, ports, devices, inner, plan):
+    """Places and routes everything; with no plan yet, only returns the channels' lines."""
     top = layout.create_cell("comparator")
     drawing = Drawing(layout, top)
-
-    order = net_order(devices)
+    order, partner = net_order(devices), partners(devices)
     caps, pattern, units = build_array(devices)
-    rows = build_rows(drawing, devices, HALF_LENGTH)
-    channels = [row_nets(*row) for row in rows]
-    if caps:
-        channels.append({caps[name][end] for line in pattern for name in line for end in ("top", "bottom")})
-    shield = SHIELD and ("VSS" if "VSS" in ports else sorted(device["b"] for device in devices if "b" in device)[0])
-    channels = [set(channel_nets(nets, order, shield, {})) for nets in channels]
-    trunk = plan_trunks(channels, devices)
-    inner = max([abs(x) for x in trunk.values()] + [0.0]) + 0.8
+    trunk, links = plan or ({}, [])
 
-    tracks, y, turns = [], 0.0, {}
-    for kind, left, right in rows:
+    channels, y, tracks, routes = [], 0.0, [], []
+    for kind, left, right in build_rows(drawing, devices, HALF_LENGTH):
         pins = []
         row_top, x1, x2 = draw_row(drawing, kind, left, right, inner, y, pins)
-        y = draw_channel(drawing, pins, row_top + 0.5, tracks, order, shield, turns) + 0.6
+        lines = channel_lines(pins, order, partner)
+        channels.append(lines)
+        routes.append((pins, lines, row_top + 0.5))
+        y = row_top + 0.5 + len(lines) * TRACK_PITCH + 0.6
+    routes.append(([], links, y + 1.0))
+    y += len(links) * TRACK_PITCH + 2.0
     if caps:
         pins = []
         slot_w = max(w for w, l in units.values())
         width = (max(len(line) for line in pattern) + 2) * (slot_w + CAP_GAP_X) - CAP_GAP_X
-        draw_array(drawing, caps, pattern, units, snap(-width / 2),
-                   y + len(channel_nets(channels[-1], order, shield, {})) * TRACK_PITCH + 1.0, pins)
-        draw_channel(drawing, pins, y, tracks, order, shield, turns)
-    draw_tracks(drawing, tracks, ports, trunk)
+        bound = 2 * len({caps[name][end] for line in pattern for name in line for end in ("top", "bottom")})
+        draw_array(drawing, caps, pattern, units, snap(-width / 2), y + bound * TRACK_PITCH + 1.0, pins)
+        lines = channel_lines(pins, order, partner)
+        channels.append(lines)
+        routes.append((pins, lines, y))
+    if plan is None:
+        rows = channels[:-1] if caps else channels
+        return rows + [[]] + channels[len(rows):], [x for net, x, y in pins] if caps else []
 
+    for pins, lines, y0 in routes:
+        draw_channel(drawing, pins, lines, y0, trunk, tracks)
+    draw_trunks(drawing, tracks, ports, trunk, mirror(partner))
+    return top
+
+
+def main(netlist, output):
+    ports, devices = read_netlist(netlist)
+
+    # first pass for the channels' lines, which do not depend on the gap between the halves
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    scratch.technology_name = "sg13g2"
+    channels, keep_out = draw(scratch, ports, devices, 0.0, None)
+    trunk, links = plan_trunks(channels, partners(devices), channels.index([]), keep_out)
+    inner = max([abs(x) for x in trunk.values()] + [0.0]) + 0.8
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    draw(layout, ports, devices, inner, (trunk, links))
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
 
