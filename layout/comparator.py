@@ -279,15 +279,16 @@ def mirror(partner):
 
 
 def net_order(devices):
-    """Sort key of the nets in a channel, bottom first: supplies, logic, analog. Straps cross only the
-    tracks below their own, so the supplies' many straps cross none and few cross an analog track.
-    A net and its partner lie next to each other, in opposite halves of the channel."""
+    """Sort key of the nets in a channel, bottom first: supplies, logic, the nets of either side, then
+    the analog nets of neither. Straps cross only the tracks below their own, so the supplies' many
+    straps cross none, and the few of an analog net that lies on one side only cross nothing in the
+    other half that its partner's would not."""
     partner = partners(devices)
     supplies = {device["b"] for device in devices if "b" in device}
     analog = analog_nets(devices)
 
     def key(net):
-        group = 0 if net in supplies else 2 if net in analog or net in partner else 1
+        group = 0 if net in supplies else 2 if net in partner else 3 if net in analog else 1
         base, side = partner.get(net, (net, 0))
         return group, base, side
     return key
@@ -504,7 +505,11 @@ def channel_lines(pins, order, partner):
             base, side = partner[net]
             line = 0 if (side == 1) == (half == "L") else 1
             by_base.setdefault((order(net)[:2] + (0,), 1 + line), []).append((net, half, xs))
-    return [by_base[key] for key in sorted(by_base)]
+    lines = [by_base[key] for key in sorted(by_base)]
+    groups = [key[0][0] for key in sorted(by_base)]
+    if 2 in groups and 3 in groups:  # a spare line keeps the last ones off the partners
+        lines.insert(groups.index(3), [])
+    return lines
 
 
 def plan_trunks(channels, partner, link_index, keep_out):
@@ -548,6 +553,7 @@ def plan_trunks(channels, partner, link_index, keep_out):
         slots += [-distance, distance]
     trunk = {key: slots[index] for key, index in column_of.items()}
     bases = sorted({partner[net][0] for net, half in joined if half != "F"} | {partner[net][0] for net in linked})
+    next(free)  # a spare column between the nets of neither side and the partners
     reach = {base: (next(free), next(free)) for base in bases}
     for (net, half) in joined:
         if half != "F":
