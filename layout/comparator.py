@@ -541,20 +541,31 @@ def plan_trunks(channels, partner, link_index, keep_out):
         else:
             columns.append([(low, high)])
             column_of[key] = len(columns) - 1
-    # distances from the middle that keep clear of the capacitor straps, which come down through the gap
-    def clear(x):
-        return all(abs(x - other) > 0.6 for other in keep_out) and all(abs(-x - other) > 0.6 for other in keep_out)
-    free = (snap(index * TRUNK_PITCH / 2) for index in range(10000))
-    free = (x for x in free if clear(x))
-    distance = next(free)
-    slots = [distance] if distance == 0.0 else [-distance, distance]
+    # Distances from the middle. A trunk that reaches the capacitors' channel keeps clear of their
+    # straps, which come down through the gap; the others take the nearest free distance.
+    top = len(channels) - 1
+    used = set()
+
+    def take(reaches_top):
+        for index in range(100000):
+            distance = snap(index * TRUNK_PITCH / 2)
+            if distance in used or reaches_top and not all(
+                    abs(sign * distance - other) > 0.6 for other in keep_out for sign in (1, -1)):
+                continue
+            used.add(distance)
+            return distance
+
+    slots = []
     while len(slots) < len(columns):
-        distance = next(free)
-        slots += [-distance, distance]
+        distance = take(any(high >= top for column in columns[len(slots):len(slots) + 2] for low, high in column))
+        slots += [distance] if distance == 0.0 else [-distance, distance]
     trunk = {key: slots[index] for key, index in column_of.items()}
     bases = sorted({partner[net][0] for net, half in joined if half != "F"} | {partner[net][0] for net in linked})
-    next(free)  # a spare column between the nets of neither side and the partners
-    reach = {base: (next(free), next(free)) for base in bases}
+    take(False)  # a spare column between the nets of neither side and the partners
+    reach = {}
+    for base in bases:
+        high = max(spans[key][1] for key in joined if key[1] != "F" and partner[key[0]][0] == base)
+        reach[base] = take(high >= top), take(high >= top)
     for (net, half) in joined:
         if half != "F":
             base, side = partner[net]
