@@ -1,6 +1,5 @@
 import os
 import re
-import sys
 
 import klayout.db as db
 
@@ -33,8 +32,7 @@ VIA = 0.19
 STRAP = 0.2
 TRACK = 0.2
 TRACK_PITCH = 0.6
-TRUNK_PITCH = 0.9        # wider, because a trunk runs past many rows
-SHIELD = True
+TRUNK_STEP = 0.45        # trunk positions from the middle
 GATE_CLEAR = 0.46        # gate strap to a source or drain landing
 UNIT_GAP = 0.6           # last strap of a unit to the first of the next
 CAP_STRAP_PITCH = 0.6
@@ -201,7 +199,6 @@ def analog_nets(devices):
             nets |= {device["top"], device["bottom"]}
     supplies = {device["b"] for device in devices if "b" in device}
     nets -= supplies
-    # and what those nets drive, such as the latch's load inverters
     # and all that they drive through gates, such as the latch's set-reset stage
     grown = True
     while grown:
@@ -440,6 +437,7 @@ def build_array(devices):
         while units:
             pattern.append(units[:width])
             units = units[width:]
+    pattern = [[name if name in caps else None for name in row] for row in pattern]
     units = {}
     for name, device in caps.items():
         columns, rows = CAP_SPLIT.get(name, (1, 1))
@@ -548,7 +546,7 @@ def plan_trunks(channels, partner, link_index, keep_out):
 
     def take(reaches_top):
         for index in range(100000):
-            distance = snap(index * TRUNK_PITCH / 2)
+            distance = snap(index * TRUNK_STEP)
             if distance in used or reaches_top and not all(
                     abs(sign * distance - other) > 0.6 for other in keep_out for sign in (1, -1)):
                 continue
@@ -649,7 +647,7 @@ def draw(layout, ports, devices, inner, plan):
         pins = []
         slot_w = max(w for w, l in units.values())
         width = (max(len(line) for line in pattern) + 2) * (slot_w + CAP_GAP_X) - CAP_GAP_X
-        bound = 2 * len({caps[name][end] for line in pattern for name in line for end in ("top", "bottom")})
+        bound = 2 * len({caps[name][end] for line in pattern for name in line if name for end in ("top", "bottom")})
         draw_array(drawing, caps, pattern, units, snap(-width / 2), y + bound * TRACK_PITCH + 1.0, pins)
         lines = channel_lines(pins, order, partner)
         channels.append(lines)
