@@ -19,6 +19,7 @@ Mirror tree and level shifter
 - **Zero-current lock of the follower loop.** Routing the PMOS follower's drain current into the cascode-bias diode latched the loop off. The cascode bias now has its own PMOS copy of the trimmed bias leg.
 - **Oscillation at slow.** The gate-bus follower loop had no compensation. An rppd in series with a cap_cmim from IDAC to VSS adds a zero below crossover, and the phase margin is 67 to 73°.
 - **IDAC at 1.8 V at slow.** An NMOS follower alone lifts IDAC by one VGS above the gate bus, which leaves the DAC no headroom. A PMOS follower in front cancels one VGS, and IDAC sits at 0.99 to 1.13 V.
+- **Down-step residue of 0.16 LSB at ss and 125 °C.** The crossed-corner run found the gate bus slewing down again on the 4x follower sink, where hot ss devices give the follower less gm, and SENSE then recovered through its own 0.3 µs pole. A 5x sink leaves at most 0.10 LSB at the locked and crossed corners, with 64 to 78° of phase margin.
 - **Down-step undershoot of 0.18 LSB at slow.** With 1000 µm² legs the gate bus slewed on a 3x follower sink. A 4x sink brings the residue to 0.08 LSB.
 - **Full-size root cost 15 to 20° of phase margin** through channel delay. The root is half size, with its width set for a 1:1 ratio.
 - **A cascoded bias leg makes CASC at VSS a stable state.** The bias leg is left without a cascode.
@@ -34,7 +35,10 @@ Comparator
 - **229 nA of parked leakage at fast.** At 125 °C a 0.13 µm thin-oxide PMOS leaks 15 nA/µm. The logic PMOS are 0.25 µm long and the drain switches smaller, which gives 73.5 nA.
 - **Hold glitch at R1.** A hold derived from the internal reset and precharge signals dropped for 0.6 ns in the non-overlap gap. Hold now comes from PH_RST or PH_PRE directly.
 - **Inner SENSE node at 1.342 V** at fast with SENSE at VDDA. The pass devices were reduced from 2/0.5 to 0.5/1 µm, which holds it at 1.278 V.
-- **Offset bench at 28 CPU-seconds a sample.** An outward-step search followed by bisection takes about 11 s.
+- **Offset of 3.6 mV sigma at ff and 125 °C.** The short thin-oxide reset, precharge and drain switches on the floating nodes leak 2 to 5 nA each when hot, exponentially in their V_T mismatch, and the difference of those charges over the amplify phase is an input offset (0.6 fC on C_T is about 1.6 mV). Longer thin-oxide NMOS leak more at this corner, not less. The twelve switches on floating nodes are now thick-oxide (0.5/0.45 µm NMOS, 0.5/0.4 µm PMOS), which leak about 40 times less and still switch in well under a phase at ss and -40 °C.
+- **Offset bench at 28 CPU-seconds a sample.** An outward-step search followed by bisection takes about 11 s. With the core in the bench for VCLAMP a decision cost about 2.5 s, so every decision of a sample is now made in one transient, stopped after each latch phase, with the phases' sub-nanosecond edges and twice the default truncation tolerance.
+- **Timestep too small at the latch edge on the VREF input.** VREF came through 1 kΩ with no capacitance. The offset and park benches give the pin 1 pF of pad capacitance.
+- **Operating point of core and comparator together at ss and -40 °C.** Gmin and source stepping fail on the pair, while each block alone converges, so the offset bench's operating point comes from ngspice's transient fallback (about 7 CPU-seconds). The comparator starts in reset, where every dynamic node is driven, and its SR latch is set by the first decision, so no state is left over from the fallback.
 
 Benches
 -------
