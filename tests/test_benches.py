@@ -125,3 +125,75 @@ def test_recycle_without_supply_flag_gives_no_figures(tmp_path):
     figures, log = run_deck("benches/recycle.sp", tmp_path, stand_in("dead"))
     assert "cleared" not in figures
     assert "done_us" not in figures
+
+
+# FIRST DECISION
+
+def first_target(threshold, offset=1.2):
+    """VREF that the deck sets from the stand-in's SENSE at code 64, and the code it ends on."""
+    scale = 1 + LINE * 0.6
+    held = UNIT * (FIXED + 64) * scale * 60e3
+    fixed = 85
+    vref = held / (fixed + 64) * (fixed + threshold + offset)
+    for code in range(128):
+        if UNIT * (FIXED + code + 0.5) * scale * 60e3 > vref:
+            return vref, code
+    return vref, 127
+
+
+@pytest.mark.parametrize("threshold", [64, 96])
+def test_first_decision_known_answer(threshold, tmp_path):
+    deck = (ROOT / "benches" / "first_decision.sp").read_text().replace(
+        "threshold=64", f"threshold={threshold}")
+    copy = tmp_path / "first_decision.sp"
+    copy.write_text(deck)
+    figures, log = run_deck(copy, tmp_path, stand_in("a"))
+    vref, code = first_target(threshold)
+    current = UNIT * (FIXED + code) * (1 + LINE * 0.6)
+    assert figures["held_code"] == 64, log
+    assert figures["vref_v"] == pytest.approx(vref, rel=1e-4)
+    assert figures["code"] == code
+    assert figures["sense_lsb"] == pytest.approx(abs(current - vref / 60e3) / (current / (85 + code)), rel=0.01)
+    assert figures["first_error_lsb"] < 0.01
+
+
+def test_first_decision_sees_unsettled_sense(tmp_path):
+    figures, log = run_deck("benches/first_decision.sp", tmp_path, stand_in("overshoot"))
+    # SENSE is 1% high at the first decision, 1.49 LSB of the deck's 149 units at code 64,
+    # so bit 6 is cleared and the search ends at 64 against a target of 65.2.
+    assert figures["first_error_lsb"] == pytest.approx(1.49, rel=0.01), log
+    assert figures["code"] == 64
+    assert figures["sense_lsb"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_first_decision_without_supply_flag_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/first_decision.sp", tmp_path, stand_in("dead"))
+    assert "sense_lsb" not in figures
+    assert "first_error_lsb" not in figures
+
+
+# SLOW RAMP
+
+def test_slow_ramp_known_answer(tmp_path):
+    stub = tmp_path / "stub_top_flag.spice"
+    stub.write_text((CASES / "stub_top_a.spice").read_text().replace("flag=2.2", "flag=2.45"))
+    figures, log = run_deck("benches/slow_ramp.sp", tmp_path, {TOP: stub})
+    # The flag rises at 2.45 V, 681.6 us into the ramp, and DONE 30 clocks later at 2.558 V.
+    # The code is then held up to 3.6 V.
+    assert figures["search_v"] == pytest.approx(2.558, abs=0.005), log
+    code = search(figures["search_v"])
+    assert figures["code"] == code
+    current = UNIT * (FIXED + code) * (1 + LINE * 0.9)
+    assert figures["sense_lsb"] == pytest.approx(abs(current - TARGET) / (current / (85 + code)), rel=0.01)
+
+
+def test_slow_ramp_flag_before_the_clock_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/slow_ramp.sp", tmp_path, stand_in("a"))
+    assert "CORE_OK rose before the clock started" in log
+    assert "sense_lsb" not in figures
+
+
+def test_slow_ramp_without_supply_flag_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/slow_ramp.sp", tmp_path, stand_in("dead"))
+    assert "sense_lsb" not in figures, log
+    assert "code" not in figures

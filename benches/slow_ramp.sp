@@ -1,0 +1,115 @@
+lavbiascal search on a slow VDDA ramp, whole circuit
+
+* INCLUDE
+.include $ROOT/circuits/lavbiascal.spice
+.include $ROOT/benches/sar_cosim.spice
+.include $ROOT/benches/sar_buffers.spice
+.model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/sar_cosim.vvp"]
+
+* PARAMETERS
+.param vref=0.6 rsense=60k
+* fixed units of the trim DAC, for the LSB at SENSE
+.param nfixed=85
+.param vtop=3.6 tramp=1m tstart=1u
+.param tclk=1u
+* The SAR is held in reset while CORE_OK is low and idles after DONE, and a clocked
+* millisecond costs about thirty times as much as an idle one. The clock therefore runs
+* from VDDA 2.25 V, under CORE_OK's lowest trip of 2.3 V, until 45 us after VDDA passes
+* its highest trip of 2.65 V, by when DONE must have risen.
+.param von=2.25 voff=2.65
+.param ton={tstart + tramp*von/vtop}
+.param tdelay={floor(ton/tclk)*tclk + tclk/2}
+.param clocks={ceil((tstart + tramp*voff/vtop + 45u - tdelay)/tclk)}
+.param tstop={tstart + tramp + 4u}
+.csparam tstart_c={tstart}
+.csparam tramp_c={tramp}
+.csparam tstop_c={tstop}
+.csparam ton_c={tdelay}
+
+* SUPPLIES
+Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vtop})
+Rdda vdda_src vdda 1
+Cdda vdda 0 100n
+Vddd vddd_src 0 pwl(0 0 {tstart/2} {vddd})
+Rddd vddd_src vddd 1
+Cddd vddd 0 100n
+
+* CONTROLS
+Vclk clk_src 0 pulse(0 {vddd} {tdelay} 5n 5n {tclk/2-5n} {tclk} {clocks})
+Rclk clk_src clk 100
+Ven en_src 0 pwl(0 0 {tstart/2} {vddd})
+Ren en_src en 1k
+Vrecal recal_src 0 0
+Rrecal recal_src recal 1k
+Vref vref_src 0 {vref}
+Rref vref_src vref 500
+
+* PARAMETER PROBES
+Vpar_target par_target 0 {vref/rsense}
+Vpar_fixed par_fixed 0 {nfixed}
+Vpar_rsense par_rsense 0 {rsense}
+
+* SENSE PIN
+Rsense sense 0 {rsense}
+Csense sense 0 5p
+
+* OUTPUTS AT 1.2 V
+Vout0 iout0 0 1.2
+Vout1 iout1 0 1.2
+Vout2 iout2 0 1.2
+Vout3 iout3 0 1.2
+
+* DUT
+Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok lavbiascal
+Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ half done ph_rst ph_pre ph_amp ph_lat vddd 0 sar_cosim
+
+.control
+set xtrtol=7
+let t_done = -1
+save v(done) v(sense) v(vdda) v(vddd_src) v(core_ok) v(par_target) v(par_fixed) v(par_rsense)
++ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 20n $&tstop_c 0 500n
+let threshold = vecmax(v(vddd_src)) / 2
+let t_end = tstart_c + tramp_c
+
+* CORE_OK BEFORE THE CLOCK
+meas tran ok_early max v(core_ok) from=0 to=$&ton_c
+meas tran t_done when v(done)=$&threshold rise=last
+meas tran done_end find v(done) at=$&t_end
+if ok_early > threshold
+  echo "CORE_OK rose before the clock started"
+else
+  if t_done > 0 and done_end > threshold
+    meas tran search_v find v(vdda) at=$&t_done
+    echo "search_v = $&search_v"
+
+    * TRIM WORD AT THE END OF THE RAMP
+    let code = 0
+    let weight = 64
+    foreach bit trim6 trim5 trim4 trim3 trim2 trim1 trim0
+      meas tran level find v($bit) at=$&t_end
+      if level > threshold
+        let code = code + weight
+      end
+      let weight = weight / 2
+    end
+    echo "code = $&code"
+
+    * SENSED CURRENT AT 3.6 V
+    let t_from = t_end + 1u
+    let t_to = t_end + 3u
+    meas tran v_sense avg v(sense) from=$&t_from to=$&t_to
+    let target = v(par_target)[0]
+    let sense_current = v_sense / v(par_rsense)[0]
+    let lsb = sense_current / (v(par_fixed)[0] + code)
+    let sense_lsb = abs(sense_current - target) / lsb
+    echo "sense_lsb = $&sense_lsb"
+  else
+    echo "DONE never rose, or fell before the end of the ramp"
+  end
+end
+.endc
+
+.end
