@@ -35,7 +35,7 @@ XLH 0 hold 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=9
 * so 2.65 V is used there.
 .control
 save i(vibias) v(vdda)
-tran 1u $&tstop_c uic
+tran 0.5u $&tstop_c uic
 let vcheck = 2.7
 if vdda_set < 2.75
   let vcheck = 2.65

@@ -12,10 +12,10 @@ lavbiascal search on a slow VDDA ramp, whole circuit
 .param nfixed=85
 .param vtop=3.6 tramp=1m tstart=1u
 .param tclk=1u
-* The SAR is held in reset while CORE_OK is low and idles after DONE, and a clocked
-* millisecond costs about thirty times as much as an idle one. The clock therefore runs
-* from VDDA 2.25 V, under CORE_OK's lowest trip of 2.3 V, until 45 us after VDDA passes
-* its highest trip of 2.65 V, by when DONE must have risen.
+* CORE_OK low resets the SAR and DONE parks it, and a clocked millisecond costs about thirty
+* times as much as an idle one. The clock therefore runs from VDDA 2.25 V, under CORE_OK's
+* lowest trip of 2.3 V, until 45 us after VDDA passes its highest trip of 2.65 V, by when
+* DONE must have risen. A last rise of CORE_OK before the clock starts gives no figure.
 .param von=2.25 voff=2.65
 .param ton={tstart + tramp*von/vtop}
 .param tdelay={floor(ton/tclk)*tclk + tclk/2}
@@ -68,19 +68,22 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 .control
 set xtrtol=7
 let t_done = -1
+let t_ok = -1
 save v(done) v(sense) v(vdda) v(vddd_src) v(core_ok) v(par_target) v(par_fixed) v(par_rsense)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n $&tstop_c 0 500n
 let threshold = vecmax(v(vddd_src)) / 2
 let t_end = tstart_c + tramp_c
 
-* CORE_OK BEFORE THE CLOCK
-meas tran ok_early max v(core_ok) from=0 to=$&ton_c
+* LAST RISE OF CORE_OK
+meas tran t_ok when v(core_ok)=$&threshold rise=last
 meas tran t_done when v(done)=$&threshold rise=last
 meas tran done_end find v(done) at=$&t_end
-if ok_early > threshold
-  echo "CORE_OK rose before the clock started"
+if t_ok < ton_c
+  echo "CORE_OK never rose, or last rose before the clock started"
 else
+  meas tran trip_v find v(vdda) at=$&t_ok
+  echo "trip_v = $&trip_v"
   if t_done > 0 and done_end > threshold
     meas tran search_v find v(vdda) at=$&t_done
     echo "search_v = $&search_v"

@@ -17,8 +17,8 @@ XRC sr rt VSS rppd w=1u l=20u b=9 m=1                           ; about 55 kOhm
 XMT rt VNC VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1             ; gate at two VGS, so VG-VT tracks VT
 
 * DAC GATE BUS
-* The DAC's 214 gate units on the core's own diode gave a 2 us pole after start-up, which
-* the first decision still saw. The bus has its own diode at four times the core current.
+* The DAC's 214 gate units get their own diode at four times the core current. On the core's
+* diode they made a 2 us pole that was still settling at the first decision after start-up.
 XND dn n1 VSS VSS sg13_hv_nmos w=10u l=2u ng=2 m=8              ; 4 x MN1
 XNDC VBP VNC dn VSS sg13_hv_nmos w=10u l=1u ng=2 m=8            ; holds dn against VDDA
 XPD sd VBP VDDA VDDA sg13_hv_pmos w=1u l=10u ng=1 m=48          ; 48 units at 4 x I, so the unit is I/12

@@ -180,7 +180,8 @@ def test_slow_ramp_known_answer(tmp_path):
     figures, log = run_deck("benches/slow_ramp.sp", tmp_path, {TOP: stub})
     # The flag rises at 2.45 V, 681.6 us into the ramp, and DONE 30 clocks later at 2.558 V.
     # The code is then held up to 3.6 V.
-    assert figures["search_v"] == pytest.approx(2.558, abs=0.005), log
+    assert figures["trip_v"] == pytest.approx(2.45, abs=0.005), log
+    assert figures["search_v"] == pytest.approx(2.558, abs=0.005)
     code = search(figures["search_v"])
     assert figures["code"] == code
     current = UNIT * (FIXED + code) * (1 + LINE * 0.9)
@@ -189,7 +190,7 @@ def test_slow_ramp_known_answer(tmp_path):
 
 def test_slow_ramp_flag_before_the_clock_gives_no_figures(tmp_path):
     figures, log = run_deck("benches/slow_ramp.sp", tmp_path, stand_in("a"))
-    assert "CORE_OK rose before the clock started" in log
+    assert "last rose before the clock started" in log
     assert "sense_lsb" not in figures
 
 
