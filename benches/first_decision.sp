@@ -77,7 +77,9 @@ let t_done = -1
 let t_amp = -1
 save v(done) v(sense) v(held) v(vref_src) v(vddd_src) v(par_fixed) v(par_rsense) v(par_sample) v(par_restart)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ph_amp)
-tran 20n $&tstop_c 0 100n
+* The first ramp runs without clock edges, and larger steps stop on a timestep too small at
+* CORE_OK's trip there, so the step stays at 20 ns.
+tran 20n $&tstop_c
 let threshold = vecmax(v(vddd_src)) / 2
 let fixed = v(par_fixed)[0]
 let t_sample = v(par_sample)[0]
