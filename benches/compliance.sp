@@ -12,17 +12,18 @@ lavbiascal output compliance at VDDA 2.7 V with the trim held, whole circuit
 .param tclk=1u
 
 * SUPPLIES
+* Every supply and EN start at 0 V, so the operating point is the unpowered circuit.
 Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} 2.7)
 Rdda vdda_src vdda 1
 Cdda vdda 0 100n
-Vddd vddd_src 0 {vddd}
+Vddd vddd_src 0 pwl(0 0 {tstart/2} {vddd})
 Rddd vddd_src vddd 1
 Cddd vddd 0 100n
 
 * CONTROLS
 Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 Rclk clk_src clk 100
-Ven en_src 0 {vddd}
+Ven en_src 0 pwl(0 0 {tstart/2} {vddd})
 Ren en_src en 1k
 Vrecal recal_src 0 0
 Rrecal recal_src recal 1k
@@ -56,7 +57,7 @@ save v(done) v(vddd_src) v(par_step) i(vout0) i(vout1) i(vout2) i(vout3)
 tran 20n 66u
 
 * LEVELS AFTER THE SEARCH
-let threshold = v(vddd_src)[0] / 2
+let threshold = vecmax(v(vddd_src)) / 2
 let t_step = v(par_step)[0]
 meas tran t_done when v(done)=$&threshold rise=1
 if t_done > 0 and t_done < t_step - 2u

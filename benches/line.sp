@@ -12,6 +12,7 @@ lavbiascal outputs against VDDA with the trim held, whole circuit
 .param tclk=1u
 
 * SUPPLIES
+* Every supply and EN start at 0 V, so the operating point is the unpowered circuit.
 * The search runs at 2.7 V. With the trim held, VDDA then steps to 3.6 V and
 * down to 2.45 V, just under the lowest rising trip of CORE_OK that the monitor
 * bench finds, where a search on a slow ramp can end.
@@ -19,14 +20,14 @@ Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} 2.7 {tstep} 2.7 {tstep+2u} 3.6
 + {tstep+24u} 3.6 {tstep+26u} 2.45)
 Rdda vdda_src vdda 1
 Cdda vdda 0 100n
-Vddd vddd_src 0 {vddd}
+Vddd vddd_src 0 pwl(0 0 {tstart/2} {vddd})
 Rddd vddd_src vddd 1
 Cddd vddd 0 100n
 
 * CONTROLS
 Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 Rclk clk_src clk 100
-Ven en_src 0 {vddd}
+Ven en_src 0 pwl(0 0 {tstart/2} {vddd})
 Ren en_src en 1k
 Vrecal recal_src 0 0
 Rrecal recal_src recal 1k
@@ -60,7 +61,7 @@ tran 20n 100u
 * WINDOWS AT 2.7, 3.6 AND 2.45 V
 * Each level is read from 18 us after its step, because the bias nodes take
 * about 4 us to settle from a 0.9 V step of VDDA.
-let threshold = v(vddd_src)[0] / 2
+let threshold = vecmax(v(vddd_src)) / 2
 let t_step = v(par_step)[0]
 meas tran t_done when v(done)=$&threshold rise=1
 if t_done > 0 and t_done < t_step - 4u

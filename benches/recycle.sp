@@ -12,19 +12,20 @@ lavbiascal search repeated after a loss of VDDA, whole circuit
 .param tclk=1u
 
 * SUPPLIES
+* Every supply and EN start at 0 V, so the operating point is the unpowered circuit.
 * VDDA is lost for 7 us after the first DONE while VDDD, CLK and EN stay up.
 Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd} {tdrop} {vdd} {tdrop+2u} 0
 + {trestart} 0 {trestart+tramp} {vdd})
 Rdda vdda_src vdda 1
 Cdda vdda 0 100n
-Vddd vddd_src 0 {vddd}
+Vddd vddd_src 0 pwl(0 0 {tstart/2} {vddd})
 Rddd vddd_src vddd 1
 Cddd vddd 0 100n
 
 * CONTROLS
 Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 Rclk clk_src clk 100
-Ven en_src 0 {vddd}
+Ven en_src 0 pwl(0 0 {tstart/2} {vddd})
 Ren en_src en 1k
 Vrecal recal_src 0 0
 Rrecal recal_src recal 1k
@@ -58,7 +59,7 @@ save v(done) v(vddd_src) v(par_cross) v(par_drop) v(trim6) v(trim5) v(trim4) v(t
 tran 20n 92u
 
 * FIRST SEARCH, LOSS AND SECOND SEARCH
-let threshold = v(vddd_src)[0] / 2
+let threshold = vecmax(v(vddd_src)) / 2
 let t_cross = v(par_cross)[0]
 let t_drop = v(par_drop)[0]
 meas tran t_first when v(done)=$&threshold rise=1
