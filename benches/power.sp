@@ -52,7 +52,9 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 .control
 let t_done = -1
 save v(done) v(core_ok) i(vdda) i(vddd) v(vddd_src) v(par_en)
-tran 20n 48u
+* XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
+set xtrtol=7
+tran 20n 48u 0 100n
 
 * SEARCH WINDOW
 let threshold = v(vddd_src)[0] / 2

@@ -56,7 +56,9 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 let t_first = -1
 let t_done = -1
 save v(done) v(vddd_src) v(par_cross) v(par_drop) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 92u
+* XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
+set xtrtol=7
+tran 20n 92u 0 100n
 
 * FIRST SEARCH, LOSS AND SECOND SEARCH
 let threshold = vecmax(v(vddd_src)) / 2

@@ -58,7 +58,9 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 let t_done = -1
 save v(done) v(par_target) v(par_on) v(par_off) v(par_vddd) i(vout0) i(vout1) i(vout2) i(vout3)
 + v(xdut.t_h6) v(xdut.t_h5) v(xdut.t_h4) v(xdut.t_h3) v(xdut.t_h2) v(xdut.t_h1) v(xdut.t_h0) v(xdut.half_h)
-tran 20n 68u
+* XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
+set xtrtol=7
+tran 20n 68u 0 100n
 
 let threshold = v(par_vddd)[0] / 2
 let t_on = v(par_on)[0]
