@@ -35,7 +35,8 @@ TRACK_PITCH = 0.6
 TRUNK_STEP = 0.45        # trunk positions from the middle
 GATE_CLEAR = 0.46        # gate strap to a source or drain landing
 UNIT_GAP = 0.6           # last strap of a unit to the first of the next
-CAP_STRAP_PITCH = 0.6
+CAP_STRAP_PITCH = 0.6     # least, straps of other nets in a column
+CAP_STRAP_MAX = 2.0
 CAP_GAP_X = 2.0          # TopMetal1 space 1.64 and Metal5 plates
 CAP_GAP_Y = 3.8          # holds the top-plate landing between two rows of plates
 CAP_MARGIN_X = 1.8       # first strap inside a slot, keeps TopMetal1 over its own MIM
@@ -187,7 +188,7 @@ def unit_geometry(drawing, unit):
 
 def analog_nets(devices):
     """Nets on the matched pairs' sources and drains and on the capacitors, and the nets that these
-    drive through gates, without the supplies."""
+    drive through one gate, without the supplies."""
     by_name = {device["name"]: device for device in devices}
     nets = set()
     for pair in PAIRS:
@@ -199,17 +200,12 @@ def analog_nets(devices):
             nets |= {device["top"], device["bottom"]}
     supplies = {device["b"] for device in devices if "b" in device}
     nets -= supplies
-    # and all that they drive through gates, such as the latch's set-reset stage
-    grown = True
-    while grown:
-        driven = {net for device in devices if device.get("g") in nets
-                  for net in (device["d"], device["s"])} - supplies
-        grown = not driven <= nets
-        nets |= driven
-    return nets
+    # and one stage that they drive through gates, the latch's output inverters
+    driven = {net for device in devices if device.get("g") in nets for net in (device["d"], device["s"])}
+    return nets | driven - supplies
 
 
-def partners(devices, extend=True):
+def partners(devices, extend=False):
     """Net of side 1 or 2 to (its side 1 name, side): nets that differ between the members of a pair,
     NAME1 with NAME2, and then nets that differ between twins."""
     by_name = {device["name"]: device for device in devices}
@@ -245,7 +241,7 @@ def twins(devices, partner):
     swap = mirror(partner)
     paired = {name for name in sum(PAIRS, ())}
     rest = [device for device in devices if device["kind"] in MOS.values() and device["name"] not in paired
-            and {device["d"], device["g"], device["s"]} & analog]
+            and {device["d"], device["s"]} & analog]
     found, done = [], set()
     for device in rest:
         if device["name"] in done:
@@ -312,7 +308,7 @@ def build_rows(drawing, devices, half_limit):
             a, b = by_name[first], by_name[second]
             if a["kind"] != b["kind"]:
                 raise ValueError(f"{first} and {second} are not of one kind")
-            items.append((a["kind"], mos_units(a, True), mos_units(b, True)))
+            items.append((a["kind"], mos_units(a, False), mos_units(b, False)))
     paired = {name for pair in PAIRS for name in pair if all(member in by_name for member in pair)}
     done, single = set(paired), []
     for device, other in twins(devices, partners(devices)):
@@ -321,7 +317,10 @@ def build_rows(drawing, devices, half_limit):
             items.append((device["kind"], mos_units(device, False), mos_units(other, False)))
             done.add(other["name"])
         else:
-            single.append((device["kind"], mos_units(device, False), []))
+            # a device with no twin is halved across the middle, so that both sides see it alike
+            units = mos_units(device, True)
+            count = len(units) // 2
+            single.append((device["kind"], units[:len(units) - count], units[len(units) - count:]))
     logic = [device for device in mos if device["name"] not in done]
 
     rows = []
@@ -418,9 +417,9 @@ def draw_row(drawing, kind, left, right, inner, y0, pins):
     x1, x2 = -inner - extent[0], inner + extent[1]
     drawing.pcell("ntap1" if well else "ptap1", x1, y0, w=f"{snap(x2 - x1):.3f}u", l=f"{tap_height}u")
     if well:
-        drawing.box("NWell", x1 - 0.6, y0 - 0.5, x2 + 0.6, top + 0.1)
+        drawing.box("NWell", x1 - 0.7, y0 - 0.7, x2 + 0.7, top + 0.1)  # 0.62 around a thick-oxide tap
     if kind.endswith("HV"):
-        drawing.box("ThickGateOx", x1 - 0.6, y0 - 0.5, x2 + 0.6, top + 0.1)
+        drawing.box("ThickGateOx", x1 - 0.7, y0 - 0.7, x2 + 0.7, top + 0.1)
     return top, x1, x2
 
 
@@ -445,12 +444,31 @@ def build_array(devices):
     return caps, pattern, units
 
 
-def draw_array(drawing, caps, pattern, units, x0, y0, pins):
+def strap_columns(caps, pattern, order, swap):
+    """Strap position of each net in each column of the array, counted from the column's outer edge.
+    A net takes one position in a column, so that its units there share one strap, and a column of
+    the right half mirrors its partner column of the left."""
+    middle = max(len(row) for row in pattern) / 2
+    places = {}
+    for column in range(max(len(row) for row in pattern)):
+        right = column + 0.5 > middle
+        nets = {caps[name][end] for row in pattern if column < len(row) and row[column]
+                for name in (row[column],) for end in ("top", "bottom")}
+        ranked = sorted(nets, key=lambda net: order(swap(net) if right else net))
+        places[column] = {net: index for index, net in enumerate(ranked)}
+    return places
+
+
+def draw_array(drawing, caps, pattern, units, x0, y0, pins, places):
     """Draws the array with a ring of dummies; strap pins hang below it. Returns its top and right."""
     slot_w = max(w for w, l in units.values())
     slot_h = max(l for w, l in units.values())
     pitch_x, pitch_y = slot_w + CAP_GAP_X, slot_h + CAP_GAP_Y
     rows, columns = len(pattern) + 2, max(len(row) for row in pattern) + 2
+    crowd = max(len(nets) for nets in places.values())
+    step = min(CAP_STRAP_MAX, (slot_w - 2 * CAP_MARGIN_X) / max(crowd - 1, 1))
+    if step < CAP_STRAP_PITCH:
+        raise ValueError(f"{crowd} nets do not fit the straps of a {slot_w} um column")
     for row in range(rows):
         for column in range(columns):
             sx, sy = x0 + column * pitch_x, y0 + row * pitch_y
@@ -460,12 +478,14 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
             mx, my = snap(sx + (slot_w - w) / 2), snap(sy + (slot_h - l) / 2)
             drawing.pcell("cmim", mx, my, w=f"{w:.3f}u", l=f"{l:.3f}u")
             landing_y = sy - CAP_GAP_Y + 2.6
-            if name and sx + slot_w / 2 <= 0.0:
-                top_x = sx + CAP_MARGIN_X + 2 * (row - 1) * CAP_STRAP_PITCH
-                bottom_x = top_x + CAP_STRAP_PITCH
-            elif name:  # right of the middle, the mirror image
-                top_x = sx + slot_w - CAP_MARGIN_X - 2 * (row - 1) * CAP_STRAP_PITCH
-                bottom_x = top_x - CAP_STRAP_PITCH
+            if name:
+                place = places[column - 1]
+                top, bottom = place[caps[name]["top"]] * step, place[caps[name]["bottom"]] * step
+                if sx + slot_w / 2 <= 0.0:
+                    top_x, bottom_x = sx + CAP_MARGIN_X + top, sx + CAP_MARGIN_X + bottom
+                else:  # right of the middle, the mirror image
+                    top_x, bottom_x = sx + slot_w - CAP_MARGIN_X - top, sx + slot_w - CAP_MARGIN_X - bottom
+                top_x, bottom_x = snap(top_x), snap(bottom_x)
             else:
                 top_x = sx + slot_w / 2
             # top plate down to a landing below the plates
@@ -575,6 +595,8 @@ def plan_trunks(channels, partner, link_index, keep_out):
     nested = sorted((net for net in linked if partner[net][1] == 1), key=lambda net: partner[net]) + \
         sorted((net for net in linked if partner[net][1] == 2), key=lambda net: partner[net], reverse=True)
     links = [[(net, "F", [trunk[(net, "L")], trunk[(net, "R")]])] for net in nested]
+    if links:  # the innermost two are partners
+        links.insert(len(links) // 2, [])
     return trunk, links
 
 
@@ -648,7 +670,8 @@ def draw(layout, ports, devices, inner, plan):
         slot_w = max(w for w, l in units.values())
         width = (max(len(line) for line in pattern) + 2) * (slot_w + CAP_GAP_X) - CAP_GAP_X
         bound = 2 * len({caps[name][end] for line in pattern for name in line if name for end in ("top", "bottom")})
-        draw_array(drawing, caps, pattern, units, snap(-width / 2), y + bound * TRACK_PITCH + 1.0, pins)
+        places = strap_columns(caps, pattern, order, mirror(partner))
+        draw_array(drawing, caps, pattern, units, snap(-width / 2), y + bound * TRACK_PITCH + 1.0, pins, places)
         lines = channel_lines(pins, order, partner)
         channels.append(lines)
         routes.append((pins, lines, y))
