@@ -298,8 +298,8 @@ def unit_length(drawing, units):
 def build_rows(drawing, devices, half_limit):
     """Rows from the bottom up as (kind, left half, right half), each half listed from the middle out.
     The logic fills both halves. Next to the capacitors the right half mirrors the left, every unit
-    there being drawn opposite the one that does its part on the other side, and a matched pair's
-    units are set A | B in one row and B | A in the next, a common centroid."""
+    there being drawn opposite the one that does its part on the other side, so that a matched pair
+    sits A | B across the middle and each side's nets stay in their own half."""
     mos = [device for device in devices if device["kind"] in ("nmos", "pmos", "nmosHV", "pmosHV")]
     by_name = {device["name"]: device for device in mos}
     items = []
@@ -341,26 +341,17 @@ def build_rows(drawing, devices, half_limit):
         for index in range(0, len(halves) - 1, 2):
             rows.append((kind, halves[index], halves[index + 1]))
     for kind in ("nmosHV", "pmosHV", "nmos", "pmos"):
-        couple = None
+        row = None
         for item_kind, first, second in items + single:
             if item_kind != kind:
                 continue
             size = max(unit_length(drawing, first), unit_length(drawing, second))
-            if couple is None or min(row[3] for row in couple) + size / 2 > half_limit:
-                couple = [[kind, [], [], 0.0], [kind, [], [], 0.0]]
-                rows += couple
-            if len(first) == len(second) and len(first) > 1:  # A | B in one row, B | A in the next
-                half = len(first) // 2
-                for row, left, right in ((couple[0], first[half:], second[half:]),
-                                         (couple[1], second[:half], first[:half])):
-                    row[1] += left
-                    row[2] += right
-                    row[3] += max(unit_length(drawing, left), unit_length(drawing, right))
-            else:
-                row = min(couple, key=lambda row: row[3])
-                row[1] += first
-                row[2] += second
-                row[3] += size
+            if row is None or row[3] + size > half_limit:
+                row = [kind, [], [], 0.0]
+                rows.append(row)
+            row[1] += first
+            row[2] += second
+            row[3] += size
     return [(kind, left, right) for kind, left, right, *rest in rows if left or right]
 
 
@@ -444,17 +435,22 @@ def build_array(devices):
     return caps, pattern, units
 
 
-def strap_columns(caps, pattern, order, swap):
+def strap_columns(caps, pattern, partner, swap):
     """Strap position of each net in each column of the array, counted from the column's outer edge.
     A net takes one position in a column, so that its units there share one strap, and a column of
-    the right half mirrors its partner column of the left."""
+    the right half mirrors its partner column of the left. Side 1 comes before side 2, which keeps
+    partners apart."""
+    def side(net):
+        base, number = partner.get(net, (net, 0))
+        return number, base
+
     middle = max(len(row) for row in pattern) / 2
     places = {}
     for column in range(max(len(row) for row in pattern)):
         right = column + 0.5 > middle
         nets = {caps[name][end] for row in pattern if column < len(row) and row[column]
                 for name in (row[column],) for end in ("top", "bottom")}
-        ranked = sorted(nets, key=lambda net: order(swap(net) if right else net))
+        ranked = sorted(nets, key=lambda net: side(swap(net) if right else net))
         places[column] = {net: index for index, net in enumerate(ranked)}
     return places
 
@@ -670,7 +666,7 @@ def draw(layout, ports, devices, inner, plan):
         slot_w = max(w for w, l in units.values())
         width = (max(len(line) for line in pattern) + 2) * (slot_w + CAP_GAP_X) - CAP_GAP_X
         bound = 2 * len({caps[name][end] for line in pattern for name in line if name for end in ("top", "bottom")})
-        places = strap_columns(caps, pattern, order, mirror(partner))
+        places = strap_columns(caps, pattern, partner, mirror(partner))
         draw_array(drawing, caps, pattern, units, snap(-width / 2), y + bound * TRACK_PITCH + 1.0, pins, places)
         lines = channel_lines(pins, order, partner)
         channels.append(lines)
