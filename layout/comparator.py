@@ -163,13 +163,13 @@ class Drawing:
 
 
 # TRANSISTOR ROWS
-def mos_units(device, matched):
-    """Splits a device into single-finger units; a matched device of one finger is halved when it can be."""
+def mos_units(device, halve):
+    """Splits a device into single-finger units, and halves a device of one finger when asked and able."""
     count = device["ng"] * device["m"]
     width = device["w"] / device["ng"]
     least = 0.3 if device["kind"].endswith("HV") else 0.15
     half = width / 2
-    if matched and count % 2 and half >= least and abs(half * 100 - round(half * 100)) < 1e-6:
+    if halve and count % 2 and half >= least and abs(half * 100 - round(half * 100)) < 1e-6:
         count, width = count * 2, half
     return [dict(device, w=snap(width)) for _ in range(count)]
 
@@ -205,9 +205,10 @@ def analog_nets(devices):
     return nets | driven - supplies
 
 
-def partners(devices, extend=False):
+def partners(devices):
     """Net of side 1 or 2 to (its side 1 name, side): nets that differ between the members of a pair,
-    NAME1 with NAME2, and then nets that differ between twins."""
+    and NAME1 with NAME2. The set and reset lines of the latch belong to neither side, because the
+    set-reset stage sits in the logic rows, which are not mirrored."""
     by_name = {device["name"]: device for device in devices}
     members = [(by_name[first], by_name[second]) for first, second in PAIRS
                if first in by_name and second in by_name]
@@ -223,20 +224,12 @@ def partners(devices, extend=False):
     for net in sorted(nets):
         if net.endswith("1") and net[:-1] + "2" in nets and net not in partner:
             partner[net], partner[net[:-1] + "2"] = (net, 1), (net, 2)
-    while extend:
-        extend = False
-        for device, other in twins(devices, partner):
-            for terminal in ("d", "g", "s") if other else ():
-                a, b = device[terminal], other[terminal]
-                if a != b and not {a, b} & shared and a not in partner and b not in partner:
-                    partner[a], partner[b] = (a, 1), (a, 2)
-                    extend = True
     return partner
 
 
 def twins(devices, partner):
-    """Devices off the matched pairs but on their nets, each with the device that does its part on the
-    other side, or alone."""
+    """Devices off the matched pairs with a source or drain on their nets, each with the device that
+    does its part on the other side, or alone."""
     analog = analog_nets(devices)
     swap = mirror(partner)
     paired = {name for name in sum(PAIRS, ())}

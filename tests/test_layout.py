@@ -17,6 +17,21 @@ for shape in layout.cell("comparator").shapes(layout.layer(10, 25)).each():
 """
 
 
+ROWS = """import klayout.db as db
+namespace = {"__name__": "layout"}
+exec(open(source).read(), namespace)
+ports, devices = namespace["read_netlist"](netlist)
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+drawing = namespace["Drawing"](layout, layout.create_cell("rows"))
+for kind, left, right in namespace["build_rows"](drawing, devices, namespace["HALF_LENGTH"]):
+    print("row", ",".join(unit["name"] for unit in left), ",".join(unit["name"] for unit in right))
+"""
+PAIRS = [("XMpass_p", "XMpass_n"), ("XMxh_n", "XMyh_n"), ("XMxa_p", "XMya_p"), ("XMn1", "XMn2"),
+         ("XMp1", "XMp2"), ("XMl1", "XMl2"), ("XMl3", "XMl4"), ("XMl5", "XMl6"), ("XMra", "XMrc"),
+         ("XMni1", "XMni2"), ("XMo1", "XMo2")]
+
+
 def klayout(script, **values):
     kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
     if not kit.is_dir():
@@ -50,3 +65,35 @@ def test_element_without_pcell_fails(line, tmp_path):
     done = draw(netlist, tmp_path / "comparator.gds")
     assert done.returncode != 0
     assert not (tmp_path / "comparator.gds").exists()
+
+
+def rows_of(netlist, tmp_path):
+    script = tmp_path / "rows.py"
+    script.write_text(ROWS)
+    done = klayout(script, source=ROOT / "layout" / "comparator.py", netlist=netlist)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [line.split(" ")[1:] for line in done.stdout.splitlines() if line.startswith("row ")]
+    assert rows, done.stdout + done.stderr
+    return [(left.split(",") if left else [], right.split(",") if right else []) for left, right in rows]
+
+
+def test_matched_pairs_sit_opposite(tmp_path):
+    rows = rows_of(ROOT / "circuits" / "comparator.spice", tmp_path)
+    for first, second in PAIRS:
+        places = [(index, position) for index, (left, right) in enumerate(rows)
+                  for position, name in enumerate(left) if name == first]
+        mirrored = [(index, position) for index, (left, right) in enumerate(rows)
+                    for position, name in enumerate(right) if name == second]
+        assert places and places == mirrored, (first, second)
+
+
+def test_pair_of_two_kinds_fails(tmp_path):
+    text = (ROOT / "circuits" / "comparator.spice").read_text().replace(
+        "XMn2 ni2 y d VSS sg13_lv_nmos", "XMn2 ni2 y d VSS sg13_hv_nmos")
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(text)
+    script = tmp_path / "rows.py"
+    script.write_text(ROWS)
+    done = klayout(script, source=ROOT / "layout" / "comparator.py", netlist=netlist)
+    assert done.returncode != 0 or "not of one kind" in done.stdout + done.stderr
+    assert "row " not in done.stdout
