@@ -622,9 +622,14 @@ def draw_trunks(drawing, tracks, ports, trunk, swap):
     for (net, half), x in trunk.items():
         ys = reach[(net, half)]
         image = reach.get((swap(net), {"L": "R", "R": "L"}.get(half, half)), ys)
-        drawing.box("Metal3", x - STRAP / 2, min(ys + image) - 0.145, x + STRAP / 2, max(ys + image) + 0.145)
+        # every other trunk on Metal4, so that trunks on one metal are two steps apart
+        metal = "Metal4" if round(abs(x) / TRUNK_STEP) % 2 else "Metal3"
+        drawing.box(metal, x - STRAP / 2, min(ys + image) - 0.145, x + STRAP / 2, max(ys + image) + 0.145)
         for y in ys:
             drawing.square("Via2", x, y, VIA)
+            if metal == "Metal4":
+                drawing.box("Metal3", x - STRAP / 2, y - 0.36, x + STRAP / 2, y + 0.36)
+                drawing.square("Via3", x, y, VIA)
     labelled = set()
     for net, half, y, left, right in tracks:
         if net in ports and net not in labelled:
