@@ -37,6 +37,8 @@ GATE_CLEAR = 0.46        # gate strap to a source or drain landing
 UNIT_GAP = 0.6           # last strap of a unit to the first of the next
 CAP_STRAP_PITCH = 0.6     # least, straps of other nets in a column
 CAP_STRAP_MAX = 2.0
+TWIST = 0.2              # Metal3 step of side 1 across the middle
+BRIDGE = (0.8, 1.4)      # Metal4 bridges of side 2, staggered between neighbouring bases
 CAP_GAP_X = 2.0          # TopMetal1 space 1.64 and Metal5 plates
 CAP_GAP_Y = 3.8          # holds the top-plate landing between two rows of plates
 CAP_MARGIN_X = 1.8       # first strap inside a slot, keeps TopMetal1 over its own MIM
@@ -530,7 +532,9 @@ def plan_trunks(channels, partner, link_index, keep_out):
                 low, high = spans.get((net, half), (index, index))
                 spans[(net, half)] = min(low, index), max(high, index)
                 halves.setdefault(net, set()).add(half)
-    linked = sorted((net for net in halves if halves[net] == {"L", "R"}), key=lambda net: partner[net])
+    crossed = {net for first in twisted(channels[-1], partner) for net in (first, mirror(partner)(first))}
+    linked = sorted((net for net in halves if halves[net] == {"L", "R"} and net not in crossed),
+                    key=lambda net: partner[net])
     for net in linked:
         for half in "LR":
             low, high = spans[(net, half)]
@@ -589,8 +593,41 @@ def plan_trunks(channels, partner, link_index, keep_out):
     return trunk, links
 
 
-def draw_channel(drawing, pins, lines, y0, trunk, tracks):
-    """One Metal2 line a track from y0 up, a Metal3 strap from each pin to its piece."""
+def twisted(lines, partner):
+    """Nets whose two pieces lie on two neighbouring lines of a channel, side 1 left on the lower,
+    keyed to the index of the lower line."""
+    found = {}
+    for index in range(len(lines) - 1):
+        pieces = {(net, half) for net, half, xs in lines[index]}
+        above = {(net, half) for net, half, xs in lines[index + 1]}
+        for net, half in pieces:
+            if half == "L" and partner[net][1] == 1 and (net, "R") in above:
+                found[net] = index
+    return found
+
+
+def draw_twist(drawing, first, second, y, rank):
+    """Joins the halves of a base's two nets across the middle: first on the line at y to the line
+    above at a Metal3 step right of the middle, second over it by a Metal4 bridge."""
+    up = y + TRACK_PITCH
+    drawing.box("Metal3", TWIST - STRAP / 2, y - 0.145, TWIST + STRAP / 2, up + 0.145)
+    drawing.square("Via2", TWIST, y, VIA)
+    drawing.square("Via2", TWIST, up, VIA)
+    bridge = BRIDGE[rank % 2]
+    drawing.stack(bridge, y, "Metal2", "Metal4")
+    drawing.stack(-bridge, up, "Metal2", "Metal4")
+    drawing.box("Metal4", -bridge - STRAP / 2, y - STRAP / 2, bridge, y + STRAP / 2)
+    drawing.box("Metal4", -bridge - STRAP / 2, y - STRAP / 2, -bridge + STRAP / 2, up)
+    return {(first, "L"): TWIST, (first, "R"): TWIST, (second, "R"): bridge, (second, "L"): -bridge}
+
+
+def draw_channel(drawing, pins, lines, y0, trunk, tracks, partner=None):
+    """One Metal2 line a track from y0 up, a Metal3 strap from each pin to its piece. With partner,
+    a base whose pieces lie on two neighbouring lines is joined across the middle there."""
+    reach = {}
+    for rank, (net, index) in enumerate(sorted(twisted(lines, partner).items(), key=lambda item: item[1])
+                                        if partner else ()):
+        reach.update(draw_twist(drawing, net, mirror(partner)(net), y0 + index * TRACK_PITCH, rank))
     line_of = {}
     for index, line in enumerate(lines):
         for net, half, xs in line:
@@ -603,7 +640,8 @@ def draw_channel(drawing, pins, lines, y0, trunk, tracks):
     for index, line in enumerate(lines):
         y = y0 + index * TRACK_PITCH
         for net, half, xs in line:
-            ends = xs + ([trunk[(net, half)]] if (net, half) in trunk else [])
+            ends = xs + ([trunk[(net, half)]] if (net, half) in trunk else []) + \
+                ([reach[(net, half)]] if (net, half) in reach else [])
             left, right = min(ends), max(ends)
             if right - left < 1.0:
                 left, right = (left, left + 1.0) if half != "L" else (right - 1.0, right)
@@ -673,8 +711,8 @@ def draw(layout, ports, devices, inner, plan):
         rows = channels[:-1] if caps else channels
         return rows + [[]] + channels[len(rows):], [x for net, x, y in pins] if caps else []
 
-    for pins, lines, y0 in routes:
-        draw_channel(drawing, pins, lines, y0, trunk, tracks)
+    for index, (pins, lines, y0) in enumerate(routes):
+        draw_channel(drawing, pins, lines, y0, trunk, tracks, partner if index == len(routes) - 1 else None)
     draw_trunks(drawing, tracks, ports, trunk, mirror(partner))
     return top
 
