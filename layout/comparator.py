@@ -41,7 +41,7 @@ TWIST = 0.2              # Metal3 step of side 1 across the middle
 BRIDGE = (0.8, 1.4)      # Metal4 bridges of side 2, staggered between neighbouring bases
 CAP_GAP_X = 2.0          # TopMetal1 space 1.64 and Metal5 plates
 CAP_GAP_Y = 3.8          # holds the top-plate landing between two rows of plates
-CAP_MARGIN_X = 1.8       # first strap inside a slot, keeps TopMetal1 over its own MIM
+CAP_MARGIN_X = 0.6       # first strap inside a slot
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -477,14 +477,15 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins, places):
                 else:  # right of the middle, the mirror image
                     top_x, bottom_x = sx + slot_w - CAP_MARGIN_X - top, sx + slot_w - CAP_MARGIN_X - bottom
                 top_x, bottom_x = snap(top_x), snap(bottom_x)
-            else:
-                top_x = sx + slot_w / 2
-            # top plate down to a landing below the plates
-            drawing.box("TopMetal1", top_x - 0.82, landing_y - 0.82, top_x + 0.82, my + 1.0)
-            drawing.square("TopVia1", top_x, landing_y, 0.42)
+            # top plate down to a landing below the middle of the plates
+            land_x = sx + slot_w / 2
+            drawing.box("TopMetal1", land_x - 0.82, landing_y - 0.82, land_x + 0.82, my + 1.0)
+            drawing.square("TopVia1", land_x, landing_y, 0.42)
             if name:
-                drawing.square("Metal5", top_x, landing_y, 0.62)
-                drawing.square("Via4", top_x, landing_y, VIA)
+                drawing.square("Metal5", land_x, landing_y, 0.62)
+                drawing.square("Via4", land_x, landing_y, VIA)
+                drawing.box("Metal4", min(land_x, top_x) - PAD_W / 2, landing_y - PAD_H / 2,
+                            max(land_x, top_x) + PAD_W / 2, landing_y + PAD_H / 2)
                 drawing.stack(top_x, landing_y, "Metal3", "Metal4")
                 pins.append((caps[name]["top"], top_x, landing_y))
                 drawing.square("Via4", bottom_x, my - 0.3, VIA)
@@ -492,7 +493,7 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins, places):
                 pins.append((caps[name]["bottom"], bottom_x, my - 0.3))
             else:
                 # dummy: plates shorted through its own TopVia1 outside the MIM
-                drawing.box("Metal5", top_x - 0.31, landing_y - 0.31, top_x + 0.31, my - 0.3)
+                drawing.box("Metal5", land_x - 0.31, landing_y - 0.31, land_x + 0.31, my - 0.3)
     return y0 + rows * pitch_y - CAP_GAP_Y, x0 + columns * pitch_x - CAP_GAP_X
 
 
