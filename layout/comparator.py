@@ -35,10 +35,13 @@ TRACK_PITCH = 0.6
 TRUNK_STEP = 0.45        # trunk positions from the middle
 GATE_CLEAR = 0.46        # gate strap to a source or drain landing
 UNIT_GAP = 0.6           # last strap of a unit to the first of the next
-CAP_STRAP_PITCH = 0.6
+CAP_STRAP_PITCH = 0.6     # least, straps of other nets in a column
+CAP_STRAP_MAX = 2.0
+TWIST = 0.2              # Metal3 step of side 1 across the middle
+BRIDGE = (0.8, 1.4)      # Metal4 bridges of side 2, staggered between neighbouring bases
 CAP_GAP_X = 2.0          # TopMetal1 space 1.64 and Metal5 plates
 CAP_GAP_Y = 3.8          # holds the top-plate landing between two rows of plates
-CAP_MARGIN_X = 1.8       # first strap inside a slot, keeps TopMetal1 over its own MIM
+CAP_MARGIN_X = 0.6       # first strap inside a slot
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -162,13 +165,13 @@ class Drawing:
 
 
 # TRANSISTOR ROWS
-def mos_units(device, matched):
-    """Splits a device into single-finger units; a matched device of one finger is halved when it can be."""
+def mos_units(device, halve):
+    """Splits a device into single-finger units, and halves a device of one finger when asked and able."""
     count = device["ng"] * device["m"]
     width = device["w"] / device["ng"]
     least = 0.3 if device["kind"].endswith("HV") else 0.15
     half = width / 2
-    if matched and count % 2 and half >= least and abs(half * 100 - round(half * 100)) < 1e-6:
+    if halve and count % 2 and half >= least and abs(half * 100 - round(half * 100)) < 1e-6:
         count, width = count * 2, half
     return [dict(device, w=snap(width)) for _ in range(count)]
 
@@ -187,7 +190,7 @@ def unit_geometry(drawing, unit):
 
 def analog_nets(devices):
     """Nets on the matched pairs' sources and drains and on the capacitors, and the nets that these
-    drive through gates, without the supplies."""
+    drive through one gate, without the supplies."""
     by_name = {device["name"]: device for device in devices}
     nets = set()
     for pair in PAIRS:
@@ -199,19 +202,15 @@ def analog_nets(devices):
             nets |= {device["top"], device["bottom"]}
     supplies = {device["b"] for device in devices if "b" in device}
     nets -= supplies
-    # and all that they drive through gates, such as the latch's set-reset stage
-    grown = True
-    while grown:
-        driven = {net for device in devices if device.get("g") in nets
-                  for net in (device["d"], device["s"])} - supplies
-        grown = not driven <= nets
-        nets |= driven
-    return nets
+    # and one stage that they drive through gates, the latch's output inverters
+    driven = {net for device in devices if device.get("g") in nets for net in (device["d"], device["s"])}
+    return nets | driven - supplies
 
 
-def partners(devices, extend=True):
+def partners(devices):
     """Net of side 1 or 2 to (its side 1 name, side): nets that differ between the members of a pair,
-    NAME1 with NAME2, and then nets that differ between twins."""
+    and NAME1 with NAME2. The set and reset lines of the latch belong to neither side, because the
+    set-reset stage sits in the logic rows, which are not mirrored."""
     by_name = {device["name"]: device for device in devices}
     members = [(by_name[first], by_name[second]) for first, second in PAIRS
                if first in by_name and second in by_name]
@@ -227,25 +226,17 @@ def partners(devices, extend=True):
     for net in sorted(nets):
         if net.endswith("1") and net[:-1] + "2" in nets and net not in partner:
             partner[net], partner[net[:-1] + "2"] = (net, 1), (net, 2)
-    while extend:
-        extend = False
-        for device, other in twins(devices, partner):
-            for terminal in ("d", "g", "s") if other else ():
-                a, b = device[terminal], other[terminal]
-                if a != b and not {a, b} & shared and a not in partner and b not in partner:
-                    partner[a], partner[b] = (a, 1), (a, 2)
-                    extend = True
     return partner
 
 
 def twins(devices, partner):
-    """Devices off the matched pairs but on their nets, each with the device that does its part on the
-    other side, or alone."""
+    """Devices off the matched pairs with a source or drain on their nets, each with the device that
+    does its part on the other side, or alone."""
     analog = analog_nets(devices)
     swap = mirror(partner)
     paired = {name for name in sum(PAIRS, ())}
     rest = [device for device in devices if device["kind"] in MOS.values() and device["name"] not in paired
-            and {device["d"], device["g"], device["s"]} & analog]
+            and {device["d"], device["s"]} & analog]
     found, done = [], set()
     for device in rest:
         if device["name"] in done:
@@ -302,8 +293,8 @@ def unit_length(drawing, units):
 def build_rows(drawing, devices, half_limit):
     """Rows from the bottom up as (kind, left half, right half), each half listed from the middle out.
     The logic fills both halves. Next to the capacitors the right half mirrors the left, every unit
-    there being drawn opposite the one that does its part on the other side, and a matched pair's
-    units are set A | B in one row and B | A in the next, a common centroid."""
+    there being drawn opposite the one that does its part on the other side, so that a matched pair
+    sits A | B across the middle and each side's nets stay in their own half."""
     mos = [device for device in devices if device["kind"] in ("nmos", "pmos", "nmosHV", "pmosHV")]
     by_name = {device["name"]: device for device in mos}
     items = []
@@ -312,7 +303,7 @@ def build_rows(drawing, devices, half_limit):
             a, b = by_name[first], by_name[second]
             if a["kind"] != b["kind"]:
                 raise ValueError(f"{first} and {second} are not of one kind")
-            items.append((a["kind"], mos_units(a, True), mos_units(b, True)))
+            items.append((a["kind"], mos_units(a, False), mos_units(b, False)))
     paired = {name for pair in PAIRS for name in pair if all(member in by_name for member in pair)}
     done, single = set(paired), []
     for device, other in twins(devices, partners(devices)):
@@ -321,7 +312,10 @@ def build_rows(drawing, devices, half_limit):
             items.append((device["kind"], mos_units(device, False), mos_units(other, False)))
             done.add(other["name"])
         else:
-            single.append((device["kind"], mos_units(device, False), []))
+            # a device with no twin is halved across the middle, so that both sides see it alike
+            units = mos_units(device, True)
+            count = len(units) // 2
+            single.append((device["kind"], units[:len(units) - count], units[len(units) - count:]))
     logic = [device for device in mos if device["name"] not in done]
 
     rows = []
@@ -342,26 +336,17 @@ def build_rows(drawing, devices, half_limit):
         for index in range(0, len(halves) - 1, 2):
             rows.append((kind, halves[index], halves[index + 1]))
     for kind in ("nmosHV", "pmosHV", "nmos", "pmos"):
-        couple = None
+        row = None
         for item_kind, first, second in items + single:
             if item_kind != kind:
                 continue
             size = max(unit_length(drawing, first), unit_length(drawing, second))
-            if couple is None or min(row[3] for row in couple) + size / 2 > half_limit:
-                couple = [[kind, [], [], 0.0], [kind, [], [], 0.0]]
-                rows += couple
-            if len(first) == len(second) and len(first) > 1:  # A | B in one row, B | A in the next
-                half = len(first) // 2
-                for row, left, right in ((couple[0], first[half:], second[half:]),
-                                         (couple[1], second[:half], first[:half])):
-                    row[1] += left
-                    row[2] += right
-                    row[3] += max(unit_length(drawing, left), unit_length(drawing, right))
-            else:
-                row = min(couple, key=lambda row: row[3])
-                row[1] += first
-                row[2] += second
-                row[3] += size
+            if row is None or row[3] + size > half_limit:
+                row = [kind, [], [], 0.0]
+                rows.append(row)
+            row[1] += first
+            row[2] += second
+            row[3] += size
     return [(kind, left, right) for kind, left, right, *rest in rows if left or right]
 
 
@@ -418,9 +403,9 @@ def draw_row(drawing, kind, left, right, inner, y0, pins):
     x1, x2 = -inner - extent[0], inner + extent[1]
     drawing.pcell("ntap1" if well else "ptap1", x1, y0, w=f"{snap(x2 - x1):.3f}u", l=f"{tap_height}u")
     if well:
-        drawing.box("NWell", x1 - 0.6, y0 - 0.5, x2 + 0.6, top + 0.1)
+        drawing.box("NWell", x1 - 0.7, y0 - 0.7, x2 + 0.7, top + 0.1)  # 0.62 around a thick-oxide tap
     if kind.endswith("HV"):
-        drawing.box("ThickGateOx", x1 - 0.6, y0 - 0.5, x2 + 0.6, top + 0.1)
+        drawing.box("ThickGateOx", x1 - 0.7, y0 - 0.7, x2 + 0.7, top + 0.1)
     return top, x1, x2
 
 
@@ -445,12 +430,36 @@ def build_array(devices):
     return caps, pattern, units
 
 
-def draw_array(drawing, caps, pattern, units, x0, y0, pins):
+def strap_columns(caps, pattern, partner, swap):
+    """Strap position of each net in each column of the array, counted from the column's outer edge.
+    A net takes one position in a column, so that its units there share one strap, and a column of
+    the right half mirrors its partner column of the left. Side 1 comes before side 2, which keeps
+    partners apart."""
+    def side(net):
+        base, number = partner.get(net, (net, 0))
+        return number, base
+
+    middle = max(len(row) for row in pattern) / 2
+    places = {}
+    for column in range(max(len(row) for row in pattern)):
+        right = column + 0.5 > middle
+        nets = {caps[name][end] for row in pattern if column < len(row) and row[column]
+                for name in (row[column],) for end in ("top", "bottom")}
+        ranked = sorted(nets, key=lambda net: side(swap(net) if right else net))
+        places[column] = {net: index for index, net in enumerate(ranked)}
+    return places
+
+
+def draw_array(drawing, caps, pattern, units, x0, y0, pins, places):
     """Draws the array with a ring of dummies; strap pins hang below it. Returns its top and right."""
     slot_w = max(w for w, l in units.values())
     slot_h = max(l for w, l in units.values())
     pitch_x, pitch_y = slot_w + CAP_GAP_X, slot_h + CAP_GAP_Y
     rows, columns = len(pattern) + 2, max(len(row) for row in pattern) + 2
+    crowd = max(len(nets) for nets in places.values())
+    step = min(CAP_STRAP_MAX, (slot_w - 2 * CAP_MARGIN_X) / max(crowd - 1, 1))
+    if step < CAP_STRAP_PITCH:
+        raise ValueError(f"{crowd} nets do not fit the straps of a {slot_w} um column")
     for row in range(rows):
         for column in range(columns):
             sx, sy = x0 + column * pitch_x, y0 + row * pitch_y
@@ -460,20 +469,23 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
             mx, my = snap(sx + (slot_w - w) / 2), snap(sy + (slot_h - l) / 2)
             drawing.pcell("cmim", mx, my, w=f"{w:.3f}u", l=f"{l:.3f}u")
             landing_y = sy - CAP_GAP_Y + 2.6
-            if name and sx + slot_w / 2 <= 0.0:
-                top_x = sx + CAP_MARGIN_X + 2 * (row - 1) * CAP_STRAP_PITCH
-                bottom_x = top_x + CAP_STRAP_PITCH
-            elif name:  # right of the middle, the mirror image
-                top_x = sx + slot_w - CAP_MARGIN_X - 2 * (row - 1) * CAP_STRAP_PITCH
-                bottom_x = top_x - CAP_STRAP_PITCH
-            else:
-                top_x = sx + slot_w / 2
-            # top plate down to a landing below the plates
-            drawing.box("TopMetal1", top_x - 0.82, landing_y - 0.82, top_x + 0.82, my + 1.0)
-            drawing.square("TopVia1", top_x, landing_y, 0.42)
             if name:
-                drawing.square("Metal5", top_x, landing_y, 0.62)
-                drawing.square("Via4", top_x, landing_y, VIA)
+                place = places[column - 1]
+                top, bottom = place[caps[name]["top"]] * step, place[caps[name]["bottom"]] * step
+                if sx + slot_w / 2 <= 0.0:
+                    top_x, bottom_x = sx + CAP_MARGIN_X + top, sx + CAP_MARGIN_X + bottom
+                else:  # right of the middle, the mirror image
+                    top_x, bottom_x = sx + slot_w - CAP_MARGIN_X - top, sx + slot_w - CAP_MARGIN_X - bottom
+                top_x, bottom_x = snap(top_x), snap(bottom_x)
+            # top plate down to a landing below the middle of the plates
+            land_x = sx + slot_w / 2
+            drawing.box("TopMetal1", land_x - 0.82, landing_y - 0.82, land_x + 0.82, my + 1.0)
+            drawing.square("TopVia1", land_x, landing_y, 0.42)
+            if name:
+                drawing.square("Metal5", land_x, landing_y, 0.62)
+                drawing.square("Via4", land_x, landing_y, VIA)
+                drawing.box("Metal4", min(land_x, top_x) - PAD_W / 2, landing_y - PAD_H / 2,
+                            max(land_x, top_x) + PAD_W / 2, landing_y + PAD_H / 2)
                 drawing.stack(top_x, landing_y, "Metal3", "Metal4")
                 pins.append((caps[name]["top"], top_x, landing_y))
                 drawing.square("Via4", bottom_x, my - 0.3, VIA)
@@ -481,7 +493,7 @@ def draw_array(drawing, caps, pattern, units, x0, y0, pins):
                 pins.append((caps[name]["bottom"], bottom_x, my - 0.3))
             else:
                 # dummy: plates shorted through its own TopVia1 outside the MIM
-                drawing.box("Metal5", top_x - 0.31, landing_y - 0.31, top_x + 0.31, my - 0.3)
+                drawing.box("Metal5", land_x - 0.31, landing_y - 0.31, land_x + 0.31, my - 0.3)
     return y0 + rows * pitch_y - CAP_GAP_Y, x0 + columns * pitch_x - CAP_GAP_X
 
 
@@ -521,7 +533,9 @@ def plan_trunks(channels, partner, link_index, keep_out):
                 low, high = spans.get((net, half), (index, index))
                 spans[(net, half)] = min(low, index), max(high, index)
                 halves.setdefault(net, set()).add(half)
-    linked = sorted((net for net in halves if halves[net] == {"L", "R"}), key=lambda net: partner[net])
+    crossed = {net for first in twisted(channels[-1], partner) for net in (first, mirror(partner)(first))}
+    linked = sorted((net for net in halves if halves[net] == {"L", "R"} and net not in crossed),
+                    key=lambda net: partner[net])
     for net in linked:
         for half in "LR":
             low, high = spans[(net, half)]
@@ -575,11 +589,46 @@ def plan_trunks(channels, partner, link_index, keep_out):
     nested = sorted((net for net in linked if partner[net][1] == 1), key=lambda net: partner[net]) + \
         sorted((net for net in linked if partner[net][1] == 2), key=lambda net: partner[net], reverse=True)
     links = [[(net, "F", [trunk[(net, "L")], trunk[(net, "R")]])] for net in nested]
+    if links:  # the innermost two are partners
+        links.insert(len(links) // 2, [])
     return trunk, links
 
 
-def draw_channel(drawing, pins, lines, y0, trunk, tracks):
-    """One Metal2 line a track from y0 up, a Metal3 strap from each pin to its piece."""
+def twisted(lines, partner):
+    """Nets whose two pieces lie on two neighbouring lines of a channel, side 1 left on the lower,
+    keyed to the index of the lower line."""
+    found = {}
+    for index in range(len(lines) - 1):
+        pieces = {(net, half) for net, half, xs in lines[index]}
+        above = {(net, half) for net, half, xs in lines[index + 1]}
+        for net, half in pieces:
+            if half == "L" and partner[net][1] == 1 and (net, "R") in above:
+                found[net] = index
+    return found
+
+
+def draw_twist(drawing, first, second, y, rank):
+    """Joins the halves of a base's two nets across the middle: first on the line at y to the line
+    above at a Metal3 step right of the middle, second over it by a Metal4 bridge."""
+    up = y + TRACK_PITCH
+    drawing.box("Metal3", TWIST - STRAP / 2, y - 0.145, TWIST + STRAP / 2, up + 0.145)
+    drawing.square("Via2", TWIST, y, VIA)
+    drawing.square("Via2", TWIST, up, VIA)
+    bridge = BRIDGE[rank % 2]
+    drawing.stack(bridge, y, "Metal2", "Metal4")
+    drawing.stack(-bridge, up, "Metal2", "Metal4")
+    drawing.box("Metal4", -bridge - STRAP / 2, y - STRAP / 2, bridge, y + STRAP / 2)
+    drawing.box("Metal4", -bridge - STRAP / 2, y - STRAP / 2, -bridge + STRAP / 2, up)
+    return {(first, "L"): TWIST, (first, "R"): TWIST, (second, "R"): bridge, (second, "L"): -bridge}
+
+
+def draw_channel(drawing, pins, lines, y0, trunk, tracks, partner=None):
+    """One Metal2 line a track from y0 up, a Metal3 strap from each pin to its piece. With partner,
+    a base whose pieces lie on two neighbouring lines is joined across the middle there."""
+    reach = {}
+    for rank, (net, index) in enumerate(sorted(twisted(lines, partner).items(), key=lambda item: item[1])
+                                        if partner else ()):
+        reach.update(draw_twist(drawing, net, mirror(partner)(net), y0 + index * TRACK_PITCH, rank))
     line_of = {}
     for index, line in enumerate(lines):
         for net, half, xs in line:
@@ -592,7 +641,8 @@ def draw_channel(drawing, pins, lines, y0, trunk, tracks):
     for index, line in enumerate(lines):
         y = y0 + index * TRACK_PITCH
         for net, half, xs in line:
-            ends = xs + ([trunk[(net, half)]] if (net, half) in trunk else [])
+            ends = xs + ([trunk[(net, half)]] if (net, half) in trunk else []) + \
+                ([reach[(net, half)]] if (net, half) in reach else [])
             left, right = min(ends), max(ends)
             if right - left < 1.0:
                 left, right = (left, left + 1.0) if half != "L" else (right - 1.0, right)
@@ -611,9 +661,14 @@ def draw_trunks(drawing, tracks, ports, trunk, swap):
     for (net, half), x in trunk.items():
         ys = reach[(net, half)]
         image = reach.get((swap(net), {"L": "R", "R": "L"}.get(half, half)), ys)
-        drawing.box("Metal3", x - STRAP / 2, min(ys + image) - 0.145, x + STRAP / 2, max(ys + image) + 0.145)
+        # every other trunk on Metal4, so that trunks on one metal are two steps apart
+        metal = "Metal4" if round(abs(x) / TRUNK_STEP) % 2 else "Metal3"
+        drawing.box(metal, x - STRAP / 2, min(ys + image) - 0.145, x + STRAP / 2, max(ys + image) + 0.145)
         for y in ys:
             drawing.square("Via2", x, y, VIA)
+            if metal == "Metal4":
+                drawing.box("Metal3", x - STRAP / 2, y - 0.36, x + STRAP / 2, y + 0.36)
+                drawing.square("Via3", x, y, VIA)
     labelled = set()
     for net, half, y, left, right in tracks:
         if net in ports and net not in labelled:
@@ -648,7 +703,8 @@ def draw(layout, ports, devices, inner, plan):
         slot_w = max(w for w, l in units.values())
         width = (max(len(line) for line in pattern) + 2) * (slot_w + CAP_GAP_X) - CAP_GAP_X
         bound = 2 * len({caps[name][end] for line in pattern for name in line if name for end in ("top", "bottom")})
-        draw_array(drawing, caps, pattern, units, snap(-width / 2), y + bound * TRACK_PITCH + 1.0, pins)
+        places = strap_columns(caps, pattern, partner, mirror(partner))
+        draw_array(drawing, caps, pattern, units, snap(-width / 2), y + bound * TRACK_PITCH + 1.0, pins, places)
         lines = channel_lines(pins, order, partner)
         channels.append(lines)
         routes.append((pins, lines, y))
@@ -656,8 +712,8 @@ def draw(layout, ports, devices, inner, plan):
         rows = channels[:-1] if caps else channels
         return rows + [[]] + channels[len(rows):], [x for net, x, y in pins] if caps else []
 
-    for pins, lines, y0 in routes:
-        draw_channel(drawing, pins, lines, y0, trunk, tracks)
+    for index, (pins, lines, y0) in enumerate(routes):
+        draw_channel(drawing, pins, lines, y0, trunk, tracks, partner if index == len(routes) - 1 else None)
     draw_trunks(drawing, tracks, ports, trunk, mirror(partner))
     return top
 
