@@ -256,17 +256,20 @@ def test_comparator_park_without_decision_fails_the_high_row(tmp_path):
     assert figures["dec_pos"] == 0, log
 
 
-# TREE MISMATCH
+# TREE AT DC
 
-def test_tree_mismatch_known_answer(tmp_path):
-    figures, log = run_deck("benches/tree_mismatch.sp", tmp_path, cells=cells("tree_match"))
+def test_tree_dc_known_answer(tmp_path):
+    figures, log = run_deck("benches/tree_dc.sp", tmp_path, cells=cells("tree_match"))
     assert not errors(log), log
     assert figures["dev_vout1"] == pytest.approx(-1.0, abs=1e-3)
     assert figures["dev_vout2"] == pytest.approx(2.0, abs=1e-3)
     # The worst is the largest magnitude, whichever its sign.
     assert figures["track_pct"] == pytest.approx(2.0, abs=1e-3)
+    # IOUT2 has the steepest slope, 1 %/V over 1.8 V.
+    assert figures["compliance_pct"] == pytest.approx(1.8, abs=1e-3)
 
 
-def test_tree_mismatch_without_sense_current_gives_no_figure(tmp_path):
-    figures, log = run_deck("benches/tree_mismatch.sp", tmp_path, cells=cells("tree_open"))
+def test_tree_dc_without_sense_current_gives_no_tracking(tmp_path):
+    figures, log = run_deck("benches/tree_dc.sp", tmp_path, cells=cells("tree_open"))
     assert missing(figures, "track_pct"), log
+    assert figures["compliance_pct"] == pytest.approx(0, abs=1e-6)

@@ -1,4 +1,4 @@
-lavbiascal mirror tree, outputs against the sensed current over mismatch
+lavbiascal mirror tree at DC, outputs against the sensed current and over their compliance
 
 * SUPPLIES
 Vdda vdda_src 0 {vdd}
@@ -24,10 +24,11 @@ Cw_idac idac 0 50f                                          ; wire estimate
 * SENSE PIN AND OUTPUTS
 Rsense sense 0 60k
 Csense sense 0 5p
-Vout0 iout0 0 1.2
-Vout1 iout1 0 1.2
-Vout2 iout2 0 1.2
-Vout3 iout3 0 1.2
+Vout0 iout0 vout 0
+Vout1 iout1 vout 0
+Vout2 iout2 vout 0
+Vout3 iout3 vout 0
+Vlevel vout 0 1.2
 Vpar_rsense par_rsense 0 60k
 
 * DUT
@@ -51,6 +52,29 @@ if sense_current > 1u
   echo "track_pct = $&track_pct"
 else
   echo "SENSE carries no current"
+end
+
+* COMPLIANCE
+* Every output sweeps 0.5 to 2.3 V together, against its own current at 1.2 V.
+dc Vlevel 0.5 2.3 0.1
+let compliance_pct = 0
+let measured = 1
+foreach out vout0 vout1 vout2 vout3
+  let current = -i($out)
+  let nominal = current[7]
+  if nominal > 1u
+    let spread = 100 * (vecmax(current) - vecmin(current)) / nominal
+    if spread > compliance_pct
+      let compliance_pct = spread
+    end
+  else
+    let measured = 0
+  end
+end
+if measured = 1
+  echo "compliance_pct = $&compliance_pct"
+else
+  echo "an output carries no current"
 end
 .endc
 
