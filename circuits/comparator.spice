@@ -24,8 +24,8 @@ XMn2 ni2 y d VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 XMp2 pd2 y c VDDD sg13_lv_pmos w=3u l=1u ng=1 m=1
 
 * TRANSFER CAPACITORS
-XCt1 b c cap_cmim w=16u l=16u m=1                                  ; C_T about 380 fF, gain set by C_T/C_L
-XCt2 d a cap_cmim w=16u l=16u m=1
+XCt1 b c cap_cmim w=28u l=28u m=1                                  ; C_T about 1.2 pF, gain set by C_T/C_L
+XCt2 d a cap_cmim w=28u l=28u m=1
 
 * RESET OF THE TRANSFER CAPACITORS
 * Every switch that is open on a floating node during amplify is thick-oxide. A thin-oxide
@@ -42,10 +42,10 @@ XMs1 pd1 rst_n pi1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMs2 pd2 rst_n pi2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * DYNAMIC REFERENCE
-XCr1n ni1 out1 cap_cmim w=7u l=7u m=1                              ; C_R of about 2 C_L puts the output
-XCr1p pi1 out1 cap_cmim w=7u l=7u m=1                              ; common mode just below VDDD/2
-XCr2n ni2 out2 cap_cmim w=7u l=7u m=1
-XCr2p pi2 out2 cap_cmim w=7u l=7u m=1
+XCr1n ni1 out1 cap_cmim w=10u l=10u m=1                              ; C_R of about 2 C_L puts the output
+XCr1p pi1 out1 cap_cmim w=10u l=10u m=1                              ; common mode just below VDDD/2
+XCr2n ni2 out2 cap_cmim w=10u l=10u m=1
+XCr2p pi2 out2 cap_cmim w=10u l=10u m=1
 XMni1 ni1 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XMni2 ni2 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XMnp1 ni1 pre_n VDDD VDDD sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1
@@ -57,9 +57,9 @@ XMo2 out2 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * LATCH
 * PMOS input pair, because the preamplifier output sits below VDDD/2.
-XMlt tail lat_n VDDD VDDD sg13_lv_pmos w=2u l=0.25u ng=1 m=1         ; 0.25 um leaks a fifth of 0.13 um when hot
-XMl1 p1 out1 tail VDDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1           ; sigma V_T 2.2 mV each, most of C_L
-XMl2 p2 out2 tail VDDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+XMlt tail lat_n VDDD VDDD sg13_lv_pmos w=0.5u l=2u ng=1 m=1         ; 0.25 um leaks a fifth of 0.13 um when hot
+XMl1 p1 out1 tail VDDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1           ; sigma V_T 2.2 mV each, most of C_L
+XMl2 p2 out2 tail VDDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 XMl3 o1 o2 p1 VDDD sg13_lv_pmos w=1u l=0.3u ng=1 m=1               ; non-minimum for offset
 XMl4 o2 o1 p2 VDDD sg13_lv_pmos w=1u l=0.3u ng=1 m=1
 XMl5 o1 o2 VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
