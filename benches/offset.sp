@@ -32,6 +32,9 @@ CN inn 0 1p
 * operating point is the settled reset, so 20 ns of reset stand in for the first clock. The
 * next input is applied when the latch phase ends, where the SAR loads its next trial.
 * The phases have the logic's sub-nanosecond edges.
+* The first decision is not used. The latch tail floats in reset and reaches its level from
+* one cycle to the next only after a decision, and at ss and -40 C the operating point falls
+* back to a transient one that can leave the latch in either state.
 VRST rst_s 0 PULSE({vddd} 0 20n 0.3n 0.3n 2u 3u)
 VPRE pre_s 0 PULSE(0 {vddd} 20n 0.3n 0.3n 1u 3u)
 VAMP amp_s 0 PULSE(0 {vddd} 1.02u 0.3n 0.3n 0.5u 3u)
@@ -59,8 +62,7 @@ let grid = 0.1m
 let k = 0
 let lo = -1000
 let hi = 1000
-let step = 1
-let steps = 0
+let step = 2
 let o_first = 0
 let gain = 0
 let gain_ok = 0
@@ -72,19 +74,19 @@ let d = 0
 let o = 0
 
 * Inputs lie on a 0.1 mV grid, and the search ends when two neighbouring points decide
-* differently. From zero it steps outwards by one point five times and then doubles its
-* step, because most thresholds lie within 0.5 mV, and it bisects once it has crossed.
+* differently. From zero it steps outwards by two points and doubles its step every time,
+* and it bisects once it has crossed. Thresholds beyond 50 mV are not searched.
 * A failed measure keeps its old value, so each one starts from an impossible value.
 while runs lt 18 and stage = 0
-  let t_amp = 1.515u + 3u * runs
-  let t_dec = 1.57u + 3u * runs
-  let t_next = 2.03u + 3u * runs
+  let t_amp = 4.515u + 3u * runs
+  let t_dec = 4.57u + 3u * runs
+  let t_next = 5.03u + 3u * runs
   set amp_at = "$&t_amp"
   set dec_at = "$&t_dec"
   delete all
   stop when time > $&t_next
   if runs = 0
-    tran 50n 54.1u
+    tran 50n 57.1u
     set tran_plot = $curplot
   else
     let p_in = 0.6 + k * grid / 2
@@ -138,9 +140,9 @@ while runs lt 18 and stage = 0
         let k = floor((lo + hi) / 2)
       end
     end
-    let steps = steps + 1
-    if steps gt 4
-      let step = 2 * step
+    let step = 2 * step
+    if abs(k) gt 500
+      let stage = 3
     end
   end
 end
@@ -151,10 +153,10 @@ if stage = 1
   let vos = 1000 * grid * (lo + hi) / 2
   echo "vos_mv = $&vos"
 end
-if gain_ok = 1 and stage lt 2
+if gain_ok = 1 and stage ne 2
   echo "preamp_gain = $&gain"
 end
-if runs gt 0 and stage lt 2
+if runs gt 0 and stage ne 2
   echo "vclamp_v = $&clamp_v"
 end
 echo "search_runs = $&runs"

@@ -174,7 +174,7 @@ def test_shifter_without_falling_edge_gives_no_delay(tmp_path):
 
 # Offset (mV), preamplifier gain, and what the search reports: the middle of its last
 # 0.1 mV bracket and the number of decisions.
-COMPARATORS = {"a": (0.37, 20, 0.35, 5), "b": (-1.13, 35, -1.15, 12)}
+COMPARATORS = {"a": (0.37, 20, 0.35, 5), "b": (-1.13, 35, -1.15, 7)}
 
 
 @pytest.mark.parametrize("variant", ["a", "b"])
@@ -203,7 +203,7 @@ def test_offset_beyond_the_search_gives_no_offset(tmp_path):
     assert not errors(log), log
     assert missing(figures, "vos_mv")
     assert figures["preamp_gain"] == pytest.approx(20, rel=1e-3)
-    assert figures["search_runs"] == 18
+    assert figures["search_runs"] == 8
 
 
 # COMPARATOR DC

@@ -1,7 +1,7 @@
-* Stand-in comparator: decides DEC high when INP exceeds INN by 20 mV, preamplifier gain 20,
+* Stand-in comparator: decides DEC high when INP exceeds INN by 60 mV, preamplifier gain 20,
 * 40 nA from VDDD plus 1 uA while PH_AMP is high, inner input clamped 0.65 V under VCLAMP.
 .subckt comparator VDDD VSS VCLAMP INP INN PH_RST PH_PRE PH_AMP PH_LAT DEC
-.param offset=20m gain=20 leak=40n iamp=1u drop=0.65
+.param offset=60m gain=20 leak=40n iamp=1u drop=0.65
 Bpass_p inp_i VSS V = min(v(INP), v(VCLAMP) - drop)
 Bpass_n inn_i VSS V = min(v(INN), v(VCLAMP) - drop)
 Bout1 out1 VSS V = 0.5 - gain/2*(v(inp_i) - v(inn_i) - offset)
