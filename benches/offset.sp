@@ -30,7 +30,8 @@ CN inn 0 1p
 
 * One transient makes every decision of the search, three clocks each as in the SAR. The
 * operating point is the settled reset, so 20 ns of reset stand in for the first clock. The
-* next input is applied when the latch phase ends, where the SAR loads its next trial.
+* next input is applied when the latch phase ends, where the SAR registers DEC and loads its
+* next trial, and DEC is read 10 ns before that.
 * The phases have the logic's sub-nanosecond edges.
 * The first decision is not used. The latch tail floats in reset and reaches its level from
 * one cycle to the next only after a decision, and at ss and -40 C the operating point falls
@@ -79,7 +80,7 @@ let o = 0
 * A failed measure keeps its old value, so each one starts from an impossible value.
 while runs lt 18 and stage = 0
   let t_amp = 4.515u + 3u * runs
-  let t_dec = 4.57u + 3u * runs
+  let t_dec = 5.01u + 3u * runs
   let t_next = 5.03u + 3u * runs
   set amp_at = "$&t_amp"
   set dec_at = "$&t_dec"
