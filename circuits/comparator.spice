@@ -42,8 +42,10 @@ XMs1 pd1 rst_n pi1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMs2 pd2 rst_n pi2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * DYNAMIC REFERENCE
-XCr1n ni1 out1 cap_cmim w=10u l=10u m=1                              ; C_R of about 2 C_L puts the output
-XCr1p pi1 out1 cap_cmim w=10u l=10u m=1                              ; common mode just below VDDD/2
+* C_L is every grounded capacitance on ni, out, pi and pd, the wiring included, and the gain
+* is about C_T/C_L. The output common mode sits below VDDD/2 by out's own share of C_L.
+XCr1n ni1 out1 cap_cmim w=10u l=10u m=1                            ; C_R about 150 fF, several times
+XCr1p pi1 out1 cap_cmim w=10u l=10u m=1                            ; the wiring on each node
 XCr2n ni2 out2 cap_cmim w=10u l=10u m=1
 XCr2p pi2 out2 cap_cmim w=10u l=10u m=1
 XMni1 ni1 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
@@ -56,9 +58,11 @@ XMo1 out1 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XMo2 out2 rst VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * LATCH
-* PMOS input pair, because the preamplifier output sits below VDDD/2.
-XMlt tail lat_n VDDD VDDD sg13_lv_pmos w=0.5u l=2u ng=1 m=1         ; 0.25 um leaks a fifth of 0.13 um when hot
-XMl1 p1 out1 tail VDDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1           ; sigma V_T 2.2 mV each, most of C_L
+* PMOS input pair, because the preamplifier output sits below VDDD/2. A load imbalance on
+* p1 and p2 moves the threshold by about I/gm times its fraction of the node, so the tail
+* current is kept low. Near the threshold DEC can then take more than 50 ns at ss and -40 C.
+XMlt tail lat_n VDDD VDDD sg13_lv_pmos w=0.5u l=2u ng=1 m=1          ; weak, so that the input pair runs near weak inversion
+XMl1 p1 out1 tail VDDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1           ; sigma V_T 1.6 mV each, low I/gm
 XMl2 p2 out2 tail VDDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 XMl3 o1 o2 p1 VDDD sg13_lv_pmos w=1u l=0.3u ng=1 m=1               ; non-minimum for offset
 XMl4 o2 o1 p2 VDDD sg13_lv_pmos w=1u l=0.3u ng=1 m=1
