@@ -54,10 +54,6 @@ CDEC dec 0 5f
 
 * ANALYSIS
 .control
-* Gmin and source stepping fail at ss and -40 C once the comparator takes VCLAMP from the
-* core, though each converges alone, and they cost about 6 s before ngspice falls back to a
-* transient operating point. That fallback follows the first Newton iteration at once.
-optran 1 0 0 100n 10u 0
 * Twice the default truncation tolerance moves the threshold by microvolts against the
 * 0.1 mV grid and saves a sixth of the iterations.
 option trtol=14
