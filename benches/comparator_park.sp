@@ -46,6 +46,9 @@ CDEC dec 0 5f
 
 * ANALYSIS
 .control
+* At ss and -40 C gmin and source stepping fail, and the transient operating point that
+* follows them stops with 'timestep too small'. Started at once, it converges.
+optran 0 0 0 100n 10u 0
 save v(dec) v(vddd) v(vclamp) i(VDD)
 tran 100n 36u
 meas tran charge integ i(VDD) from=3u to=6u
