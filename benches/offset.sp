@@ -54,6 +54,9 @@ CDEC dec 0 5f
 
 * ANALYSIS
 .control
+* At ss and -40 C gmin and source stepping fail, and the transient operating point that
+* follows them stops with 'timestep too small'. Started at once, it converges.
+optran 0 0 0 100n 10u 0
 * Twice the default truncation tolerance moves the threshold by microvolts against the
 * 0.1 mV grid and saves a sixth of the iterations.
 option trtol=14
