@@ -35,9 +35,10 @@ XLH 0 hold 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=9
 * so 2.65 V is used there.
 .control
 save i(vibias) v(vdda)
-* A step of at most 0.5 us, so the monitor's switching near 2.3 V is not met with a step
-* of several microseconds (timestep too small there at ff and -40 C).
-tran 1u $&tstop_c 0 0.5u uic
+* The step is held to 0.25 us. Near CORE_OK's trip the monitor's PSP devices stop the run with a
+* timestep too small at some corners for other bounds (1 us at ff and -40 C, 0.5 us at ss, -40 C
+* with bcs passives, 0.2 us at typ), while 0.1 and 0.25 us run at the seven corners tried.
+tran 1u $&tstop_c 0 0.25u uic
 let vcheck = 2.7
 if vdda_set < 2.75
   let vcheck = 2.65
