@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was built, with its cause and the fix now in the design or the benches.
+Each note is a failure met while the design was built, with its cause and the fix now in the design or the benches.
 
 Core and supply monitor
 -----------------------
@@ -12,6 +12,9 @@ Core and supply monitor
 - **Timestep too small with internal nodes at -1.3 V.** The internal nodes of four-device series pull-ups caused it. Each weak pull-up is now one long device (0.3/160 µm).
 - **Timestep too small at the CORE_OK transition, with 35 µA of crowbar current.** The gates sat at mid-rail while switching. A long-gate NOR, a Schmitt trigger and 5 fF wire estimates on the monitor nodes fixed the corners that the benches run. With VDDA moved away from the corner's own value the 1 ms ramp still stops in some runs (see the datasheet's open items).
 - **Hysteresis by switching the sink's gate coupled charge into ICORE.** That made the core benches fail. The hysteresis now switches a series device.
+
+- **SENSE still falling at the first decision.** The 214 DAC gate units (about 2100 µm²) hung on the core's own weak-inversion diode, a pole of about 2 µs, and the start-up injection pulled VBP 0.33 V below its operating point, so the tail outlasted the hold clocks. A weaker injection was worse (VBPC stayed near VDDA, start-up slipped to about 2.9 V), and a faster VBPC or a smaller VCLAMP capacitor changed nothing. The DAC now has its own cascoded diode of 48 units, fed by a copy of the core's NMOS at four times the core current. SENSE settles by about 14 µs at typical, at a cost of about 3.5 µA of VDDA.
+- **Core start-up bench stopped near CORE_OK's trip.** The 1 ms ramp stopped with a timestep too small at the monitor's switching, at one corner or another for maximum steps of 1, 0.5 and 0.2 µs. A 0.25 µs bound runs at the three locked and four crossed corners. The monitor's switching is fragile in this simulator, and CORE_OK also glitches high for about 1 µs at VDDA 1.6 to 1.9 V on the 10 µs ramp, which the SAR's reset absorbs.
 
 Mirror tree and level shifter
 -----------------------------
@@ -37,12 +40,28 @@ Comparator
 - **Inner SENSE node at 1.342 V** at fast with SENSE at VDDA. The pass devices were reduced from 2/0.5 to 0.5/1 µm, which holds it at 1.278 V.
 - **Offset of 3.6 mV sigma at ff and 125 °C.** The short thin-oxide reset, precharge and drain switches on the floating nodes leak 2 to 5 nA each when hot, exponentially in their V_T mismatch, and the difference of those charges over the amplify phase is an input offset (0.6 fC on C_T is about 1.6 mV). Longer thin-oxide NMOS leak more at this corner, not less. The twelve switches on floating nodes are now thick-oxide (0.5/0.45 µm NMOS, 0.5/0.4 µm PMOS), which leak about 40 times less and still switch in well under a phase at ss and -40 °C.
 - **Offset bench at 28 CPU-seconds a sample.** An outward-step search followed by bisection takes about 11 s. With the core in the bench for VCLAMP a decision cost about 2.5 s, so every decision of a sample is now made in one transient, stopped after each latch phase, with the phases' sub-nanosecond edges and twice the default truncation tolerance.
+- **Preamplifier gain of 1.5 after extraction.** The first channel-routed layout put 40 to 100 fF of wiring on every dynamic node against 2 to 5 fF estimated, and the gain is about C_T over the grounded capacitance on ni, out, pi and pd. C_T went from 380 fF to 1.2 pF and C_R from 75 to 150 fF, and the layout was redrawn with each side's nets in its own half (29 to 41 fF a node, partners within 0.5 fF). The extracted gain is now 7.5 to 10.
+- **Latch threshold following the load on p1 and p2.** The latch input pair ran in strong inversion, so a load imbalance moved the threshold by about I/gm times its share. A weak 0.5/2 µm tail and a 4/0.5 µm pair cut the shift from 0.65 to 0.25 mV for 2 fF.
+- **Offset bench reading DEC too early.** With the weaker latch, DEC 50 ns into the latch phase near threshold still showed the previous decision, so the threshold depended on the search path. DEC is now read at the end of the latch phase, where the SAR registers it.
+- **Offset bench's first decision after the transient operating point.** The fallback leaves the SR latch and the latch tail anywhere, and one sample read -0.05 mV instead of 1.15 mV. The first decision of every search is not used.
 - **Timestep too small at the latch edge on the VREF input.** VREF came through 1 kΩ with no capacitance. The offset and park benches give the pin 1 pF of pad capacitance.
-- **Operating point of core and comparator together at ss and -40 °C.** Gmin and source stepping fail on the pair, while each block alone converges, so the offset bench's operating point comes from ngspice's transient fallback (about 7 CPU-seconds). The comparator starts in reset, where every dynamic node is driven, and its SR latch is set by the first decision, so no state is left over from the fallback.
+- **Operating point of core and comparator together at ss and -40 °C.** Gmin and source stepping fail on the pair, while each block alone converges. With the comparator's VCLAMP from a separate source it converges, so the coupling is through VCLAMP alone. The offset and park benches therefore go straight to a transient operating point (optran with no stepping), which converges at every corner tried. The comparator starts in reset, where every dynamic node but the SR latch is driven, and the first decision of a search is not used.
+
+Comparator layout
+-----------------
+
+- **TopMetal1 width next to small MIM units (TM1.a).** The strap extension of a small unit stuck out past its own TopMetal1. Every top plate now lands at its unit's middle, and a Metal4 jog reaches the strap.
+- **Poly extension touching Activ (Gat.d).** Below 0.3 µm width the PCell moves the gate 30 nm further from the contact. Finger and contact positions are taken from the PCell's own shapes.
+- **Trunks against capacitor straps (M3.b, V2.b).** Trunks that reach the capacitor channel are kept 0.6 µm clear of every strap.
+- **NWell margin at thick-oxide taps (NW.e1).** 0.6 µm was short of the 0.62 µm rule, so NWell and ThickGateOx margins are 0.7 µm.
+- **Systematic offset from uneven routing.** The first cut coupled out1 and out2 by 47 fF and moved the threshold by -1.5 to -2 mV. The analog rows and trunks are mirrored about the middle, and the set and reset lines of the SR latch belong to neither side, so partner nets differ by under 0.5 fF. inp_i and inn_i still differ by about 11 fF, because inn_i carries three switches in the schematic and inp_i one.
 
 Benches
 -------
 
+- **Whole-circuit operating point at a metastable latch.** The SAR's co-simulated outputs are all low at DC, which leaves the comparator with every phase off, its inner nodes held only by leakage and its SR latch at mid-rail, and ngspice needed gmin stepping. Every whole-circuit bench now starts unpowered, with VDDD and EN rising over 0.5 µs, so the operating point is the unpowered circuit and plain Newton iteration finds it.
+- **Calibrate bench at 211 CPU-seconds.** XSPICE cuts the truncation tolerance to 1 whenever a code model is loaded. Restoring the simulator's own default of 7, a 100 ns maximum step and a stop once DONE can be read gave the same code, error and DONE time at every corner in about 60% of the time.
+- **Icarus in d_cosim runs once per ngspice process.** A second transient fails ("This VVP simulation has already run"), so the first-decision bench is one transient, with a sample-and-hold in the stimulus that places VREF from SENSE settled at code 64.
 - **Trim search on DC operating points of the whole circuit.** Every operating point needed gmin stepping, took about a minute, and some failed. The line and compliance benches now run the real search in a transient and step VDDA or the outputs once DONE has risen.
 - **Search state lost between analyses.** ngspice vectors made with ``let`` belong to the current plot and vanish when an analysis starts a new one, so the state of a search is kept in ``set`` variables or made before the first analysis.
 - **A comparison inside ``let`` is read as output redirection.** Comparisons are written as ``if`` statements.
