@@ -63,9 +63,11 @@ let t_done = -1
 save v(done) v(sense) v(vddd_src) v(par_target) v(par_cross) v(par_fixed) v(par_rsense) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vout0) i(vout1) i(vout2) i(vout3) v(core_ok) v(vdda)
 * XSPICE cuts trtol to 1 whenever a code model is loaded. The simulator's own default of 7
-* leaves the code, the error and DONE unchanged at every corner and takes 40% fewer iterations.
+* leaves the code, the error and DONE unchanged at every corner and takes fewer iterations.
+* The step stays at 20 ns: with 100 ns, 7 of 30 mismatch samples stopped with a timestep too
+* small during the VDDA ramp, where the PSP devices' Newton iterates run away.
 set xtrtol=7
-tran 20n $&tstop_c 0 100n
+tran 20n $&tstop_c 0 20n
 wrdata calibrate.dat v(vdda) v(sense) v(done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * START-UP TIME FROM THE STIMULUS

@@ -56,7 +56,7 @@ let t_done = -1
 save v(done) v(vddd_src) v(par_step) i(vout0) i(vout1) i(vout2) i(vout3)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 66u 0 100n
+tran 20n 66u 0 20n
 
 * LEVELS AFTER THE SEARCH
 let threshold = vecmax(v(vddd_src)) / 2

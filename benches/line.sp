@@ -58,7 +58,7 @@ let t_done = -1
 save v(done) v(core_ok) v(vddd_src) v(par_step) i(vout0) i(vout1) i(vout2) i(vout3)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 100u 0 100n
+tran 20n 100u 0 20n
 
 * WINDOWS AT 2.7, 3.6 AND 2.45 V
 * Each level is read from 18 us after its step, because the bias nodes take

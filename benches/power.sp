@@ -54,7 +54,7 @@ let t_done = -1
 save v(done) v(core_ok) i(vdda) i(vddd) v(vddd_src) v(par_en)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 48u 0 100n
+tran 20n 48u 0 20n
 
 * SEARCH WINDOW
 let threshold = v(vddd_src)[0] / 2

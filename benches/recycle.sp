@@ -58,7 +58,7 @@ let t_done = -1
 save v(done) v(vddd_src) v(par_cross) v(par_drop) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 92u 0 100n
+tran 20n 92u 0 20n
 
 * FIRST SEARCH, LOSS AND SECOND SEARCH
 let threshold = vecmax(v(vddd_src)) / 2

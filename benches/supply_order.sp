@@ -60,7 +60,7 @@ save v(done) v(par_target) v(par_on) v(par_off) v(par_vddd) i(vout0) i(vout1) i(
 + v(xdut.t_h6) v(xdut.t_h5) v(xdut.t_h4) v(xdut.t_h3) v(xdut.t_h2) v(xdut.t_h1) v(xdut.t_h0) v(xdut.half_h)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 68u 0 100n
+tran 20n 68u 0 20n
 
 let threshold = v(par_vddd)[0] / 2
 let t_on = v(par_on)[0]
