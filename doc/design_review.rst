@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. Each finding below held for the plan. The fix is in the design, and the last column names the test or run that covers it now. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand. Each finding below held for the plan. The fix is in the design, and the last column names the test or run that covers it now. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``. The first cut was reviewed again once it ran, and its block benches were run at crossed corners (last two sections).
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - The settling budget held only the SENSE pole. Six matched tree gates put 17 to 33 pF on the root node, and 1.1 to 1.8 LSB of a 32-LSB step remain at 1.5 µs.
      - Risks cal_corners, cal_mismatch
      - A source follower drives the root's gate bus. 2.0 µs of settling leaves about 0.12 LSB with every pole counted.
-     - Own rows tree_settle and tree_pm (tree bench); cal_corners
+     - Own row tree_settle and the locked tree_stability (tree bench); cal_corners
    * - DR3
      - The sinks' headroom was checked at the easy corner, and their cascode bias came from the untrimmed core. The sink needs 0.86 V at fast against the 0.5 V compliance.
      - Blocks compliance
@@ -34,7 +34,7 @@ First review
      - Tracking mismatch was budgeted at the fast corner, where gm/Id is lowest. At ss and -40 °C a leg pair needs 1000 to 1500 µm² a device for ±1% at 3σ.
      - Risks cal_mismatch
      - Matching is budgeted at slow with those areas.
-     - cal_mismatch at every corner. A tree mismatch bench is not built yet.
+     - cal_mismatch at every corner; own row tree_match (tree_dc bench, 30 samples at ss and -40 °C)
    * - DR5
      - The trim window was ±4%, the fast unit sat on the 1% LSB limit, and rounding could wrap 127 to 0 (outputs at 42% with DONE high).
      - Risks cal_mismatch, yield
@@ -49,12 +49,12 @@ First review
      - CORE_OK at a fixed 2.3 V let a slow ramp calibrate below the supply range, and a PTAT trip moves to 3.05 V at 125 °C.
      - Risks start-up
      - CORE_OK comes from a replica of the tallest stack and trips between 2.3 and 2.65 V. Start-up time is taken from the stimulus.
-     - Own row monitor_trip at every corner; startup. The 1 ms ramp bench is not built yet.
+     - Own rows monitor_trip and slow_ramp (1 ms ramp at slow and fast); startup
    * - DR8
      - A cross-coupled level shifter holds its last state when VDDD is lost, so EN_H and the trim bits stay set.
      - Robustness
      - HOLD_H from the supply monitor forces every shifter to its input-low state while VDDD is absent.
-     - Own row shifter_hold. The supply-order benches are not built yet.
+     - Own rows shifter_hold and the supply_order bench's rows (VDDA first, VDDD lost after DONE at every corner; VDDD first is the calibrate bench's own sequence)
    * - DR9
      - The CPU plan had no margin: about 195 CPU-minutes against 30 minutes of CI.
      - Schedule
@@ -64,7 +64,7 @@ First review
      - Not a fault. A drawn comparator of kind models would get no DRC, LVS or extraction.
      - None
      - No change. The comparator gets a configuration of kind analog once drawn.
-     - ``signoff/comparator.toml``, not built yet
+     - ``signoff/comparator.toml`` (DRC, LVS, extraction and its decision rows)
 
 Second review
 -------------
@@ -88,7 +88,7 @@ A second reading of the plan brought five more cases. Each was run on the shorte
    * - SR2
      - One LSB at SENSE is about 3.5 mV at slow. A comparator with the plan's 2 mV offset sigma would leave about one part in six outside one LSB, and no row measured the sensed current in LSB.
      - Breaks the one-LSB requirement
-     - The comparator's preamplifier gain of 15 to 22 brings its offset sigma to 0.2 to 0.5 mV, about a seventh of an LSB, so no offset trim is needed.
+     - The comparator's preamplifier gain (7.5 to 10 on the extraction) brings its offset sigma to 0.26 to 0.51 mV, about a tenth of an LSB, so no offset trim is needed.
      - Own row sense_lsb over the mismatch run at every corner; offset_sigma
    * - SR3
      - With EN tied to VDDD and VDDD ramping over 1 ms, CORE_OK rose within microseconds of HOLD_H releasing at 0.6 V, and the search ran with VDDD far below 1.08 V.
@@ -99,9 +99,84 @@ A second reading of the plan brought five more cases. Each was run on the shorte
      - On a slow VDDA ramp the search can end just above CORE_OK's trip, and no row limited the output change from there to 3.6 V.
      - Error outside the budget
      - The change is limited to 0.25% from 2.45 V, under the lowest rising trip, to 3.6 V, and the budget carries it.
-     - Own row line_low at every corner. The 1 ms ramp bench judged against one LSB is not built yet.
+     - Own rows line_low and slow_ramp at every corner they name
    * - SR5
      - The levels of the comparator's phases after DONE were not defined, so its dynamic nodes could float, and no row saw a static current on VDDD after DONE.
      - Static current after DONE
      - The SAR parks with PH_RST high and the other phases low, in which every node of the comparator is driven and no path conducts.
      - Own row comp_park (VDDD current of the parked comparator at every corner); ``tests/sar_tb.sv`` checks the parked phases
+
+Review of the first cut
+-----------------------
+
+The first cut was run whole on a fresh clone and its netlists and benches were read again. Seven findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At typical, SENSE was still falling from its start-up overshoot at the bit-6 decision (643.9 mV at 19.5 µs against 638.4 mV settled at code 64). A part whose target lay one or two codes above 64 was judged high and ended at 64 with 1.1 to 1.5 LSB of error.
+     - Breaks the one-LSB promise
+     - The 214 DAC gate units sat on the core's own weak-inversion diode, a pole of about 2 µs that the start-up injection pulled 0.33 V away. The DAC now has its own cascoded gate bus at four times the core current. SENSE settles by about 14 µs, and DONE comes earlier than before.
+     - Own rows first_decision and first_settle (target 1.2 codes above code 64 at every corner), second_decision (codes 32 and 96 at typ); startup
+   * - R2
+     - At ff and 125 °C the offset was 3.6 to 3.9 mV sigma, against 0.2 mV cold. The thin-oxide switches on the floating nodes leak 2 to 5 nA each when hot, and their mismatch is an input offset.
+     - Breaks offset_sigma
+     - The twelve switches on floating nodes are thick-oxide and leak about 40 times less. The transfer and reference capacitors were scaled up so that the drawn wiring stays a small part of their load.
+     - offset_sigma at tt, ss and ff at both temperatures; own row offset_fast (ff, 125 °C, VDDD 1.32 V)
+   * - R3
+     - The comparator benches took VCLAMP from an ideal 1.8 or 1.9 V source, while the core gives 1.51 to 1.96 V.
+     - A row judged another circuit
+     - The offset, park and DC benches instantiate the core, with its outputs loaded as in the whole circuit.
+     - offset, comparator_park, comparator_dc (each prints vclamp_v)
+   * - R4
+     - The unit-current rows accepted 46 nA, but the DAC reaches 10 µA only from 47.1 nA.
+     - A row too loose
+     - The minimum is 49.02 nA, where 85 fixed and 119 trim units reach 10 µA with 8 codes left. The maximum stays at the 1% LSB limit, which binds before the lower margin.
+     - Own rows core_unit_typ, core_unit_slow, core_unit_fast
+   * - R5
+     - On a slow VDDA ramp the search runs near CORE_OK's trip, and the code is then held up to 3.6 V.
+     - Margin of the one-LSB promise
+     - A 1 ms ramp to 3.6 V at the slow and fast corners, judged at the end of the ramp.
+     - Own row slow_ramp
+   * - R6
+     - The calibrate bench's operating point converged only through ngspice's transient fallback. The SAR's outputs are all low at DC, so the comparator had every phase off and its SR latch at its metastable point.
+     - A latch could start unsettled
+     - The whole-circuit benches start unpowered, with VDDD and EN rising over 0.5 µs, so the operating point is found by plain Newton iteration.
+     - calibrate, line, compliance, recycle, first_decision, slow_ramp, supply_order (no stepping note in their logs)
+   * - R7
+     - CI may run on two cores within two hours, and the comparator's extraction and the offset over three corners add to the run.
+     - Schedule
+     - The whole-circuit benches keep the simulator's default truncation tolerance under XSPICE, a 100 ns maximum step and a shorter stop. Every offset decision of a sample is made in one transient. The cascode-bias fault is caught by the tree's own compliance at DC instead of the whole-circuit compliance bench.
+     - CPU time of each bench in the datasheet
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI (``make crossed``) at four crossings of the specification's ranges, with the rows of the locked corners applied to them. The final run is on the extracted comparator and the final schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Crossing
+     - What failed
+     - Fix or listing
+   * - ss, 125 °C, VDDA 2.7 V, wcs passives
+     - tree_settle: 0.16 LSB against 0.15, the gate bus slewing down on its follower sink
+     - The follower sinks five IBIAS instead of four. 0.10 LSB at worst over the locked and crossed corners
+   * - ff, -40 °C, VDDA 2.7 V, bcs passives
+     - core_startup: the 1 ms ramp stopped with a timestep too small near CORE_OK's trip. comp_clamp: the inner input node reaches 1.368 V with SENSE at VDDA on the extraction (1.283 V on the schematic), against 1.32 V
+     - The start-up bench's step is bounded (see the design notes). The clamp is listed in ``signoff/pending``; it is met at the locked corners (1.29 V at slow)
+   * - ff, 125 °C, VDDA 3.6 V, wcs passives
+     - Nothing. monitor_vddd is 0.904 V against its 0.9 V minimum
+     - None
+   * - ss, -40 °C, VDDA 2.7 V, bcs passives
+     - core_startup stopped with a timestep too small at a 0.5 µs step
+     - The start-up bench's step is bounded to 0.25 µs
