@@ -3,19 +3,19 @@ lavbiascal datasheet
 
 lavbiascal is a bias current reference for the column circuits of a CMOS image sensor on IHP SG13G2. A weak-inversion beta-multiplier core sets a current that a 7-bit trim DAC scales. At every start-up a SAR search trims the DAC until the copy of its current in an external 60 kΩ resistor matches a 0.6 V bench reference, and a wide-swing cascode mirror tree then delivers the same trimmed current to four 10 µA NMOS sinks. The comparison is made by a fully differential charge-transfer preamplifier without a precharge voltage (Design and Analysis of Charge-Transfer Amplifiers for Low-Power Analog-to-Digital Converter Applications, section 5.3) and a dynamic latch on VDDD, so the comparator draws no static current.
 
-Every figure here comes from the schematic netlists, with junction areas and estimated wire loads, through ``signoff sim signoff/lavbiascal.toml BENCH --corner CORNER`` or the whole ``signoff run signoff/lavbiascal.toml`` named beside it. Nothing is drawn yet.
+The comparator is drawn (``layout/comparator.py``), and every whole-circuit and comparator figure here simulates its extraction. The other blocks are schematic netlists with junction areas and estimated wire loads. Each figure names the run that made it.
 
 Operation
 ---------
 
-- EN high turns the core on through its level shifter. The core's start-up branch injects current until the clamp branch is up, then lets go.
+- EN high turns the core on through its level shifter. The core's start-up branch injects current until the clamp branch is up, then lets go. The trim DAC's gates hang on a cascoded diode of their own, fed at four times the core current, so the core's own diode settles within a few microseconds of start-up and SENSE is settled at the first decision.
 - The supply monitor raises CORE_OK when the core carries more than about half its current, a replica of the SENSE source has headroom (VDDA above 2.45 to 2.48 V) and VDDD is above 0.94 to 1.03 V. While VDDD is below about 0.6 V, HOLD_H forces every level shifter to its input-low state.
 - The SAR synchronises CORE_OK in two clocks, holds the trim word at 64 for three clocks and then makes eight decisions of three clocks each: bits 6 to 0, then a rounding decision with the half-unit cell switched in. Rounding saturates at 127. DONE rises with the last decision, the trim word is held and the comparator stays in reset.
 - CORE_OK low or EN low resets the SAR at once and clears DONE, so a loss of VDDA starts a new search when VDDA returns. A rising edge on RECAL repeats the search.
 
 .. figure:: calibration_typ.png
 
-   SENSE and the trim word during start-up at the typical corner, VDDA ramped from 0 to 3.3 V in 10 µs from 1 µs. Made by ``make plots`` from the calibrate bench. The search settles on code 55.
+   SENSE and the trim word during start-up at the typical corner, VDDA ramped from 0 to 3.3 V in 10 µs from 1 µs. Made by ``make plots`` from the calibrate bench before the DAC's gate bus was split from the core; the start-up overshoot shown here is what the first_settle row now bounds.
 
 Decision timing (one decision, 1 MHz clock):
 
@@ -101,7 +101,7 @@ Pins
 Characteristics
 ---------------
 
-The worst figure of each row over the typical, slow and fast corners, from one ``signoff run signoff/lavbiascal.toml`` on the schematic netlists, made before the comparator's parked-current, level-shifter and low-line rows had their written reasons. Those three rows were run alone with ``signoff sim`` (figures below the table). The whole table of a run is ``build/signoff/lavbiascal/spec/table.md``.
+The worst figure of each row over the typical, slow and fast corners, from the first whole ``.ci/run`` on a fresh clone of the final design (``signoff run signoff/lavbiascal.toml``, with the comparator's extraction). In that run the whole-circuit benches used a 100 ns maximum step, and 7 of the 30 calibrate mismatch samples and the supply-order bench at slow stopped with a timestep too small during the VDDA ramp. The benches now keep a 20 ns step (see the design notes). The rows marked with a dagger are from those runs that finished. The whole table of a run is ``build/signoff/lavbiascal/spec/table.md``.
 
 .. list-table::
    :header-rows: 1
@@ -114,116 +114,137 @@ The worst figure of each row over the typical, slow and fast corners, from one `
    * - cal_typ
      - Output error after trim, typical
      - at most 3 %
-     - 0.025 %
+     - 0.38 %
      - typ
    * - cal_corners
      - Output error after trim, every corner
      - at most 3 %
-     - 0.217 %
-     - fast
-   * - cal_mismatch
+     - 0.38 %
+     - typ (0.24 % slow, 0.31 % fast)
+   * - cal_mismatch †
      - Output error after trim, 10 mismatch samples a corner
      - at most 3 %
-     - 1.18 %
-     - fast, sample 8
-   * - sense_lsb
-     - Sensed current against VREF/R, 10 mismatch samples a corner
+     - 0.78 %
+     - typ, sample 3 (23 of 30 samples)
+   * - sense_lsb †
+     - Sensed current against VREF/R, same samples
      - at most 1 LSB
-     - 0.99 LSB
-     - fast, sample 8
+     - 0.53 LSB
+     - typ
    * - startup
      - DONE after VDDA reaches 2.7 V
      - at most 40 µs
-     - 33.5 µs
-     - slow
+     - 31.5 µs
+     - slow (30.3 typ, 30.0 fast)
    * - offset_sigma
      - Comparator offset, one sigma of 30 samples, VDDD 1.08 V
      - at most 2.5 mV
-     - 0.53 mV
-     - typ at 125 °C (0.21 mV at -40 °C)
+     - 0.51 mV
+     - ff at 125 °C (0.26 mV at best)
+   * - offset_fast
+     - Same at ff, 125 °C, VDDD 1.32 V
+     - at most 2.5 mV, goal 1.5 mV
+     - 0.49 mV
+     - fast
    * - line_step
      - Output change, VDDA 2.7 to 3.6 V, trim held
      - at most 1 %
-     - 0.12 %
+     - 0.21 %
      - fast
    * - compliance
      - Output change over 0.5 to 2.3 V at VDDA 2.7 V
      - at most 1 %
-     - 0.084 %
+     - 0.085 %
+     - fast
+   * - tree_stability
+     - Follower loop phase margin
+     - at least 45°
+     - 71°
+     - fast
+   * - core_startup
+     - Core current at 2.7 V on a 1 ms ramp, over final
+     - at least 0.9
+     - 0.999
      - fast
    * - idda
      - VDDA current after calibration, typical
      - at most 80 µA
-     - 48.0 µA
-     - typ, from ``signoff sim`` with the SAR in Icarus
+     - 52.6 µA
+     - typ, SAR in Icarus
    * - iddd
-     - VDDD current during calibration, logic included, typical
+     - VDDD current during calibration, logic included
      - at most 30 µA
      - not measured
-     - 0.57 µA without the logic, see open items
+     - open, see below
+   * - first_decision, first_settle
+     - Target 1.2 codes above code 64; SENSE at the first decision against settled
+     - at most 1 LSB; at most 0.25 LSB
+     - 0.20 LSB; 0.16 LSB
+     - slow; fast
+   * - second_decision
+     - Target 1.2 codes above code 32 or 96
+     - at most 1 LSB
+     - 0.47 LSB
+     - typ, code 96
+   * - slow_ramp
+     - Sensed current after a 1 ms VDDA ramp to 3.6 V
+     - at most 1 LSB
+     - 0.40 LSB
+     - slow (0.38 fast)
+   * - supply_order rows †
+     - VDDA first, then VDDD, then VDDD lost after DONE
+     - outputs at most 0.1 µA off, trim bits at most 0.5 V, DONE within 40 µs, error at most 3 %
+     - 0.002 µA, 0.4 µV, 30.5 µs, 0.38 %
+     - typ and fast (the run at slow stopped)
    * - core_unit
      - DAC unit current
-     - 46 to 100 nA
-     - 57.7, 71.3, 80.6 nA
-     - slow, typ, fast
-   * - core_spread
-     - Unit current, fast over slow
-     - at most 1.9
-     - 1.40
-     - goal
+     - 49.02 to 100 nA
+     - 58.3, 72.1, 81.5 nA
+     - slow, typ, fast (spread 1.40, goal at most 1.9)
    * - core_loop
      - Core loop gain
      - at most 0.6
      - 0.39
      - fast
-   * - core_start
-     - Core current at 2.7 V on a 1 ms ramp, over final
-     - at least 0.9
-     - 0.999
-     - fast
-   * - monitor_trip
-     - VDDA at which CORE_OK rises
-     - 2.3 to 2.65 V
-     - 2.45 to 2.47 V
+   * - monitor_trip, monitor_vddd
+     - VDDA and VDDD at which CORE_OK rises
+     - 2.3 to 2.65 V; 0.9 to 1.08 V
+     - 2.45 to 2.47 V; 0.94 to 1.03 V
      - every corner
-   * - monitor_vddd
-     - VDDD at which CORE_OK rises
-     - 0.9 to 1.08 V
-     - 0.94 to 1.03 V
-     - fast, slow
-   * - comp_vtsum
-     - V_TN + |V_TP| of the preamplifier
-     - at most 0.8 V
-     - 0.757 V
+   * - comp_vtsum, comp_clamp
+     - V_TN + \|V_TP\| at slow; inner input node with SENSE at VDDA
+     - at most 0.8 V; at most 1.32 V
+     - 0.757 V; 1.290 V
      - slow
-   * - comp_clamp
-     - Inner input node with SENSE at VDDA
-     - at most 1.32 V
-     - 1.278 V
+   * - comp_park, comp_decide
+     - Parked VDDD current; decisions at ±0.5 mV
+     - at most 100 nA; right
+     - 65 nA; right at every corner
+     - fast
+   * - line_low
+     - Output change from 3.6 V down to 2.45 V, trim held
+     - at most 0.25 %
+     - 0.22 %
      - fast
    * - recycle
      - DONE after VDDA returns, code against the first search
      - at most 40 µs, 1 LSB
-     - 30.3 µs, 0
+     - 29.3 µs, 0
      - typ
-   * - tree_settle
-     - Error 2 µs after a 32-LSB step
-     - at most 0.15 LSB
-     - 0.082 LSB
+   * - tree_settle, tree_match, tree_compliance
+     - Residue 2 µs after a 32-LSB step; outputs against SENSE over 30 samples at ss, -40 °C; the tree's own compliance
+     - at most 0.15 LSB; 1 %; 1 %
+     - 0.083 LSB; 0.55 %; 0.084 %
+     - fast; slow sample 5; fast
+   * - shifter_delay, shifter_hold
+     - Level shifter at VDDD 1.08 V and VDDA 3.6 V
+     - at most 100 ns; holds
+     - 3.5 ns; holds
      - fast
-   * - tree_pm
-     - Follower loop phase margin
-     - at least 45°
-     - 67°
-     - fast
 
-Rows run with ``signoff sim signoff/lavbiascal.toml BENCH --corner CORNER``:
+The comparator's own configuration (``signoff run signoff/comparator.toml``) passes DRC, LVS and extraction, decides ±0.5 mV right at its three corners and catches its planted capacitor-array fault (SIGNOFF PASS, same run).
 
-- comp_park, the parked comparator's VDDD current, at most 100 nA: 0.66 nA at typical, 0.13 nA at slow and 73.5 nA at fast.
-- comp_decide_high and comp_decide_low: the comparator decides +0.5 mV and -0.5 mV correctly at every corner, and at VDDD 0.9 V too.
-- shifter_delay and shifter_hold at VDDD 1.08 V and VDDA 3.6 V: 3.0 to 3.5 ns, and HOLD_H holds the input-low state at every corner.
-- line_low, the output change from 3.6 V down to 2.45 V with the trim held, at most 0.25%: 0.051% at typical.
-
+The first-decision rows were run once at all three corners and all three trial codes outside CI, on the schematic comparator before its capacitors were scaled (``signoff sim signoff/lavbiascal.toml first_decision --corner typ,slow,fast``): codes 65, 33 and 97 (98 at fast), at most 0.51 LSB, and SENSE within 0.16 LSB of settled at the first decision. The old core gave 2.48 LSB there and ended at code 64 with 1.44 LSB.
 
 Blocks
 ------
@@ -236,22 +257,31 @@ Blocks
      - Main sizes and operating point at typical
    * - core
      - sg13_hv, rppd, cap_cmim
-     - K = 8, cascoded. R is 55 kΩ of rppd in series with a triode sg13_hv NMOS whose mobility flattens the PTAT slope. Core branch 0.86 µA, IBIAS 1.07 µA, VCLAMP 1.79 V.
+     - K = 8, cascoded. R is 55 kΩ of rppd in series with a triode sg13_hv NMOS whose mobility flattens the PTAT slope. The DAC's gates have their own cascoded 48-unit diode at four times the core current. Core supply 9.2 µA, VCLAMP 1.79 V.
    * - supply_monitor
      - sg13_hv, sg13_lv
      - Two-diode replica of the SENSE source, VDDD detector, Schmitt trigger with hysteresis, VDDD-level output that is low while VDDA is absent.
    * - trim_dac
      - sg13_hv
-     - 85 fixed units, binary weights of 1 to 64 units and a half unit, each unit a 1/10 µm mirror and 2/2 µm cascode, steered between IDAC and a dump node. Unit 57.7, 71.3 and 80.6 nA at slow, typical and fast.
+     - 85 fixed units, binary weights of 1 to 64 units and a half unit, each unit a 1/10 µm mirror and 2/2 µm cascode, steered between IDAC and a dump node. Unit 58.3, 72.1 and 81.5 nA at slow, typical and fast.
    * - level_shifter
      - sg13_hv, sg13_lv
      - Cross-coupled, 10 µm thick-oxide pull-downs, forced to the input-low state by HOLD_H. 3 ns at VDDD 1.08 V.
    * - mirror_tree
      - sg13_hv, rppd, cap_cmim
-     - Legs of 45/22.5 µm with 40/2 µm cascodes, half-size root, trimmed cascode-bias leg, PMOS and NMOS followers on the gate bus, 1:1 PMOS sense mirror of 40/12.5 µm.
+     - Legs of 45/22.5 µm with 40/2 µm cascodes, half-size root, trimmed cascode-bias leg, PMOS and NMOS followers on the gate bus with a 5 x IBIAS sink, 1:1 PMOS sense mirror of 40/12.5 µm.
    * - comparator
      - sg13_lv, sg13_hv, cap_cmim
-     - C_T 384 fF, C_R 73 fF, charge-transfer pair 1/1 µm NMOS and 3/1 µm PMOS, transmission-gate inputs behind 0.5/1 µm sg13_hv pass devices, PMOS-input StrongARM latch and NAND SR latch. Preamplifier gain 20 at typical, 1.7 pJ a decision.
+     - C_T 1.2 pF, C_R 150 fF, charge-transfer pair 1/1 µm NMOS and 3/1 µm PMOS, thick-oxide switches on every floating node, transmission-gate inputs behind 0.5/1 µm sg13_hv pass devices, PMOS-input latch with a weak 0.5/2 µm tail and NAND SR latch. Extracted preamplifier gain 7.5 to 10, 4 to 9 pJ a decision.
+
+Comparator layout
+-----------------
+
+.. figure:: comparator_layout.png
+
+   The comparator as drawn by ``layout/comparator.py`` (``make doc/comparator_layout.png``), 22432 µm². The capacitor array is at the top.
+
+The script reads ``circuits/comparator.spice`` and places every device with the kit's PCells in rows, with the analog rows mirrored about a middle gap. Each net has one Metal2 track in a channel above its row, Metal3 straps from the terminals and Metal3 or Metal4 trunks in the gap. The transfer and reference capacitors form a 4 x 4 common-centroid array in a ring of shorted dummy units. Matched pairs (charge-transfer, latch, pass and input switch pairs) sit side by side, mirrored about the middle, so each side's nets stay in their own half. An earlier two-row common-centroid placement of those pairs doubled the wiring on the dynamic nodes. The extracted wiring is 14 to 41 fF a node, with partners within 0.5 fF.
 
 Accuracy budget
 ---------------
@@ -261,7 +291,7 @@ The plan's budget holds 2.75% of the 3% limit. The line change from 2.45 to 3.6 
 CPU time
 --------
 
-Each run is one ngspice thread. The times are the wall time of the slowest run of each bench during the whole ``signoff run`` above, with six runs in parallel on eight cores and two more simulations beside them, so they are upper bounds on CPU time. The whole run took 2547 s for the rows and 211 s for the planted fault.
+Each run is one ngspice thread. The times are the wall time of the slowest run of each bench in the first whole ``.ci/run`` above, with eight runs in parallel on eight cores, so they are upper bounds on CPU time. That run took 235 CPU-minutes in all (tests and both configurations) and 37 minutes on eight cores, against the plan's 120 CPU-minutes. The 20 ns step of the whole-circuit benches adds to it.
 
 .. list-table::
    :header-rows: 1
@@ -271,51 +301,76 @@ Each run is one ngspice thread. The times are the wall time of the slowest run o
      - Time
      - Runs in a sign-off
    * - calibrate
-     - typ, sample 7
-     - 371 s
+     - slow
+     - 270 s
      - 33 (3 corners and 10 samples each)
+   * - offset
+     - fast, -40 °C, sample 29
+     - 36 s (23 s a sample on average)
+     - 210
    * - recycle
      - typ
-     - 455 s
+     - 345 s
      - 1
-   * - line
-     - typ
-     - 283 s
-     - 3
-   * - compliance
+   * - slow_ramp
      - slow
+     - 264 s
+     - 2
+   * - first_decision
+     - slow, code 64
      - 248 s
+     - 5
+   * - line
+     - slow
+     - 220 s
+     - 3
+   * - supply_order
+     - typ
+     - 208 s
      - 3
    * - power
      - typ
-     - 236 s with the SAR as kit cells (stopped at 6.5 µs); 225 s alone with the SAR in Icarus
+     - 209 s
      - 1
-   * - offset
-     - typ at 125 °C, sample 3
-     - 29 s
-     - 60
+   * - compliance
+     - slow
+     - 195 s
+     - 3
    * - monitor
      - fast
      - 19 s
      - 3
    * - core_start
      - slow
-     - 12 s
+     - 16 s
+     - 3
+   * - comparator_park
+     - fast
+     - 15 s
      - 3
    * - core
-     - typ
+     - fast
+     - 12 s
+     - 3
+   * - comparator_dc
+     - slow
      - 9 s
      - 3
    * - tree
      - slow
-     - 6 s
+     - 7 s
      - 3
-   * - comparator_dc
-     - typ
-     - 1 s
-     - 3
+   * - tree_dc
+     - slow
+     - 2 s
+     - 33
+
+Crossed corners
+---------------
+
+Each block's shortest bench also runs at four crossings of the specification's ranges (``make crossed``, outside CI). The design review lists what failed there and what was done. The one figure still missed is the comparator's clamp at ff, -40 °C, VDDA 2.7 V with bcs passives: 1.368 V on the extraction against 1.32 V.
 
 Open items
 ----------
 
-Every row not met and every part not built is listed in ``signoff/pending``. The power bench runs the SAR in Icarus, because the SAR as kit cells at transistor level stops ngspice with a timestep too small at a clock edge. The VDDD current is therefore measured without the logic (0.57 µA at typical), and the row that includes the logic stays open. The model, the logic bench around it, the stock flow of the SAR, the comparator's layout and the faults that belong to them are not built. The comparator's noise has not been estimated from .noise yet.
+Every row not met and every part not built is listed in ``signoff/pending``. The power bench runs the SAR in Icarus, because the SAR as kit cells at transistor level stops ngspice with a timestep too small at a clock edge. The VDDD current is therefore measured without the logic, and the row that includes the logic stays open. The model, the logic bench around it, the stock flow of the SAR and the faults that belong to them are not built. The comparator's noise has not been estimated from .noise yet. The whole sign-off run is over its CPU budget.
