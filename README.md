@@ -22,18 +22,20 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Output error after trim, every corner | at most 3 % | 0.22 % | fast |
-| Output error after trim, 10 mismatch samples a corner | at most 3 % | 1.18 % | fast |
-| Sensed current against VREF/R, mismatch | at most 1 LSB | 0.99 LSB | fast |
-| DONE after VDDA reaches 2.7 V | at most 40 µs | 33.5 µs | slow |
-| Comparator offset sigma, VDDD 1.08 V | at most 2.5 mV | 0.53 mV | 125 °C |
-| Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.12 % | fast |
-| Output change over 0.5 to 2.3 V | at most 1 % | 0.084 % | fast |
-| VDDA current after calibration | at most 80 µA | 48.0 µA | typ |
+| Output error after trim, every corner | at most 3 % | 0.38 % | typ |
+| Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.78 % | typ, sample 3 |
+| Sensed current against VREF/R, mismatch | at most 1 LSB | 0.53 LSB | typ |
+| DONE after VDDA reaches 2.7 V | at most 40 µs | 31.5 µs | slow |
+| Comparator offset sigma, VDDD 1.08 V, tt, ss and ff at -40 and 125 °C | at most 2.5 mV | 0.51 mV | ff, 125 °C |
+| Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.21 % | fast |
+| Output change over 0.5 to 2.3 V | at most 1 % | 0.085 % | fast |
+| Follower loop phase margin | at least 45° | 71° | fast |
+| Core current at 2.7 V on a 1 ms ramp, over final | at least 0.9 | 0.999 | fast |
+| VDDA current after calibration | at most 80 µA | 52.6 µA | typ |
 | VDDD current during calibration, logic included | at most 30 µA | not measured | open, see `signoff/pending` |
 | Model agreement, logic bench, stock flow | | not built | open, see `signoff/pending` |
 
-The figures come from one `signoff run signoff/lavbiascal.toml`, and the VDDA current from `signoff sim signoff/lavbiascal.toml power --corner typ`, on the schematic netlists with estimated wire loads (typical, slow and fast corners of process, supply and temperature). The datasheet in `doc/datasheet.rst` gives every row. Nothing is drawn yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The figures come from the first whole `.ci/run` of the final design on a fresh clone, on the comparator's extraction and the schematic netlists of the other blocks, with estimated wire loads. In that run 7 of the 30 calibrate mismatch samples stopped with a timestep too small during the VDDA ramp; the mismatch figures are from the 23 that finished, and the benches now keep a 20 ns step. The comparator's own configuration passes DRC, LVS and extraction (SIGNOFF PASS). The datasheet in `doc/datasheet.rst` gives every row. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -53,11 +55,19 @@ The figures come from one `signoff run signoff/lavbiascal.toml`, and the VDDA cu
 
 ## Use
 
-The project needs the machine's EDA tools on PATH (ngspice with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Yosys with read_slang), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and the sign-off command `signoff`. The sign-off is the project's judge. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the machine's EDA tools on PATH (ngspice with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Yosys with read_slang, KLayout), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and the sign-off command `signoff`. The sign-off is the project's judge. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Whole-circuit calibration at the typical corner (prints the trim code, the DONE time and each output's error):
 
     make calibrate
+
+The comparator's layout (build/layout/comparator.gds, drawn with KLayout's Python and the kit's PCells):
+
+    make layout
+
+Each block's shortest bench at the crossed corners, outside CI:
+
+    make crossed
 
 Tests:
 
@@ -70,10 +80,11 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test`, then `s
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the analog top `lavbiascal.spice` |
+| layout/ | the comparator's klayout.db script and its picture |
 | rtl/ | the SAR in SystemVerilog |
 | benches/ | ngspice testbenches and the SAR's d_cosim wrapper |
 | flow/ | Yosys script that maps the SAR onto kit cells, checked in Icarus against the SAR bench |
 | scripts/ | netlist conversion |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the whole IP, the drawn comparator, and the crossed corners outside CI), the locked limits and the pending list |
 | tests/ | pytest, Icarus bench of the SAR, stand-in tops, planted faults |
 | doc/ | datasheet, design review, design notes |
