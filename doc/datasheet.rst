@@ -15,7 +15,7 @@ Operation
 
 .. figure:: calibration_typ.png
 
-   SENSE and the trim word during start-up at the typical corner, VDDA ramped from 0 to 3.3 V in 10 µs from 1 µs. Made by ``make plots`` from the calibrate bench before the DAC's gate bus was split from the core; the start-up overshoot shown here is what the first_settle row now bounds.
+   SENSE and the trim word during start-up at the typical corner, VDDA ramped from 0 to 3.3 V in 10 µs from 1 µs. Drawn by ``scripts/plot_calibration.py`` (``make plots``) from the calibrate bench's typical run in the first whole CI run of the final design. SENSE is flat at code 64 well before the first decision, and the search settles on code 53.
 
 Decision timing (one decision, 1 MHz clock):
 
