@@ -10,7 +10,7 @@ lavbiascal supplies in either order and VDDD lost after DONE, whole circuit
 .param vref=0.6 rsense=60k
 .param tstart=1u tramp=10u
 .param tdon=16u tdramp=2u
-.param tdoff=58u
+.param tdoff=58u tdfall=10u
 .param tclk=1u
 
 * SUPPLIES
@@ -19,7 +19,7 @@ lavbiascal supplies in either order and VDDD lost after DONE, whole circuit
 Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 Rdda vdda_src vdda 1
 Cdda vdda 0 100n
-Vddd vddd_src 0 pwl(0 0 {tdon} 0 {tdon+tdramp} {vddd} {tdoff} {vddd} {tdoff+tdramp} 0)
+Vddd vddd_src 0 pwl(0 0 {tdon} 0 {tdon+tdramp} {vddd} {tdoff} {vddd} {tdoff+tdfall} 0)
 Rddd vddd_src vddd 1
 Cddd vddd 0 100n
 
@@ -60,7 +60,7 @@ save v(done) v(par_target) v(par_on) v(par_off) v(par_vddd) i(vout0) i(vout1) i(
 + v(xdut.t_h6) v(xdut.t_h5) v(xdut.t_h4) v(xdut.t_h3) v(xdut.t_h2) v(xdut.t_h1) v(xdut.t_h0) v(xdut.half_h)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 68u 0 20n
+tran 20n 76u 0 20n
 
 let threshold = v(par_vddd)[0] / 2
 let t_on = v(par_on)[0]
@@ -72,7 +72,7 @@ foreach bit t_h5 t_h4 t_h3 t_h2 t_h1 t_h0 half_h
 end
 
 * VDDA FIRST, VDDD ABSENT
-* Windows start 2 us after VDDA is up and 6 us after VDDD is gone.
+* Windows start 2 us after VDDA is up and 4 us after VDDD is gone.
 let t_from = 13u
 let t_to = 16u
 meas tran off_first_a max outputs from=$&t_from to=$&t_to
@@ -103,8 +103,10 @@ else
 end
 
 * VDDD LOST AFTER DONE
-let t_lost = t_off + 6u
-let t_end = t_off + 10u
+* The window ends a microsecond before the run does: a window that reached the last time point
+* gave the value at time zero at some corners.
+let t_lost = t_off + 14u
+let t_end = t_off + 17u
 meas tran off_lost_a max outputs from=$&t_lost to=$&t_end
 meas tran trim_lost_v max trim_high from=$&t_lost to=$&t_end
 let off_lost_ua = 1e6 * off_lost_a

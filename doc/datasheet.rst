@@ -101,7 +101,7 @@ Pins
 Characteristics
 ---------------
 
-The worst figure of each row over the typical, slow and fast corners, from the first whole ``.ci/run`` on a fresh clone of the final design (``signoff run signoff/lavbiascal.toml``, with the comparator's extraction). In that run the whole-circuit benches used a 100 ns maximum step, and 7 of the 30 calibrate mismatch samples and the supply-order bench at slow stopped with a timestep too small during the VDDA ramp. The benches now keep a 20 ns step (see the design notes). The rows marked with a dagger are from those runs that finished. The whole table of a run is ``build/signoff/lavbiascal/spec/table.md``.
+The worst figure of each row over the typical, slow and fast corners, from the final whole ``.ci/run`` on a fresh clone (``signoff run signoff/lavbiascal.toml``, with the comparator's extraction and a 20 ns step in every whole-circuit bench; 280 CPU-minutes, 43 minutes on eight cores). Every calibrate run finished. The supply-order rows are from a rerun of that bench alone with VDDD falling over 10 µs (``signoff sim signoff/lavbiascal.toml supply_order --corner typ,slow,fast``), in which typ and fast finished and slow stopped with a timestep too small as VDDD fell (see open items). The whole table of a run is ``build/signoff/lavbiascal/spec/table.md``.
 
 .. list-table::
    :header-rows: 1
@@ -121,16 +121,16 @@ The worst figure of each row over the typical, slow and fast corners, from the f
      - at most 3 %
      - 0.38 %
      - typ (0.24 % slow, 0.31 % fast)
-   * - cal_mismatch †
+   * - cal_mismatch
      - Output error after trim, 10 mismatch samples a corner
      - at most 3 %
-     - 0.78 %
-     - typ, sample 3 (23 of 30 samples)
-   * - sense_lsb †
+     - 0.71 %
+     - typ, sample 1
+   * - sense_lsb
      - Sensed current against VREF/R, same samples
      - at most 1 LSB
      - 0.53 LSB
-     - typ
+     - typ, sample 3
    * - startup
      - DONE after VDDA reaches 2.7 V
      - at most 40 µs
@@ -191,11 +191,11 @@ The worst figure of each row over the typical, slow and fast corners, from the f
      - at most 1 LSB
      - 0.40 LSB
      - slow (0.38 fast)
-   * - supply_order rows †
+   * - supply_order rows
      - VDDA first, then VDDD, then VDDD lost after DONE
      - outputs at most 0.1 µA off, trim bits at most 0.5 V, DONE within 40 µs, error at most 3 %
-     - 0.002 µA, 0.4 µV, 30.5 µs, 0.38 %
-     - typ and fast (the run at slow stopped)
+     - 0.0013 µA, 0.4 µV, 30.5 µs, 0.38 %
+     - typ and fast (slow stopped)
    * - core_unit
      - DAC unit current
      - 49.02 to 100 nA
@@ -291,7 +291,7 @@ The plan's budget holds 2.75% of the 3% limit. The line change from 2.45 to 3.6 
 CPU time
 --------
 
-Each run is one ngspice thread. The times are the wall time of the slowest run of each bench in the first whole ``.ci/run`` above, with eight runs in parallel on eight cores, so they are upper bounds on CPU time. That run took 235 CPU-minutes in all (tests and both configurations) and 37 minutes on eight cores, against the plan's 120 CPU-minutes. The 20 ns step of the whole-circuit benches adds to it.
+Each run is one ngspice thread. The times are the wall time of the slowest run of each bench in the earlier whole ``.ci/run`` (100 ns step), with eight runs in parallel on eight cores, so they are upper bounds on CPU time. That run took 235 CPU-minutes in all (tests and both configurations) and 37 minutes on eight cores; the final run with a 20 ns step took 280 CPU-minutes and 43 minutes, against the plan's 120 CPU-minutes. A calibrate run took 203 to 211 s in the final run.
 
 .. list-table::
    :header-rows: 1
@@ -373,4 +373,4 @@ Each block's shortest bench also runs at four crossings of the specification's r
 Open items
 ----------
 
-Every row not met and every part not built is listed in ``signoff/pending``. The power bench runs the SAR in Icarus, because the SAR as kit cells at transistor level stops ngspice with a timestep too small at a clock edge. The VDDD current is therefore measured without the logic, and the row that includes the logic stays open. The model, the logic bench around it, the stock flow of the SAR and the faults that belong to them are not built. The comparator's noise has not been estimated from .noise yet. The whole sign-off run is over its CPU budget.
+Every row not met and every part not built is listed in ``signoff/pending``. The power bench runs the SAR in Icarus, because the SAR as kit cells at transistor level stops ngspice with a timestep too small at a clock edge. The VDDD current is therefore measured without the logic, and the row that includes the logic stays open. The model, the logic bench around it, the stock flow of the SAR and the faults that belong to them are not built. The comparator's noise has not been estimated from .noise yet. The whole sign-off run is over its CPU budget. The supply-order bench stops with a timestep too small as VDDD falls at the slow corner, so its rows are open in ``signoff/pending`` with their figures at typ and fast.

@@ -60,7 +60,7 @@ Benches
 -------
 
 - **Whole-circuit operating point at a metastable latch.** The SAR's co-simulated outputs are all low at DC, which leaves the comparator with every phase off, its inner nodes held only by leakage and its SR latch at mid-rail, and ngspice needed gmin stepping. Every whole-circuit bench now starts unpowered, with VDDD and EN rising over 0.5 µs, so the operating point is the unpowered circuit and plain Newton iteration finds it.
-- **Calibrate bench at 211 CPU-seconds.** XSPICE cuts the truncation tolerance to 1 whenever a code model is loaded. Restoring the simulator's own default of 7 and a stop once DONE can be read gave the same code, error and DONE time at every corner in less time. A 100 ns maximum step saved more, but in the first whole run 7 of 30 calibrate samples and the supply-order bench at slow then stopped with a timestep too small during the VDDA ramp (the kit's PSP devices have no voltage limiting, and their Newton iterates ran away), so every whole-circuit bench keeps a 20 ns step.
+- **Calibrate bench at 211 CPU-seconds.** XSPICE cuts the truncation tolerance to 1 whenever a code model is loaded. Restoring the simulator's own default of 7 and a stop once DONE can be read gave the same code, error and DONE time at every corner in less time. A 100 ns maximum step saved more, but in the first whole run 7 of 30 calibrate samples and the supply-order bench at slow then stopped with a timestep too small during the VDDA ramp (the kit's PSP devices have no voltage limiting, and their Newton iterates ran away), so every whole-circuit bench keeps a 20 ns step. With that step the supply-order bench stopped instead as VDDD fell over 2 µs at typ and slow. VDDD now falls over 10 µs, which runs at typ and fast, and slow still stops there, so its rows are open.
 - **Icarus in d_cosim runs once per ngspice process.** A second transient fails ("This VVP simulation has already run"), so the first-decision bench is one transient, with a sample-and-hold in the stimulus that places VREF from SENSE settled at code 64.
 - **Trim search on DC operating points of the whole circuit.** Every operating point needed gmin stepping, took about a minute, and some failed. The line and compliance benches now run the real search in a transient and step VDDA or the outputs once DONE has risen.
 - **Search state lost between analyses.** ngspice vectors made with ``let`` belong to the current plot and vanish when an analysis starts a new one, so the state of a search is kept in ``set`` variables or made before the first analysis.

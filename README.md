@@ -23,7 +23,7 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Output error after trim, every corner | at most 3 % | 0.38 % | typ |
-| Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.78 % | typ, sample 3 |
+| Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.71 % | typ, sample 1 |
 | Sensed current against VREF/R, mismatch | at most 1 LSB | 0.53 LSB | typ |
 | DONE after VDDA reaches 2.7 V | at most 40 µs | 31.5 µs | slow |
 | Comparator offset sigma, VDDD 1.08 V, tt, ss and ff at -40 and 125 °C | at most 2.5 mV | 0.51 mV | ff, 125 °C |
@@ -35,7 +35,7 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | VDDD current during calibration, logic included | at most 30 µA | not measured | open, see `signoff/pending` |
 | Model agreement, logic bench, stock flow | | not built | open, see `signoff/pending` |
 
-The figures come from the first whole `.ci/run` of the final design on a fresh clone, on the comparator's extraction and the schematic netlists of the other blocks, with estimated wire loads. In that run 7 of the 30 calibrate mismatch samples stopped with a timestep too small during the VDDA ramp; the mismatch figures are from the 23 that finished, and the benches now keep a 20 ns step. The comparator's own configuration passes DRC, LVS and extraction (SIGNOFF PASS). The datasheet in `doc/datasheet.rst` gives every row. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The figures come from the final whole `.ci/run` on a fresh clone, on the comparator's extraction and the schematic netlists of the other blocks, with estimated wire loads (280 CPU-minutes, 43 minutes on eight cores). The comparator's own configuration passes DRC, LVS and extraction (SIGNOFF PASS). The datasheet in `doc/datasheet.rst` gives every row. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
