@@ -73,13 +73,17 @@ end
 
 * VDDA FIRST, VDDD ABSENT
 * Windows start 2 us after VDDA is up and 4 us after VDDD is gone.
+* A run that stopped early gives no figure for a window it never reached.
+let t_last = time[length(time) - 1]
 let t_from = 13u
 let t_to = 16u
-meas tran off_first_a max outputs from=$&t_from to=$&t_to
-meas tran trim_first_v max trim_high from=$&t_from to=$&t_to
-let off_first_ua = 1e6 * off_first_a
-echo "off_first_ua = $&off_first_ua"
-echo "trim_first_v = $&trim_first_v"
+if t_last > t_to
+  meas tran off_first_a max outputs from=$&t_from to=$&t_to
+  meas tran trim_first_v max trim_high from=$&t_from to=$&t_to
+  let off_first_ua = 1e6 * off_first_a
+  echo "off_first_ua = $&off_first_ua"
+  echo "trim_first_v = $&trim_first_v"
+end
 
 * SEARCH ONCE VDDD IS UP
 meas tran t_done when v(done)=$&threshold rise=1
@@ -103,15 +107,17 @@ else
 end
 
 * VDDD LOST AFTER DONE
-* The window ends a microsecond before the run does: a window that reached the last time point
-* gave the value at time zero at some corners.
 let t_lost = t_off + 14u
 let t_end = t_off + 17u
-meas tran off_lost_a max outputs from=$&t_lost to=$&t_end
-meas tran trim_lost_v max trim_high from=$&t_lost to=$&t_end
-let off_lost_ua = 1e6 * off_lost_a
-echo "off_lost_ua = $&off_lost_ua"
-echo "trim_lost_v = $&trim_lost_v"
+if t_last > t_end
+  meas tran off_lost_a max outputs from=$&t_lost to=$&t_end
+  meas tran trim_lost_v max trim_high from=$&t_lost to=$&t_end
+  let off_lost_ua = 1e6 * off_lost_a
+  echo "off_lost_ua = $&off_lost_ua"
+  echo "trim_lost_v = $&trim_lost_v"
+else
+  echo "the run ended before VDDD was gone"
+end
 .endc
 
 .end
