@@ -2,8 +2,8 @@
 
 * INPUT PASS DEVICES
 * Gates at VCLAMP pass 0.6 V and keep the thin-oxide nodes below 1.32 V when SENSE floats up to VDDA.
-XMpass_p inp_i VCLAMP INP VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; weak, so switch leakage holds the inner node down
-XMpass_n inn_i VCLAMP INN VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1 ; matched to XMpass_p
+XMpass_p inp_i VCLAMP INP VSS sg13_hv_nmos w=0.6u l=1u ng=2 m=1 ; weak, so switch leakage holds the inner node down
+XMpass_n inn_i VCLAMP INN VSS sg13_hv_nmos w=0.6u l=1u ng=2 m=1 ; two fingers of the least thick-oxide width, interdigitated with XMpass_p
 
 * INPUT SWITCHES
 * Transmission gates pass 0.6 V. The NMOS is long because a short thin-oxide NMOS is nearly
