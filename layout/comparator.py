@@ -4,11 +4,13 @@ import re
 import klayout.db as db
 
 # MATCHED GROUPS
+# Pairs are interdigitated in this order from the middle out, the preamplifier's and latch's first,
+# whose nodes must carry the least wiring.
 PAIRS = [
-    ("XMpass_p", "XMpass_n"),
-    ("XMxh_n", "XMyh_n"), ("XMxh_p", "XMyh_p"), ("XMxa_n", "XMya_n"), ("XMxa_p", "XMya_p"),
     ("XMn1", "XMn2"), ("XMp1", "XMp2"),
     ("XMl1", "XMl2"), ("XMl3", "XMl4"), ("XMl5", "XMl6"),
+    ("XMxh_n", "XMyh_n"), ("XMxh_p", "XMyh_p"), ("XMxa_n", "XMya_n"), ("XMxa_p", "XMya_p"),
+    ("XMpass_p", "XMpass_n"),
 ]
 
 # Each capacitor is split into the units (columns, rows) named here; the pattern places them.
@@ -22,7 +24,7 @@ CAP_PATTERN = [  # bottom row first, every pair centred on the array's middle
 ]
 
 # Half rows kept short, so that a channel holds few nets
-HALF_LENGTH = 20.0
+HALF_LENGTH = 23.0
 
 # DRAWING RULES IN USE (um)
 GRID = 0.005
@@ -290,11 +292,26 @@ def unit_length(drawing, units):
     return length
 
 
+def interleave(first, second):
+    """Halves of an interdigitated pair, each from the middle out. Half of each member's units goes
+    to each half, so that the row reads A B A B across the middle and every unit still faces one of
+    the other member."""
+    if len(first) != len(second) or len(first) % 2:
+        raise ValueError(f"{first[0]['name']} and {second[0]['name']} do not split into two equal units each")
+    left, right = [], []
+    for a, b in zip(first[::2], second[::2]):
+        left += [b, a]
+    for a, b in zip(first[1::2], second[1::2]):
+        right += [a, b]
+    return left, right
+
+
 def build_rows(drawing, devices, half_limit):
     """Rows from the bottom up as (kind, left half, right half), each half listed from the middle out.
     The logic fills both halves. Next to the capacitors the right half mirrors the left, every unit
-    there being drawn opposite the one that does its part on the other side, so that a matched pair
-    sits A | B across the middle and each side's nets stay in their own half."""
+    there being drawn opposite the one that does its part on the other side. A matched pair is
+    interdigitated across the middle, and the other devices there sit A | B, so that their side's
+    nets stay in their own half."""
     mos = [device for device in devices if device["kind"] in ("nmos", "pmos", "nmosHV", "pmosHV")]
     by_name = {device["name"]: device for device in mos}
     items = []
@@ -303,7 +320,7 @@ def build_rows(drawing, devices, half_limit):
             a, b = by_name[first], by_name[second]
             if a["kind"] != b["kind"]:
                 raise ValueError(f"{first} and {second} are not of one kind")
-            items.append((a["kind"], mos_units(a, False), mos_units(b, False)))
+            items.append((a["kind"], *interleave(mos_units(a, True), mos_units(b, True))))
     paired = {name for pair in PAIRS for name in pair if all(member in by_name for member in pair)}
     done, single = set(paired), []
     for device, other in twins(devices, partners(devices)):

@@ -27,9 +27,9 @@ drawing = namespace["Drawing"](layout, layout.create_cell("rows"))
 for kind, left, right in namespace["build_rows"](drawing, devices, namespace["HALF_LENGTH"]):
     print("row", ",".join(unit["name"] for unit in left), ",".join(unit["name"] for unit in right))
 """
-PAIRS = [("XMpass_p", "XMpass_n"), ("XMxh_n", "XMyh_n"), ("XMxa_p", "XMya_p"), ("XMn1", "XMn2"),
-         ("XMp1", "XMp2"), ("XMl1", "XMl2"), ("XMl3", "XMl4"), ("XMl5", "XMl6"), ("XMra", "XMrc"),
-         ("XMni1", "XMni2"), ("XMo1", "XMo2")]
+INTERDIGITATED = [("XMpass_p", "XMpass_n"), ("XMxh_n", "XMyh_n"), ("XMxa_p", "XMya_p"), ("XMn1", "XMn2"),
+                  ("XMp1", "XMp2"), ("XMl1", "XMl2"), ("XMl3", "XMl4"), ("XMl5", "XMl6")]
+OPPOSITE = [("XMra", "XMrc"), ("XMni1", "XMni2"), ("XMo1", "XMo2"), ("XMs1", "XMs2")]
 
 
 def klayout(script, **values):
@@ -77,9 +77,38 @@ def rows_of(netlist, tmp_path):
     return [(left.split(",") if left else [], right.split(",") if right else []) for left, right in rows]
 
 
-def test_matched_pairs_sit_opposite(tmp_path):
+def test_matched_pairs_interleave(tmp_path):
     rows = rows_of(ROOT / "circuits" / "comparator.spice", tmp_path)
-    for first, second in PAIRS:
+    for first, second in INTERDIGITATED:
+        found = [(left, right) for left, right in rows if first in left + right]
+        assert len(found) == 1, (first, second)
+        left, right = found[0]
+        sequence = [name for name in left[::-1] + right if name in (first, second)]
+        assert sequence.count(first) == sequence.count(second) >= 2, (first, second, sequence)
+        assert all(a != b for a, b in zip(sequence, sequence[1:])), (first, second, sequence)
+        # every unit faces one of the other member across the middle
+        facing = [(a, b) for a, b in zip(left, right) if {a, b} & {first, second}]
+        assert all({a, b} == {first, second} for a, b in facing), (first, second, facing)
+
+
+def test_unsplittable_pair_fails(tmp_path):
+    text = (ROOT / "circuits" / "comparator.spice").read_text()
+    for name, nets in (("XMl5", "o1 o2"), ("XMl6", "o2 o1")):
+        line = f"{name} {nets} VSS VSS sg13_lv_nmos w=0.5u"
+        assert line in text
+        text = text.replace(line, line.replace("w=0.5u", "w=0.25u"))
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(text)
+    script = tmp_path / "rows.py"
+    script.write_text(ROWS)
+    done = klayout(script, source=ROOT / "layout" / "comparator.py", netlist=netlist)
+    assert "do not split into two equal units" in done.stdout + done.stderr
+    assert "row " not in done.stdout
+
+
+def test_other_pairs_sit_opposite(tmp_path):
+    rows = rows_of(ROOT / "circuits" / "comparator.spice", tmp_path)
+    for first, second in OPPOSITE:
         places = [(index, position) for index, (left, right) in enumerate(rows)
                   for position, name in enumerate(left) if name == first]
         mirrored = [(index, position) for index, (left, right) in enumerate(rows)
