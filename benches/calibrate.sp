@@ -15,6 +15,9 @@ lavbiascal calibration at start-up, whole circuit
 * long enough to read the outputs after a DONE at the 40 us limit
 .param tstop={tstart + tramp*2.7/vdd + 47u}
 .csparam tstop_c={tstop}
+.csparam half_c={vddd/2}
+* the search starts after CORE_OK's synchroniser and hold clocks
+.csparam tsearch_c={tstart + tramp + 5u}
 
 * SUPPLIES
 * Every supply and EN start at 0 V, so the operating point is the unpowered circuit and no latch
@@ -62,12 +65,28 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 let t_done = -1
 save v(done) v(sense) v(vddd_src) v(par_target) v(par_cross) v(par_fixed) v(par_rsense) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vout0) i(vout1) i(vout2) i(vout3) v(core_ok) v(vdda)
-* XSPICE cuts trtol to 1 whenever a code model is loaded. The simulator's own default of 7
-* leaves the code, the error and DONE unchanged at every corner and takes fewer iterations.
-* The step stays at 20 ns: with 100 ns, 7 of 30 mismatch samples stopped with a timestep too
-* small during the VDDA ramp, where the PSP devices' Newton iterates run away.
+* XSPICE cuts trtol to 1 whenever a code model is loaded. The start-up keeps the simulator's
+* default of 7: with 40 there, one mismatch sample at slow stopped with a timestep too small,
+* the PSP devices' Newton iterates running away. From the search on, 40 leaves the code, the
+* error and DONE unchanged and saves a third of the iterations. With reltol at 1e-4 it still
+* allows less truncation error than the simulator's defaults (7 with reltol 1e-3).
+* The step stays at 20 ns: with 50 ns or more the run stops in the VDDA ramp.
 set xtrtol=7
+stop when time > $&tsearch_c
 tran 20n $&tstop_c 0 20n
+option trtol=40
+set xtrtol=40
+
+* The run ends 6.5 us after DONE, once the outputs are read.
+delete all
+stop when v(done) > $&half_c
+resume
+let t_end = time[length(time) - 1] + 6.5u
+if t_end < tstop_c
+  delete all
+  stop when time > $&t_end
+  resume
+end
 wrdata calibrate.dat v(vdda) v(sense) v(done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * START-UP TIME FROM THE STIMULUS

@@ -19,6 +19,8 @@ lavbiascal first decisions with the target next to a threshold, whole circuit
 .param tcross={trestart + tramp*2.7/vdd}
 .param tstop={tcross + 43u}
 .csparam tstop_c={tstop}
+.csparam half_c={vddd/2}
+.csparam tsearch_c={trestart + tramp + 5u}
 
 * SUPPLIES
 Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd} {tdrop} {vdd} {tdrop+2u} 0
@@ -72,14 +74,31 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + half done ph_rst ph_pre ph_amp ph_lat vddd 0 sar_cosim
 
 .control
-set xtrtol=7
 let t_done = -1
 let t_amp = -1
 save v(done) v(sense) v(held) v(vref_src) v(vddd_src) v(par_fixed) v(par_rsense) v(par_sample) v(par_restart)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ph_amp)
-* The first ramp runs without clock edges, and larger steps stop on a timestep too small at
-* CORE_OK's trip there, so the step stays at 20 ns.
-tran 20n $&tstop_c
+
+* XSPICE cuts trtol to 1 whenever a code model is loaded: 7 through each VDDA ramp and 40 in
+* the search, as in calibrate. The first ramp runs without clock edges, and larger steps stop on
+* a timestep too small at CORE_OK's trip there, so the step stays at 20 ns.
+set xtrtol=7
+stop when time > $&tsearch_c
+tran 20n $&tstop_c 0 20n
+option trtol=40
+set xtrtol=40
+
+* The run ends 3.5 us after DONE, once SENSE is read.
+delete all
+stop when v(done) > $&half_c
+resume
+let t_end = time[length(time) - 1] + 3.5u
+if t_end < tstop_c
+  delete all
+  stop when time > $&t_end
+  resume
+end
+
 let threshold = vecmax(v(vddd_src)) / 2
 let fixed = v(par_fixed)[0]
 let t_sample = v(par_sample)[0]

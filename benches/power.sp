@@ -9,6 +9,7 @@ lavbiascal supply currents
 * PARAMETERS
 .param vref=0.6 rsense=60k
 .param tclk=1u ten=2u
+.csparam tsearch_c={ten + 10u}
 
 * SUPPLIES
 * Both supplies are settled before EN rises, so the run covers only the search.
@@ -52,9 +53,15 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 .control
 let t_done = -1
 save v(done) v(core_ok) i(vdda) i(vddd) v(vddd_src) v(par_en)
-* XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
+* XSPICE cuts trtol to 1 whenever a code model is loaded: 7 while the core starts and 40 in the
+* search, as in calibrate.
 set xtrtol=7
+stop when time > $&tsearch_c
 tran 20n 48u 0 20n
+option trtol=40
+set xtrtol=40
+delete all
+resume
 
 * SEARCH WINDOW
 let threshold = v(vddd_src)[0] / 2

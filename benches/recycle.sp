@@ -10,6 +10,9 @@ lavbiascal search repeated after a loss of VDDA, whole circuit
 .param vref=0.6 rsense=60k
 .param tramp=10u tstart=1u tdrop=42u trestart=51u
 .param tclk=1u
+.csparam tsearch_c={tstart + tramp + 5u}
+.csparam tdrop_c={tdrop}
+.csparam tsearch2_c={trestart + tramp + 5u}
 
 * SUPPLIES
 * Every supply and EN start at 0 V, so the operating point is the unpowered circuit.
@@ -56,9 +59,25 @@ Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 let t_first = -1
 let t_done = -1
 save v(done) v(vddd_src) v(par_cross) v(par_drop) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
+* XSPICE cuts trtol to 1 whenever a code model is loaded: 7 through each VDDA ramp and 40 in
+* each search, as in calibrate.
 set xtrtol=7
+stop when time > $&tsearch_c
 tran 20n 92u 0 20n
+option trtol=40
+set xtrtol=40
+delete all
+stop when time > $&tdrop_c
+resume
+option trtol=7
+set xtrtol=7
+delete all
+stop when time > $&tsearch2_c
+resume
+option trtol=40
+set xtrtol=40
+delete all
+resume
 
 * FIRST SEARCH, LOSS AND SECOND SEARCH
 let threshold = vecmax(v(vddd_src)) / 2
