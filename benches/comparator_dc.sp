@@ -39,6 +39,10 @@ CDEC dec 0 5f
 
 * ANALYSIS
 .control
+* Gmin and source stepping fail here, and the inner input node then settles in ngspice's
+* transient operating point. At -40 C it is discharged by sub-pA leakage over about 1 ms,
+* so that transient runs 10 ms instead of the default 10 us.
+optran 1 1 1 10u 10m 0
 op
 let vtsum = v(gate_n) + v(vddd) - v(gate_p)
 let vtn = v(gate_n)
