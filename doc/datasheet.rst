@@ -272,7 +272,7 @@ Blocks
      - Legs of 45/22.5 µm with 40/2 µm cascodes, half-size root, trimmed cascode-bias leg, PMOS and NMOS followers on the gate bus with a 5 x IBIAS sink, 1:1 PMOS sense mirror of 40/12.5 µm.
    * - comparator
      - sg13_lv, sg13_hv, cap_cmim
-     - C_T 1.2 pF, C_R 150 fF, charge-transfer pair 1/1 µm NMOS and 3/1 µm PMOS, thick-oxide switches on every floating node, transmission-gate inputs behind 0.5/1 µm sg13_hv pass devices, PMOS-input latch with a weak 0.5/2 µm tail and NAND SR latch. Extracted preamplifier gain 7.5 to 10, 4 to 9 pJ a decision.
+     - C_T 1.2 pF, C_R 150 fF, charge-transfer pair 1/1 µm NMOS and 3/1 µm PMOS, thick-oxide switches on every floating node, transmission-gate inputs behind 0.6/1 µm sg13_hv pass devices in two fingers, PMOS-input latch with a weak 0.5/2 µm tail and NAND SR latch. Extracted preamplifier gain 5.9 to 7.9, 4 to 9 pJ a decision.
 
 Comparator layout
 -----------------
@@ -281,7 +281,7 @@ Comparator layout
 
    The comparator as drawn by ``layout/comparator.py`` (``make doc/comparator_layout.png``), 22432 µm². The capacitor array is at the top.
 
-The script reads ``circuits/comparator.spice`` and places every device with the kit's PCells in rows, with the analog rows mirrored about a middle gap. Each net has one Metal2 track in a channel above its row, Metal3 straps from the terminals and Metal3 or Metal4 trunks in the gap. The transfer and reference capacitors form a 4 x 4 common-centroid array in a ring of shorted dummy units. Matched pairs (charge-transfer, latch, pass and input switch pairs) sit side by side, mirrored about the middle, so each side's nets stay in their own half. An earlier two-row common-centroid placement of those pairs doubled the wiring on the dynamic nodes. The extracted wiring is 14 to 41 fF a node, with partners within 0.5 fF.
+The script reads ``circuits/comparator.spice`` and places every device with the kit's PCells in rows, with the analog rows mirrored about a middle gap. Each net has one Metal2 track in a channel above its row, Metal3 straps from the terminals and Metal3 or Metal4 trunks in the gap. The transfer and reference capacitors form a 4 x 4 common-centroid array in a ring of shorted dummy units. Each matched pair (charge-transfer, latch, pass and input switch pairs) is split into two units a member and interdigitated A B | A B across the middle gap, each unit facing one of its partner's, with the preamplifier and latch pairs nearest the middle. An earlier two-row common-centroid placement of those pairs doubled the wiring on the dynamic nodes. The extracted wiring is 30 to 65 fF a dynamic node, with partners within 0.25 fF (``signoff extract signoff/comparator.toml comparator``, summing every extracted capacitor on a net).
 
 Accuracy budget
 ---------------

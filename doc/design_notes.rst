@@ -37,10 +37,10 @@ Comparator
 - **SR latch half-way after the operating point.** A NOR SR latch came up at 0.72 V drawing 22 µA and loaded the latch outputs unequally. Equal inverters now feed a NAND SR latch, and the benches set its state with a nodeset.
 - **229 nA of parked leakage at fast.** At 125 °C a 0.13 µm thin-oxide PMOS leaks 15 nA/µm. The logic PMOS are 0.25 µm long and the drain switches smaller, which gives 73.5 nA.
 - **Hold glitch at R1.** A hold derived from the internal reset and precharge signals dropped for 0.6 ns in the non-overlap gap. Hold now comes from PH_RST or PH_PRE directly.
-- **Inner SENSE node at 1.342 V** at fast with SENSE at VDDA. The pass devices were reduced from 2/0.5 to 0.5/1 µm, which holds it at 1.278 V.
+- **Inner SENSE node at 1.342 V** at fast with SENSE at VDDA. The pass devices were reduced from 2/0.5 to 0.5/1 µm, which held it at 1.278 V. That reading, like the later 1.368 V at ff, -40 °C on the extraction, came from a transient operating point that had run only 10 µs (see Benches). Settled, the node sits at 1.11 to 1.22 V at every locked and crossed corner.
 - **Offset of 3.6 mV sigma at ff and 125 °C.** The short thin-oxide reset, precharge and drain switches on the floating nodes leak 2 to 5 nA each when hot, exponentially in their V_T mismatch, and the difference of those charges over the amplify phase is an input offset (0.6 fC on C_T is about 1.6 mV). Longer thin-oxide NMOS leak more at this corner, not less. The twelve switches on floating nodes are now thick-oxide (0.5/0.45 µm NMOS, 0.5/0.4 µm PMOS), which leak about 40 times less and still switch in well under a phase at ss and -40 °C.
 - **Offset bench at 28 CPU-seconds a sample.** An outward-step search followed by bisection takes about 11 s. With the core in the bench for VCLAMP a decision cost about 2.5 s, so every decision of a sample is now made in one transient, stopped after each latch phase, with the phases' sub-nanosecond edges and twice the default truncation tolerance.
-- **Preamplifier gain of 1.5 after extraction.** The first channel-routed layout put 40 to 100 fF of wiring on every dynamic node against 2 to 5 fF estimated, and the gain is about C_T over the grounded capacitance on ni, out, pi and pd. C_T went from 380 fF to 1.2 pF and C_R from 75 to 150 fF, and the layout was redrawn with each side's nets in its own half (29 to 41 fF a node, partners within 0.5 fF). The extracted gain is now 7.5 to 10.
+- **Preamplifier gain of 1.5 after extraction.** The first channel-routed layout put 40 to 100 fF of wiring on every dynamic node against 2 to 5 fF estimated, and the gain is about C_T over the grounded capacitance on ni, out, pi and pd. C_T went from 380 fF to 1.2 pF and C_R from 75 to 150 fF, and the layout was redrawn with each side's nets in its own half (29 to 41 fF a node, partners within 0.5 fF), which gave a gain of 7.5 to 10. With the pairs interdigitated it is 5.9 to 7.9.
 - **Latch threshold following the load on p1 and p2.** The latch input pair ran in strong inversion, so a load imbalance moved the threshold by about I/gm times its share. A weak 0.5/2 µm tail and a 4/0.5 µm pair cut the shift from 0.65 to 0.25 mV for 2 fF.
 - **Offset bench reading DEC too early.** With the weaker latch, DEC 50 ns into the latch phase near threshold still showed the previous decision, so the threshold depended on the search path. DEC is now read at the end of the latch phase, where the SAR registers it.
 - **Offset bench's first decision after the transient operating point.** The fallback leaves the SR latch and the latch tail anywhere, and one sample read -0.05 mV instead of 1.15 mV. The first decision of every search is not used.
@@ -54,6 +54,8 @@ Comparator layout
 - **Poly extension touching Activ (Gat.d).** Below 0.3 µm width the PCell moves the gate 30 nm further from the contact. Finger and contact positions are taken from the PCell's own shapes.
 - **Trunks against capacitor straps (M3.b, V2.b).** Trunks that reach the capacitor channel are kept 0.6 µm clear of every strap.
 - **NWell margin at thick-oxide taps (NW.e1).** 0.6 µm was short of the 0.62 µm rule, so NWell and ThickGateOx margins are 0.7 µm.
+- **Pass devices too narrow to interdigitate.** The thick-oxide PCell's least width is 0.3 µm, so a 0.5 µm device cannot be split into two equal fingers. The pass devices are two 0.3 µm fingers each (0.6/1 µm), 20% wider than before.
+- **Partner imbalance of 2.8 fF with interdigitated pairs.** Each pair is split into two units a member and drawn A B | A B across the middle gap, each unit facing one of its partner's. Running every pair net on a line of its own across the gap put partner lines at different heights, which gave up to 2.8 fF of imbalance (x and y), 0.85 mV of systematic offset and a gain of 6.4. Joining the halves through the mirrored half-tracks and the capacitor channel's twists brought every partner pair within 0.25 fF and the gain to 7.1 at typical. The wiring grew by 10 to 40 fF a node (30 to 65 fF in all), because every net crosses the gap once more. Narrower gaps and wider line spacing were both worse.
 - **Systematic offset from uneven routing.** The first cut coupled out1 and out2 by 47 fF and moved the threshold by -1.5 to -2 mV. The analog rows and trunks are mirrored about the middle, and the set and reset lines of the SR latch belong to neither side, so partner nets differ by under 0.5 fF. inp_i and inn_i still differ by about 11 fF, because inn_i carries three switches in the schematic and inp_i one.
 
 Benches
@@ -61,6 +63,8 @@ Benches
 
 - **Whole-circuit operating point at a metastable latch.** The SAR's co-simulated outputs are all low at DC, which leaves the comparator with every phase off, its inner nodes held only by leakage and its SR latch at mid-rail, and ngspice needed gmin stepping. Every whole-circuit bench now starts unpowered, with VDDD and EN rising over 0.5 µs, so the operating point is the unpowered circuit and plain Newton iteration finds it.
 - **Calibrate bench at 211 CPU-seconds.** XSPICE cuts the truncation tolerance to 1 whenever a code model is loaded. Restoring the simulator's own default of 7 and a stop once DONE can be read gave the same code, error and DONE time at every corner in less time. A 100 ns maximum step saved more, but in the first whole run 7 of 30 calibrate samples and the supply-order bench at slow then stopped with a timestep too small during the VDDA ramp (the kit's PSP devices have no voltage limiting, and their Newton iterates ran away), so every whole-circuit bench keeps a 20 ns step. With that step the supply-order bench stopped instead as VDDD fell over 2 µs at typ and slow. VDDD now falls over 10 µs, which runs at typ and fast, and slow still stops there, so its rows are open.
+- **Clamp read at 1.37 V on the extraction when cold.** The comparator's DC bench converges only through ngspice's transient operating point, which runs 10 µs by default. At ff and -40 °C the inner input node discharges through sub-pA leakage over about 1 ms, and the extra wiring on it slowed that further, so the bench read a half-settled node. The transient operating point now runs 10 ms, and the node settles at 1.13 V there (1.2 V at slow).
+- **Calibrate bench still at about 200 CPU-seconds with the extracted comparator.** About 80% of the time goes into the kit's PSP devices (about 440 of them), at about 4 Newton iterations a timepoint, and the search's phase edges take about 100 timepoints each. The trapezoidal rule halved the iterations at typical but stopped with a timestep too small in the VDDA ramp in 10 of 11 runs at slow, and a truncation tolerance of 40 from the start stopped one mismatch sample at slow there too. The benches now keep 7 through every supply ramp and raise it to 40 once the search starts, which leaves the code, the error and DONE unchanged and saves about 30% of the iterations. The calibrate and first-decision runs also end a few microseconds after DONE.
 - **Icarus in d_cosim runs once per ngspice process.** A second transient fails ("This VVP simulation has already run"), so the first-decision bench is one transient, with a sample-and-hold in the stimulus that places VREF from SENSE settled at code 64.
 - **Trim search on DC operating points of the whole circuit.** Every operating point needed gmin stepping, took about a minute, and some failed. The line and compliance benches now run the real search in a transient and step VDDA or the outputs once DONE has risen.
 - **Search state lost between analyses.** ngspice vectors made with ``let`` belong to the current plot and vanish when an analysis starts a new one, so the state of a search is kept in ``set`` variables or made before the first analysis.
