@@ -10,8 +10,9 @@ lavbiascal supplies in either order and VDDD lost after DONE, whole circuit
 .param vref=0.6 rsense=60k
 .param tstart=1u tramp=10u
 .param tdon=16u tdramp=2u
-.param tdoff=58u tdfall=10u
+.param tdoff=58u tdfall=5u
 .param tclk=1u
+.csparam t_fall={tdoff} t_gone={tdoff+tdfall}
 
 * SUPPLIES
 * VDDA comes up first with VDDD absent, VDDD follows at tdon and is lost again at tdoff,
@@ -60,7 +61,21 @@ save v(done) v(par_target) v(par_on) v(par_off) v(par_vddd) i(vout0) i(vout1) i(
 + v(xdut.t_h6) v(xdut.t_h5) v(xdut.t_h4) v(xdut.t_h3) v(xdut.t_h2) v(xdut.t_h1) v(xdut.t_h0) v(xdut.half_h)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 76u 0 20n
+stop when time > $&t_fall
+tran 20n 71u 0 20n
+
+* VDDD FALL AT TRTOL 1
+* As VDDD falls, HOLD_H clears the level shifters and EN_H swings rail to rail within a
+* nanosecond. A 20 ns step across that edge sent the PSP devices' Newton iterate to a NaN at ss and
+* -40 C, and no shorter step recovered from it, so the fall and the microsecond after it run at trtol 1.
+let t_settled = t_gone + 1u
+delete all
+unset xtrtol
+stop when time > $&t_settled
+resume
+delete all
+set xtrtol=7
+resume
 
 let threshold = v(par_vddd)[0] / 2
 let t_on = v(par_on)[0]
@@ -107,8 +122,8 @@ else
 end
 
 * VDDD LOST AFTER DONE
-let t_lost = t_off + 14u
-let t_end = t_off + 17u
+let t_lost = t_gone + 4u
+let t_end = t_gone + 7u
 if t_last > t_end
   meas tran off_lost_a max outputs from=$&t_lost to=$&t_end
   meas tran trim_lost_v max trim_high from=$&t_lost to=$&t_end

@@ -143,6 +143,9 @@ def test_supply_order_known_answer(tmp_path):
     worst = max(abs(current / TARGET - 1), abs(1.02 * current * (1 + LINE * 0.6) / TARGET - 1),
                 abs(0.97 * current / TARGET - 1))
     assert figures["err_pct"] == pytest.approx(100 * worst, abs=0.01)
+    # Only the fall runs at trtol 1.
+    assert log.count("Reducing trtol to 1") == 1
+    assert log.count("Override trtol to 7") == 2
 
 
 def test_supply_order_sees_outputs_and_trim_held_without_vddd(tmp_path):
