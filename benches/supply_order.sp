@@ -66,8 +66,9 @@ tran 20n 71u 0 20n
 
 * VDDD FALL AT TRTOL 1
 * As VDDD falls, HOLD_H clears the level shifters and EN_H swings rail to rail within a
-* nanosecond. A 20 ns step across that edge sent the PSP devices' Newton iterate to a NaN at ss and
-* -40 C, and no shorter step recovered from it, so the fall and the microsecond after it run at trtol 1.
+* nanosecond. At ss and -40 C a 20 ns step across that edge left a NaN in the Newton iterate, and no
+* shorter step recovered from it. The fall and the microsecond after it therefore run at trtol 1,
+* which shortens the steps as HOLD_H starts to move.
 let t_settled = t_gone + 1u
 delete all
 unset xtrtol
