@@ -368,7 +368,7 @@ Each run is one ngspice thread. The times are the wall time of the slowest run o
 Crossed corners
 ---------------
 
-Each block's shortest bench also runs at four crossings of the specification's ranges (``make crossed``, outside CI). The design review lists what failed there and what was done. The one figure still missed is the comparator's clamp at ff, -40 °C, VDDA 2.7 V with bcs passives: 1.368 V on the extraction against 1.32 V.
+Each block's shortest bench also runs at four crossings of the specification's ranges (``make crossed``, outside CI). The design review lists what failed there and what was done. Every row holds at the four crossings on the extracted comparator (``signoff sim signoff/crossed/crossed.toml comparator_dc --corner slow_hot,fast_cold,fast_wcs,slow_bcs``: the clamp at 1.11 to 1.22 V).
 
 Open items
 ----------

@@ -173,7 +173,7 @@ Each block's shortest bench was run once outside CI (``make crossed``) at four c
      - The follower sinks five IBIAS instead of four. 0.10 LSB at worst over the locked and crossed corners
    * - ff, -40 °C, VDDA 2.7 V, bcs passives
      - core_startup: the 1 ms ramp stopped with a timestep too small near CORE_OK's trip. comp_clamp: the inner input node reaches 1.368 V with SENSE at VDDA on the extraction (1.283 V on the schematic), against 1.32 V
-     - The start-up bench's step is bounded (see the design notes). The clamp is listed in ``signoff/pending``; it is met at the locked corners (1.29 V at slow)
+     - The start-up bench's step is bounded (see the design notes). The clamp reading came from a transient operating point cut short at 10 µs while the node discharged through sub-pA leakage; the DC bench now lets it run 10 ms, and the node settles at 1.125 V there and at 1.11 to 1.22 V at every locked and crossed corner (comp_clamp)
    * - ff, 125 °C, VDDA 3.6 V, wcs passives
      - Nothing. monitor_vddd is 0.904 V against its 0.9 V minimum
      - None
