@@ -63,9 +63,24 @@ crossed: all
 	    --corner slow_hot,fast_cold,fast_wcs,slow_bcs --samples 0 -j 2 --out build/crossed | tee build/crossed.log
 
 # DATASHEET PLOTS
-plots: calibrate
+# The offset distribution reads the runs of the last whole sign-off, so run `make signoff` first.
+PLOTS := build/plots
+
+plots: calibrate doc/compliance.png doc/temperature.png doc/offset.png
 	$(PYTHON) scripts/plot_calibration.py build/signoff/lavbiascal.sim.calibrate/spec/calibrate/typ/calibrate.dat \
 	    --vddd 1.2 --output doc/calibration_typ.png
+
+doc/compliance.png: benches/tree_dc.sp scripts/plot_results.py
+	signoff sim signoff/lavbiascal.toml tree_dc --corner typ,slow,fast --samples 0 --at vdd=2.7 --out $(PLOTS)/tree_dc
+	$(PYTHON) scripts/plot_results.py compliance $(PLOTS)/tree_dc/spec/tree_dc/*/tree_compliance.dat --output $@
+
+doc/temperature.png: benches/calibrate.sp scripts/plot_results.py
+	signoff sim signoff/lavbiascal.toml calibrate --corner typ --samples 0 --at temp=-40,0,27,85,125 -j 3 \
+	    --out $(PLOTS)/temperature
+	$(PYTHON) scripts/plot_results.py temperature $(PLOTS)/temperature/spec/calibrate --output $@
+
+doc/offset.png: scripts/plot_results.py
+	$(PYTHON) scripts/plot_results.py offset build/signoff/lavbiascal/spec/offset --output $@
 
 clean:
 	rm -rf build

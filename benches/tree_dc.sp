@@ -57,6 +57,11 @@ end
 * COMPLIANCE
 * Every output sweeps 0.5 to 2.3 V together, against its own current at 1.2 V.
 dc Vlevel 0.5 2.3 0.1
+let sink0 = -i(vout0)
+let sink1 = -i(vout1)
+let sink2 = -i(vout2)
+let sink3 = -i(vout3)
+wrdata tree_compliance.dat sink0 sink1 sink2 sink3
 let compliance_pct = 0
 let measured = 1
 foreach out vout0 vout1 vout2 vout3

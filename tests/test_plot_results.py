@@ -1,0 +1,97 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import plot_results  # noqa: E402
+
+PNG = b"\x89PNG\r\n\x1a\n"
+
+
+def write_run(folder, lines):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+# OFFSET
+
+def test_offset_samples_by_corner_and_temperature(tmp_path):
+    for corner, temp, offsets in (("typ", -40, [0.3, -0.2]), ("fast", 125, [1.5, -0.7, 0.1])):
+        for index, offset in enumerate(offsets, start=1):
+            write_run(tmp_path / f"{corner}_temp_{temp}_vddd_1.08_sample_{index}",
+                      ["vos_hit = -1", f"vos_mv = {offset}", "preamp_gain = 7.1"])
+    write_run(tmp_path / "fast_sample_1", ["vos_mv = 9"])
+    samples = plot_results.offset_samples(tmp_path)
+    assert sorted(samples) == [("fast", 125), ("typ", -40)]
+    assert sorted(samples[("fast", 125)]) == [-0.7, 0.1, 1.5]
+    assert sorted(samples[("typ", -40)]) == [-0.2, 0.3]
+    output = tmp_path / "offset.png"
+    plot_results.plot_offset(samples, output)
+    assert output.read_bytes()[:8] == PNG
+
+
+def test_offset_run_without_figure_fails(tmp_path):
+    write_run(tmp_path / "slow_temp_-40_vddd_1.08_sample_1", ["the search did not bracket the threshold"])
+    with pytest.raises(plot_results.ResultError, match="vos_mv"):
+        plot_results.offset_samples(tmp_path)
+
+
+def test_offset_without_runs_fails(tmp_path):
+    assert plot_results.main(["offset", str(tmp_path), "--output", str(tmp_path / "o.png")]) == 1
+
+
+# TEMPERATURE
+
+def test_temperature_points_sorted_with_code_and_error(tmp_path):
+    for temp, code, error in ((125, 40, 0.31), (-40, 61, 0.52), (27, 53, 0.38)):
+        write_run(tmp_path / f"typ_temp_{temp}", [f"code = {code}", f"err_vout0 = {error / 2}",
+                                                    f"err_pct = {error}"])
+    points = plot_results.temperature_points(tmp_path)
+    assert points == [(-40, 61, 0.52), (27, 53, 0.38), (125, 40, 0.31)]
+    output = tmp_path / "temperature.png"
+    assert plot_results.main(["temperature", str(tmp_path), "--output", str(output)]) == 0
+    assert output.read_bytes()[:8] == PNG
+
+
+def test_temperature_garbled_figure_fails(tmp_path):
+    write_run(tmp_path / "typ_temp_-40", ["code = 61", "err_pct = nan%"])
+    write_run(tmp_path / "typ_temp_125", ["code = 40", "err_pct = 0.3"])
+    with pytest.raises(plot_results.ResultError, match="err_pct"):
+        plot_results.temperature_points(tmp_path)
+
+
+# COMPLIANCE
+
+def write_sweep(path, voltage, currents):
+    rows = []
+    for index, volts in enumerate(voltage):
+        row = []
+        for output in range(4):
+            row += [volts, currents[index, output]]
+        rows.append(row)
+    np.savetxt(path, rows)
+
+
+def test_compliance_trace_keeps_each_output(tmp_path):
+    voltage = np.linspace(0.5, 2.3, 19)
+    currents = np.outer(1 + 0.001 * (voltage - 1.2), [10e-6, 10.1e-6, 9.9e-6, 10.2e-6])
+    path = tmp_path / "tree_compliance.dat"
+    write_sweep(path, voltage, currents)
+    read_voltage, read_currents = plot_results.compliance_trace(path)
+    assert read_voltage == pytest.approx(voltage)
+    assert read_currents[:, 1] == pytest.approx(currents[:, 1])
+    assert read_currents[:, 3] == pytest.approx(currents[:, 3])
+    output = tmp_path / "compliance.png"
+    assert plot_results.main(["compliance", str(path), "--output", str(output)]) == 0
+    assert output.read_bytes()[:8] == PNG
+
+
+def test_compliance_trace_with_missing_columns_fails(tmp_path):
+    path = tmp_path / "tree_compliance.dat"
+    np.savetxt(path, [[0.5, 1e-5], [0.6, 1e-5], [0.7, 1e-5]])
+    with pytest.raises(plot_results.ResultError, match="columns"):
+        plot_results.compliance_trace(path)
