@@ -28,18 +28,17 @@ VN vref_src 0 0.6
 RN vref_src inn 1k
 CN inn 0 1p
 
+* CLOCK PHASES
 * One transient makes every decision of the search, three clocks each as in the SAR. The
-* operating point is the settled reset, so 20 ns of reset stand in for the first clock. The
-* next input is applied when the latch phase ends, where the SAR registers DEC and loads its
-* next trial, and DEC is read 10 ns before that.
+* operating point is the end of a latch phase, so the first decision already follows a latch
+* and a whole reset, as every later one does, and none is thrown away. The next input is
+* applied when the latch phase ends, where the SAR registers DEC and loads its next trial,
+* and DEC is read 10 ns before that.
 * The phases have the logic's sub-nanosecond edges.
-* The first decision is not used. The latch tail floats in reset and reaches its level from
-* one cycle to the next only after a decision, and at ss and -40 C the operating point falls
-* back to a transient one that can leave the latch in either state.
-VRST rst_s 0 PULSE({vddd} 0 20n 0.3n 0.3n 2u 3u)
-VPRE pre_s 0 PULSE(0 {vddd} 20n 0.3n 0.3n 1u 3u)
-VAMP amp_s 0 PULSE(0 {vddd} 1.02u 0.3n 0.3n 0.5u 3u)
-VLAT lat_s 0 PULSE(0 {vddd} 1.52u 0.3n 0.3n 0.5u 3u)
+VRST rst_s 0 PULSE(0 {vddd} 20.3n 0.3n 0.3n 999.4n 3u)
+VPRE pre_s 0 PULSE(0 {vddd} 1.02u 0.3n 0.3n 1u 3u)
+VAMP amp_s 0 PULSE(0 {vddd} 2.02u 0.3n 0.3n 0.5u 3u)
+VLAT lat_s 0 PULSE({vddd} 0 20.3n 0.3n 0.3n 2.4994u 3u)
 RRST rst_s ph_rst 300
 RPRE pre_s ph_pre 300
 RAMP amp_s ph_amp 300
@@ -82,15 +81,15 @@ let o = 0
 * and it bisects once it has crossed. Thresholds beyond 50 mV are not searched.
 * A failed measure keeps its old value, so each one starts from an impossible value.
 while runs lt 18 and stage = 0
-  let t_amp = 4.515u + 3u * runs
-  let t_dec = 5.01u + 3u * runs
-  let t_next = 5.03u + 3u * runs
+  let t_amp = 2.515u + 3u * runs
+  let t_dec = 3.01u + 3u * runs
+  let t_next = 3.03u + 3u * runs
   set amp_at = "$&t_amp"
   set dec_at = "$&t_dec"
   delete all
   stop when time > $&t_next
   if runs = 0
-    tran 50n 57.1u
+    tran 50n 55.1u
     set tran_plot = $curplot
   else
     let p_in = 0.6 + k * grid / 2
