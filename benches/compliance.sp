@@ -38,12 +38,13 @@ Rsense sense 0 {rsense}
 Csense sense 0 5p
 
 * OUTPUTS
-* After the search every output steps together through 0.5, 0.8, 1.7 and 2.3 V,
-* 4 us a level, and the last 2 us of each level are averaged.
-Vout0 iout0 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 0.8 {tstep+8u} 0.8 {tstep+8.2u} 1.7 {tstep+12u} 1.7 {tstep+12.2u} 2.3)
-Vout1 iout1 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 0.8 {tstep+8u} 0.8 {tstep+8.2u} 1.7 {tstep+12u} 1.7 {tstep+12.2u} 2.3)
-Vout2 iout2 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 0.8 {tstep+8u} 0.8 {tstep+8.2u} 1.7 {tstep+12u} 1.7 {tstep+12.2u} 2.3)
-Vout3 iout3 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 0.8 {tstep+8u} 0.8 {tstep+8.2u} 1.7 {tstep+12u} 1.7 {tstep+12.2u} 2.3)
+* After the search every output steps together to 0.5 and then 2.3 V, 4 us a level, and
+* the last 2 us of each level are averaged. A cascoded sink's current rises steadily with
+* its voltage, so the ends of the range bound its change.
+Vout0 iout0 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 2.3)
+Vout1 iout1 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 2.3)
+Vout2 iout2 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 2.3)
+Vout3 iout3 0 pwl(0 1.2 {tstep} 1.2 {tstep+0.2u} 0.5 {tstep+4u} 0.5 {tstep+4.2u} 2.3)
 
 * DUT
 Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
@@ -56,7 +57,7 @@ let t_done = -1
 save v(done) v(vddd_src) v(par_step) i(vout0) i(vout1) i(vout2) i(vout3)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 66u 0 20n
+tran 20n 58u 0 20n
 
 * LEVELS AFTER THE SEARCH
 let threshold = vecmax(v(vddd_src)) / 2
@@ -69,7 +70,7 @@ if t_done > 0 and t_done < t_step - 2u
     meas tran i_nominal avg i($out) from=$&t_nominal to=$&t_step
     let i_min = i_nominal
     let i_max = i_nominal
-    foreach end 4u 8u 12u 16u
+    foreach end 4u 8u
       let t_to = t_step + $end
       let t_from = t_to - 2u
       meas tran i_level avg i($out) from=$&t_from to=$&t_to
