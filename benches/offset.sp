@@ -57,7 +57,8 @@ CDEC dec 0 5f
 * follows them stops with 'timestep too small'. Started at once, it converges.
 optran 0 0 0 100n 10u 0
 * Twice the default truncation tolerance moves the threshold by microvolts against the
-* 0.1 mV grid and saves a sixth of the iterations.
+* 0.1 mV grid and saves a sixth of the iterations. Four times the default stopped a sample
+* at ff and 125 C with a timestep too small in the core.
 option trtol=14
 save v(dec) v(vddd) v(vclamp) v(xdut.out1) v(xdut.out2)
 setplot const
