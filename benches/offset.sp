@@ -31,9 +31,10 @@ CN inn 0 1p
 * CLOCK PHASES
 * One transient makes every decision of the search, three clocks each as in the SAR. The
 * operating point is the end of a latch phase, so the first decision already follows a latch
-* and a whole reset, as every later one does, and none is thrown away. The next input is
-* applied when the latch phase ends, where the SAR registers DEC and loads its next trial,
-* and DEC is read 10 ns before that.
+* and a whole reset, as every later one does, and none is thrown away. DEC is read 10 ns
+* before the latch phase ends, where the SAR registers it and loads its next trial. The next
+* input is applied 5 ns before that edge, when DEC has settled and both input switches are
+* open, so the run stops short of the last decision's closing edge.
 * The phases have the logic's sub-nanosecond edges.
 VRST rst_s 0 PULSE(0 {vddd} 20.3n 0.3n 0.3n 999.4n 3u)
 VPRE pre_s 0 PULSE(0 {vddd} 1.02u 0.3n 0.3n 1u 3u)
@@ -84,7 +85,7 @@ let o = 0
 while runs lt 18 and stage = 0
   let t_amp = 2.515u + 3u * runs
   let t_dec = 3.01u + 3u * runs
-  let t_next = 3.03u + 3u * runs
+  let t_next = 3.015u + 3u * runs
   set amp_at = "$&t_amp"
   set dec_at = "$&t_dec"
   delete all
