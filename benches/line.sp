@@ -17,7 +17,7 @@ lavbiascal outputs against VDDA with the trim held, whole circuit
 * down to 2.45 V, just under the lowest rising trip of CORE_OK that the monitor
 * bench finds, where a search on a slow ramp can end.
 Vdda vdda_src 0 pwl(0 0 {tstart} 0 {tstart+tramp} 2.7 {tstep} 2.7 {tstep+2u} 3.6
-+ {tstep+20u} 3.6 {tstep+22u} 2.45)
++ {tstep+24u} 3.6 {tstep+26u} 2.45)
 Rdda vdda_src vdda 1
 Cdda vdda 0 100n
 Vddd vddd_src 0 pwl(0 0 {tstart/2} {vddd})
@@ -58,20 +58,20 @@ let t_done = -1
 save v(done) v(core_ok) v(vddd_src) v(par_step) i(vout0) i(vout1) i(vout2) i(vout3)
 * XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
 set xtrtol=7
-tran 20n 92u 0 20n
+tran 20n 100u 0 20n
 
 * WINDOWS AT 2.7, 3.6 AND 2.45 V
-* Each level is read from 14 us after its ramp ends, because at fast the outputs
-* settle with a time constant of about 3 us after a step of VDDA.
+* Each level is read from 18 us after its step, because the bias nodes take
+* about 4 us to settle from a 0.9 V step of VDDA.
 let threshold = vecmax(v(vddd_src)) / 2
 let t_step = v(par_step)[0]
 meas tran t_done when v(done)=$&threshold rise=1
 if t_done > 0 and t_done < t_step - 4u
   let t_low = t_step - 4u
-  let t_high = t_step + 16u
-  let t_high_end = t_step + 20u
-  let t_drop = t_step + 36u
-  let t_drop_end = t_step + 40u
+  let t_high = t_step + 20u
+  let t_high_end = t_step + 24u
+  let t_drop = t_step + 44u
+  let t_drop_end = t_step + 48u
   meas tran ok_min min v(core_ok) from=$&t_low to=$&t_drop_end
   let dev_pct = 0
   let drop_pct = 0
