@@ -1,0 +1,116 @@
+// Real-number model of the bias core, trim DAC, sense pin and comparator.
+`timescale 1ns / 1ps
+
+module lavbiascal_model (
+  input  logic       en,
+  input  logic [6:0] trim,
+  input  logic       half,
+  input  logic       ph_rst, ph_pre, ph_amp, ph_lat,
+  output logic       dec,       // SENSE above VREF, decided as ph_lat rises and held past its falling edge
+  output logic       core_ok
+);
+
+  // PARAMETERS
+  real vref_v          = 0.6;
+  real rsense_ohm      = 60e3;
+  real csense_f        = 5e-12;
+  real unit_a          = 58.8e-9;   // core current over 12
+  real fixed_units     = 85.0;
+  real weight [0:6]    = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0};
+  real half_units      = 0.5;
+  real tree_ratio      = 1.0;       // SENSE current over IDAC
+  real out_ratio [0:3] = '{1.0, 1.0, 1.0, 1.0};  // each IOUT over IDAC
+  real tau_s           = 0.35e-6;   // SENSE's settling time constant
+  real offset_v        = 0.0;       // comparator input offset, SENSE side
+  real noise_v         = 0.0;       // rms input noise, drawn afresh at every decision
+  real core_ok_delay_s = 5e-6;
+  integer seed         = 1;
+
+  // OUTPUTS
+  real idac_a = 0.0;
+  real iout_a [0:3] = '{0.0, 0.0, 0.0, 0.0};
+  real sense_v = 0.0;
+
+  initial begin
+    void'($value$plusargs("vref_v=%f", vref_v));
+    void'($value$plusargs("rsense_ohm=%f", rsense_ohm));
+    void'($value$plusargs("csense_f=%f", csense_f));
+    void'($value$plusargs("unit_a=%f", unit_a));
+    void'($value$plusargs("fixed_units=%f", fixed_units));
+    for (int bit_index = 0; bit_index < 7; bit_index++) begin
+      real value;
+      if ($value$plusargs($sformatf("weight%0d=%%f", bit_index), value)) weight[bit_index] = value;
+    end
+    void'($value$plusargs("half_units=%f", half_units));
+    void'($value$plusargs("tree_ratio=%f", tree_ratio));
+    void'($value$plusargs("tau_s=%f", tau_s));
+    void'($value$plusargs("offset_v=%f", offset_v));
+    void'($value$plusargs("noise_v=%f", noise_v));
+    void'($value$plusargs("core_ok_delay_s=%f", core_ok_delay_s));
+    void'($value$plusargs("seed=%d", seed));
+  end
+
+  // CORE
+  // Every change of en restarts the count, so a short pulse of en never raises core_ok.
+  integer enable_count = 0;
+
+  initial core_ok = 1'b0;
+
+  always @(en) begin
+    core_ok = 1'b0;
+    enable_count = enable_count + 1;
+    if (en) fork
+      begin : core_start
+        integer count_at_start;
+        count_at_start = enable_count;
+        #(core_ok_delay_s * 1e9);
+        if (count_at_start == enable_count) core_ok = 1'b1;
+      end
+    join_none
+  end
+
+  // TRIM DAC
+  function automatic real dac_current(input logic on, input logic [6:0] code, input logic half_on);
+    real units;
+    units = fixed_units + (half_on ? half_units : 0.0);
+    for (int bit_index = 0; bit_index < 7; bit_index++)
+      if (code[bit_index]) units += weight[bit_index];
+    dac_current = on ? unit_a * units : 0.0;
+  endfunction
+
+  // SENSE PIN
+  // The pin is solved exactly from the last input change, so the refresh below only feeds readers.
+  real target_v = 0.0;
+  real sense_from_v = 0.0;
+  real sense_from_s = 0.0;
+
+  function automatic real now_s();
+    now_s = $realtime * 1e-9;
+  endfunction
+
+  function automatic real sense_at(input real time_s);
+    sense_at = target_v + (sense_from_v - target_v) * $exp(-(time_s - sense_from_s) / tau_s);
+  endfunction
+
+  always @(en, trim, half) begin
+    sense_from_v = sense_at(now_s());
+    sense_from_s = now_s();
+    idac_a = dac_current(en, trim, half);
+    for (int output_index = 0; output_index < 4; output_index++)
+      iout_a[output_index] = out_ratio[output_index] * idac_a;
+    target_v = tree_ratio * idac_a * rsense_ohm;
+  end
+
+  always #10 sense_v = sense_at(now_s());
+
+  // COMPARATOR
+  // The latch decides as ph_lat rises and the SR latch holds DEC through reset.
+  initial dec = 1'b0;
+
+  always @(posedge ph_lat) begin
+    real noise_sample_v;
+    noise_sample_v = noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    dec = sense_at(now_s()) - vref_v > offset_v + noise_sample_v;
+  end
+
+endmodule
