@@ -45,6 +45,8 @@ module logic_tb;
 
   // TARGETS
   // The target is set as the ideal code, the trim at which SENSE would sit exactly at VREF.
+  // The model takes a new unit current only at the next change of EN or of the trial, so
+  // every target is set just before one.
   real target_code = 0.0;
 
   task automatic set_target(input real code);
