@@ -1,9 +1,12 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 from run_flow import FlowError, route_violations, slack_figures, worst  # noqa: E402
 
 ROUTE_LOG = """\
@@ -61,3 +64,11 @@ def test_worst_is_the_least_slack_of_both_corners():
 def test_no_corner_fails():
     with pytest.raises(FlowError):
         worst({})
+
+
+def test_flow_without_openroad_flow_scripts_fails(tmp_path):
+    environment = {**os.environ, "FLOW_HOME": str(tmp_path / "absent")}
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "run_flow.py"), "--work", str(tmp_path / "work")],
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
