@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,7 +62,7 @@ def run_flow(work):
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
 
     # yosys-abc hangs on a long temporary path.
-    environment = {**os.environ, "TMPDIR": tempfile.gettempdir()}
+    environment = {**os.environ, "TMPDIR": "/tmp"}
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
     with open(work / "flow.log", "w") as log:
