@@ -32,5 +32,5 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.05
 
-# Decap cells are left out of the fill, which is placed before routing.
+# FILL WITHOUT DECAP CELLS
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
