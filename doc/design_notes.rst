@@ -78,3 +78,12 @@ Benches
 - **Offset printed when the search never bracketed the threshold.** A comparator that never decided gave 3776.7 mV. The offset is now printed only when the bisection finishes.
 - **A decision flag judged by its DEC voltage.** The park deck measured DEC under the names of the decision flags, so the 4.8 µV left on DEC at fast counted against the -0.5 mV row's maximum of 0. The voltages now have names of their own.
 - **The SAR as kit cells stopped the power transient with a timestep too small.** A single kit flip-flop dividing the clock by two showed part of the cause. With the 1 TΩ node shunt of the sign-off options it stopped at a clock edge or toggled the wrong number of times, and without it, it ran correctly. The whole SAR alone still stopped at a clock edge at a relative tolerance of 1e-4, and the whole power run stopped at 25.5 µs at 1e-5. The power bench now runs the SAR in Icarus, and the VDDD current with the logic stays open. Without the shunt, one calibrate sample at slow and the core's 1 ms start-up at typical stopped instead, so the shunt stays in the options of every bench.
+
+Logic and flow
+--------------
+
+- **Stock routing tracks took 7.3 CPU-minutes.** With the platform's own tracks and a routing adjustment of 0.05, global routing alone took 130 s. Tracks on the cells' 0.48 by 0.42 µm grid on Metal1 to Metal5 and an adjustment of 0.3 bring the whole flow to about 2.7 CPU-minutes.
+- **A 73 by 68 µm core needed four detailed-routing iterations.** At a density of 0.6 it took 3.6 CPU-minutes. The core is 92 by 87 µm at a density of 0.45.
+- **OpenSTA's check_setup passed an SDC without output delays.** It returns 1 when it passes, and without -unconstrained_endpoints it passed a constraint file with no output delay at all. The timing script now fails on unconstrained endpoints.
+- **Logic-bench targets on a threshold decided by rounding.** Targets exactly at a whole or half code made the expected code ambiguous. Every target lies at least 0.2 code from a threshold.
+
