@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-OFFSET_RUN = re.compile(r"^(typ|slow|fast)_temp_(-?\d+)_vddd_[\d.]+_sample_(\d+)$")
-TEMPERATURE_RUN = re.compile(r"^typ_temp_(-?\d+)$")
+OFFSET_RUN = re.compile(r"^(typ|slow|fast)_temp_(-?[\d.]+)_vddd_[\d.]+_sample_(\d+)$")
+TEMPERATURE_RUN = re.compile(r"^typ_temp_(-?[\d.]+)$")
 
 
 class ResultError(Exception):
@@ -49,7 +49,7 @@ def offset_samples(bench_dir):
     for run in sorted(Path(bench_dir).iterdir()):
         match = OFFSET_RUN.match(run.name)
         if match:
-            key = (match[1], int(match[2]))
+            key = (match[1], float(match[2]))
             samples.setdefault(key, []).append(figure(run / "run.log", "vos_mv"))
     if not samples:
         raise ResultError(f"{bench_dir} holds no offset_sigma runs")
@@ -66,7 +66,7 @@ def plot_offset(samples, output):
     figure_, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     for (corner, temp), offsets in sorted(samples.items()):
         sigma = np.std(offsets, ddof=1)
-        axes.hist(offsets, bins=edges, histtype="step", label=f"{corner}, {temp} °C: σ {sigma:.2f} mV")
+        axes.hist(offsets, bins=edges, histtype="step", label=f"{corner}, {temp:g} °C: σ {sigma:.2f} mV")
     axes.set_xlabel("input offset (mV)")
     axes.set_ylabel("samples")
     axes.legend(fontsize=7, loc="upper right")
@@ -83,7 +83,7 @@ def temperature_points(bench_dir):
         match = TEMPERATURE_RUN.match(run.name)
         if match:
             log = run / "run.log"
-            points.append((int(match[1]), figure(log, "code"), figure(log, "err_pct")))
+            points.append((float(match[1]), figure(log, "code"), figure(log, "err_pct")))
     if len(points) < 2:
         raise ResultError(f"{bench_dir} holds {len(points)} calibrate runs over temperature, at least 2 needed")
     return sorted(points)

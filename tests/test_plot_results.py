@@ -48,7 +48,7 @@ def test_offset_without_runs_fails(tmp_path):
 
 def test_temperature_points_sorted_with_code_and_error(tmp_path):
     for temp, code, error in ((125, 40, 0.31), (-40, 61, 0.52), (27, 53, 0.38)):
-        write_run(tmp_path / f"typ_temp_{temp}", [f"code = {code}", f"err_vout0 = {error / 2}",
+        write_run(tmp_path / f"typ_temp_{temp}.0", [f"code = {code}", f"err_vout0 = {error / 2}",
                                                     f"err_pct = {error}"])
     points = plot_results.temperature_points(tmp_path)
     assert points == [(-40, 61, 0.52), (27, 53, 0.38), (125, 40, 0.31)]
@@ -58,8 +58,8 @@ def test_temperature_points_sorted_with_code_and_error(tmp_path):
 
 
 def test_temperature_garbled_figure_fails(tmp_path):
-    write_run(tmp_path / "typ_temp_-40", ["code = 61", "err_pct = nan%"])
-    write_run(tmp_path / "typ_temp_125", ["code = 40", "err_pct = 0.3"])
+    write_run(tmp_path / "typ_temp_-40.0", ["code = 61", "err_pct = nan%"])
+    write_run(tmp_path / "typ_temp_125.0", ["code = 40", "err_pct = 0.3"])
     with pytest.raises(plot_results.ResultError, match="err_pct"):
         plot_results.temperature_points(tmp_path)
 
