@@ -34,8 +34,6 @@ Vclk clk_src 0 pulse(0 {vddd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 Rclk clk_src clk 100
 Ven en_src 0 pwl(0 0 {tstart/2} {vddd})
 Ren en_src en 1k
-Vrecal recal_src 0 0
-Rrecal recal_src recal 1k
 Vref vref_src 0 {vref}
 Rref vref_src vref 500
 
@@ -45,21 +43,8 @@ Vpar_fixed par_fixed 0 {nfixed}
 Vpar_rsense par_rsense 0 {rsense}
 Vpar_cross par_cross 0 {tstart+tramp*2.7/vdd}
 
-* SENSE PIN
-Rsense sense 0 {rsense}
-Csense sense 0 5p
-
-* OUTPUTS AT 1.2 V
-Vout0 iout0 0 1.2
-Vout1 iout1 0 1.2
-Vout2 iout2 0 1.2
-Vout3 iout3 0 1.2
-
-* DUT
-Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok lavbiascal
-Xsar clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ half done ph_rst ph_pre ph_amp ph_lat vddd 0 sar_cosim
+* SENSE PIN, OUTPUTS, DUT AND SAR
+.include $ROOT/benches/whole_circuit.spice
 
 .control
 let t_done = -1
