@@ -3,7 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD := build/sar
 
-.PHONY: all setup sar cells layout test signoff calibrate crossed plots clean
+.PHONY: all setup sar cells layout test signoff calibrate crossed plots results clean
 
 all: sar cells layout
 
@@ -81,6 +81,12 @@ doc/temperature.png: benches/calibrate.sp scripts/plot_results.py
 
 doc/offset.png: scripts/plot_results.py
 	$(PYTHON) scripts/plot_results.py offset build/signoff/lavbiascal/spec/offset --output $@
+
+# DATASHEET RESULTS
+# The results table of the datasheet, from the report of the last whole sign-off run.
+results:
+	$(PYTHON) scripts/results_table.py signoff/lavbiascal.toml build/signoff/lavbiascal/report.json \
+	    --output doc/results.rst
 
 clean:
 	rm -rf build
