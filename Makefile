@@ -86,7 +86,7 @@ doc/offset.png: scripts/plot_results.py
 # The results table of the datasheet, from the report of the last whole sign-off run.
 results:
 	$(PYTHON) scripts/results_table.py signoff/lavbiascal.toml build/signoff/lavbiascal/report.json \
-	    --output doc/results.rst
+	    --output doc/results.rst --cpu doc/cpu.rst
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -57,3 +58,32 @@ def test_garbled_report_fails(project):
     (project / "report.json").write_text("{\"checks\": {")
     assert results_table.main(["signoff/config.toml", "report.json", "--output", "results.rst"]) == 1
     assert not (project / "results.rst").exists()
+
+
+def make_run(spec, bench, run, start, end):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    for name, stamp in (("run.sp", start), ("run.log", end)):
+        path = folder / name
+        path.write_text("")
+        os.utime(path, (stamp, stamp))
+
+
+def test_run_times_by_bench(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec, "calibrate", "typ", 1000, 1150)
+    make_run(spec, "calibrate", "slow", 1000, 1230)
+    make_run(spec, "tree", "typ", 1000, 1007)
+    times = results_table.run_times(spec)
+    assert sorted(times["calibrate"]) == [(150, "typ"), (230, "slow")]
+    text = results_table.cpu_rst(times, spec)
+    assert text.index("calibrate") < text.index("tree")
+    assert "     - slow\n     - 230\n     - 380" in text
+
+
+def test_run_without_log_fails(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec, "calibrate", "typ", 1000, 1150)
+    (spec / "calibrate" / "typ" / "run.log").unlink()
+    with pytest.raises(results_table.ReportError, match="no log"):
+        results_table.run_times(spec)
