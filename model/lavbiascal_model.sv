@@ -18,8 +18,9 @@ module lavbiascal_model (
   real fixed_units     = 85.0;
   real weight [0:6]    = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0};
   real half_units      = 0.5;
-  real tree_ratio      = 1.0;       // SENSE current over IDAC
-  real out_ratio [0:3] = '{1.0, 1.0, 1.0, 1.0};  // each IOUT over IDAC
+  real tree_ratio      = 1.0;       // SENSE current over IDAC, incremental
+  real tree_offset_a   = 0.0;       // SENSE current at zero IDAC, from the tree's own bias
+  real out_ratio [0:3] = '{1.0, 1.0, 1.0, 1.0};  // each IOUT over the SENSE current
   real tau_s           = 0.35e-6;   // SENSE's settling time constant
   real offset_v        = 0.0;       // comparator input offset, SENSE side
   real noise_v         = 0.0;       // rms input noise, drawn afresh at every decision
@@ -28,6 +29,7 @@ module lavbiascal_model (
 
   // OUTPUTS
   real idac_a = 0.0;
+  real isense_a = 0.0;
   real iout_a [0:3] = '{0.0, 0.0, 0.0, 0.0};
   real sense_v = 0.0;
 
@@ -43,6 +45,7 @@ module lavbiascal_model (
     end
     void'($value$plusargs("half_units=%f", half_units));
     void'($value$plusargs("tree_ratio=%f", tree_ratio));
+    void'($value$plusargs("tree_offset_a=%f", tree_offset_a));
     void'($value$plusargs("tau_s=%f", tau_s));
     void'($value$plusargs("offset_v=%f", offset_v));
     void'($value$plusargs("noise_v=%f", noise_v));
@@ -96,9 +99,10 @@ module lavbiascal_model (
     sense_from_v = sense_at(now_s());
     sense_from_s = now_s();
     idac_a = dac_current(en, trim, half);
+    isense_a = en ? tree_ratio * idac_a + tree_offset_a : 0.0;
     for (int output_index = 0; output_index < 4; output_index++)
-      iout_a[output_index] = out_ratio[output_index] * idac_a;
-    target_v = tree_ratio * idac_a * rsense_ohm;
+      iout_a[output_index] = out_ratio[output_index] * isense_a;
+    target_v = isense_a * rsense_ohm;
   end
 
   always #10 sense_v = sense_at(now_s());

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,7 +18,7 @@ VREF = 0.6
 RSENSE = 60e3
 TOLERANCE = 0.03
 FIELDS = ["unit_a", "fixed_units"] + [f"weight{bit}" for bit in range(7)] + [
-    "half_units", "tree_ratio"] + [f"out_ratio{index}" for index in range(4)] + ["tau_s", "offset_v", "noise_v"]
+    "half_units", "tree_ratio", "tree_offset_a"] + [f"out_ratio{index}" for index in range(4)] + ["tau_s", "offset_v", "noise_v"]
 
 
 class BenchError(RuntimeError):
@@ -67,8 +68,12 @@ def run_deck(folder, body, header, netlist, extra=None, seed=None, minutes=10):
     deck = folder / "run.sp"
     deck.write_text(f"{title}\n.include {folder / 'header.spice'}\n.include {netlist}\n"
                     + rest.replace("$ROOT", str(ROOT)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                           timeout=60 * minutes, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{folder.name}: {cpu:.1f} CPU-s", file=sys.stderr)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     failed = [line for line in log.splitlines() if line.startswith("Error") or "simulation(s) aborted" in line]
@@ -114,7 +119,7 @@ def fit_legs(rows):
         unit = legs.sum() / 127
         fits.append({"unit_a": unit, "fixed_units": fixed / unit,
                      **{f"weight{bit}": legs[bit] / unit for bit in range(7)},
-                     "half_units": half / unit, "tree_ratio": sense / idac,
+                     "half_units": half / unit, "tree_ratio": sense / idac, "idac_a": idac, "isense_a": sense,
                      **{f"track{index}": outputs[index] / sense for index in range(4)}})
     return fits
 
@@ -138,14 +143,19 @@ def spreads(fits):
             "track": tracks.std(ddof=1)}
 
 
-def fit_tau(rows, tree_ratio):
-    """SENSE's time constant from the tree's low-frequency delay; its gain must match the DC ratio."""
+def fit_tree(rows, fit):
+    """Incremental ratio, offset current and time constant of the tree from its AC response.
+
+    The AC gain is the tree's incremental ratio, which lies below its DC ratio because the tree's
+    own bias adds a current to SENSE. The low-frequency delay is the time constant.
+    """
     if len(rows) != 1:
         raise BenchError("no AC response of the tree")
     gain, tau = rows[0]
-    if abs(gain - tree_ratio) > 0.02 * tree_ratio or not 0 < tau < 10e-6:
-        raise BenchError(f"tree AC gain {gain:.4g} or delay {tau:.4g} s does not fit its DC ratio {tree_ratio:.4g}")
-    return tau
+    offset = fit["isense_a"] - gain * fit["idac_a"]
+    if abs(gain - fit["tree_ratio"]) > 0.02 * fit["tree_ratio"] or not 0 < tau < 10e-6:
+        raise BenchError(f"tree AC gain {gain:.4g} or delay {tau:.4g} s does not fit its DC ratio {fit['tree_ratio']:.4g}")
+    return gain, offset, tau
 
 
 def fit_comparator(offsets, noise_rows, draws):
@@ -181,19 +191,17 @@ def run_model(folder, parameters):
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or "unfinished" in log:
         raise BenchError("a model start-up failed or never finished")
-    rows = records(log, "startup", 8)
+    rows = records(log, "startup", 9)
     if len(rows) != len(parameters) or not np.array_equal(rows[:, 0], np.arange(len(parameters))):
         raise BenchError(f"{len(rows)} of {len(parameters)} model start-ups reported")
-    return rows[:, 1].astype(int), rows[:, 2]
+    return rows[:, 1].astype(int), rows[:, 3], rows[:, 5:9]
 
 
-def yield_figures(parameters, codes, idac, vref=VREF, rsense=RSENSE, tolerance=TOLERANCE):
+def yield_figures(parameters, sense, outputs, vref=VREF, rsense=RSENSE, tolerance=TOLERANCE):
     """Shares in percent: every output within the tolerance of VREF/R, and SENSE within one LSB."""
     target = vref / rsense
-    outputs = np.array([[row[f"out_ratio{index}"] for index in range(4)] for row in parameters]) * idac[:, None]
     within = np.all(np.abs(outputs / target - 1) <= tolerance, axis=1)
     lsb = np.array([row["unit_a"] * row["tree_ratio"] for row in parameters])
-    sense = np.array([row["tree_ratio"] for row in parameters]) * idac
     return 100 * within.mean(), 100 * (np.abs(sense - target) <= lsb).mean()
 
 
@@ -210,8 +218,7 @@ def draw_parameters(nominal, spread, offset_sigma, count, seed):
         row["half_units"] = nominal["half_units"] + spread["half_units"] * rng.standard_normal()
         row["tree_ratio"] = nominal["tree_ratio"] + spread["tree_ratio"] * rng.standard_normal()
         for index in range(4):
-            row[f"out_ratio{index}"] = row["tree_ratio"] * nominal[f"track{index}"] * (
-                1 + spread["track"] * rng.standard_normal())
+            row[f"out_ratio{index}"] = nominal[f"out_ratio{index}"] * (1 + spread["track"] * rng.standard_normal())
         row["offset_v"] = nominal["offset_v"] + offset_sigma * rng.standard_normal()
         rows.append(row)
     return rows
@@ -239,7 +246,7 @@ def main():
     dac_tree = (MODEL / "dac_tree.sp").read_text()
     log = run_deck(work / "fit", dac_tree, header, netlist, {"draws.spice": ".param draws=1\n"})
     nominal = fit_legs(records(log, "leg_currents", 16))[0]
-    nominal["tau_s"] = fit_tau(records(log, "tree_ac", 2), nominal["tree_ratio"])
+    nominal["tree_ratio"], nominal["tree_offset_a"], nominal["tau_s"] = fit_tree(records(log, "tree_ac", 2), nominal)
     log = run_deck(work / "draws", dac_tree, draws_header, netlist,
                    {"draws.spice": f".param draws={FIT_DRAWS}\n"}, seed=seed)
     spread = spreads(fit_legs(records(log, "leg_currents", 16)))
@@ -249,23 +256,24 @@ def main():
     offset_mean, offset_sigma, noise = fit_comparator(offsets, records(log, "comparator_noise", 1), 3)
     nominal.update(offset_v=offset_mean, noise_v=noise)
     for index in range(4):
-        nominal[f"out_ratio{index}"] = nominal["tree_ratio"] * nominal[f"track{index}"]
+        nominal[f"out_ratio{index}"] = nominal[f"track{index}"]
 
     # TRANSISTOR CALIBRATION
     log = run_deck(work / "calibrate", (ROOT / "benches" / "calibrate.sp").read_text(), header, netlist, minutes=20)
     code_transistor = transistor_code(log)
 
     # MODEL AT THE CORNER
-    codes, _ = run_model(work / "model", [nominal])
+    codes, _, _ = run_model(work / "model", [nominal])
     draws = draw_parameters(nominal, spread, offset_sigma, YIELD_DRAWS, YIELD_SEED)
-    draw_codes, draw_idac = run_model(work / "yield", draws)
-    yield_pct, sense_pct = yield_figures(draws, draw_codes, draw_idac)
+    _, draw_sense, draw_outputs = run_model(work / "yield", draws)
+    yield_pct, sense_pct = yield_figures(draws, draw_sense, draw_outputs)
 
     print(f"unit_na = {nominal['unit_a'] * 1e9:.4f}")
     print(f"fixed_units = {nominal['fixed_units']:.4f}")
     print(f"weight6_units = {nominal['weight6']:.4f}")
     print(f"half_units = {nominal['half_units']:.4f}")
     print(f"tree_ratio = {nominal['tree_ratio']:.5f}")
+    print(f"tree_offset_na = {nominal['tree_offset_a'] * 1e9:.3f}")
     print(f"tau_ns = {nominal['tau_s'] * 1e9:.2f}")
     print(f"weight_sigma_pct = {100 * spread['weight_pelgrom']:.4f}")
     print(f"track_sigma_pct = {100 * spread['track']:.4f}")
