@@ -1,9 +1,12 @@
 lavbiascal model fit: core, trim DAC and mirror tree at the operating point
 
 * PARAMETERS
-* draws.spice sets draws, the number of mismatch draws of this run (1 at the nominal corner).
+* draws.spice sets draws, the number of mismatch draws of this run (1 at the nominal corner),
+* and seed. The header of a run of draws has no seed of its own, because mc_source would read it
+* again and repeat the first draw.
 .include draws.spice
 .csparam draws_c={draws}
+.csparam seed_c={seed}
 .param rsense=60k
 .csparam rsense_c={rsense}
 
@@ -62,9 +65,13 @@ Vlevel vout 0 1.2
 * ANALYSIS
 * One line a draw: IDAC, the fixed units, bits 0 to 6, the half unit, SENSE and the four outputs.
 .control
+* The circuit as first read was drawn before the seed was set, so every draw is read again.
+if draws_c > 1
+  setseed $&seed_c
+end
 let draw = 0
 while draw < draws_c
-  if draw > 0
+  if draws_c > 1
     mc_source
   end
   op

@@ -13,15 +13,15 @@ module lavbiascal_model (
   // PARAMETERS
   real vref_v          = 0.6;
   real rsense_ohm      = 60e3;
-  real csense_f        = 5e-12;
-  real unit_a          = 58.8e-9;   // core current over 12
+  real csense_f        = 5e-12;     // part of tau_s, which is fitted with the pin in
+  real unit_a          = 72.1e-9;   // core current over 12
   real fixed_units     = 85.0;
   real weight [0:6]    = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0};
   real half_units      = 0.5;
-  real tree_ratio      = 1.0;       // SENSE current over IDAC, incremental
-  real tree_offset_a   = 0.0;       // SENSE current at zero IDAC, from the tree's own bias
+  real tree_ratio      = 0.993;     // SENSE current over IDAC, incremental
+  real tree_offset_a   = 87e-9;     // SENSE current at zero IDAC, from the tree's own bias
   real out_ratio [0:3] = '{1.0, 1.0, 1.0, 1.0};  // each IOUT over the SENSE current
-  real tau_s           = 0.35e-6;   // SENSE's settling time constant
+  real tau_s           = 0.47e-6;   // SENSE's settling time constant
   real offset_v        = 0.0;       // comparator input offset, SENSE side
   real noise_v         = 0.0;       // rms input noise, drawn afresh at every decision
   real core_ok_delay_s = 5e-6;

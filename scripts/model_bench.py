@@ -27,23 +27,26 @@ class BenchError(RuntimeError):
 
 # DECKS
 
-def mismatch_header(text, seed):
-    """The corner's header with the kit's mismatch sections and a fixed seed for a run of draws."""
+def mismatch_header(text, seed=None):
+    """The corner's header with the kit's mismatch sections, and the given seed or none."""
     lines = []
     for line in text.splitlines():
         match = re.match(r"(\.lib\s+\S+\s+)((mos|res|cap|hbt)_\w+)\s*$", line, re.I)
         if match and not match[2].endswith("_mismatch"):
             line = f"{match[1]}{match[2]}_mismatch"
         if line.lower().startswith(".option"):
-            # mc_source reads the deck again, and a seed in it would repeat the first draw.
-            line = re.sub(r"\bseed=\S+\s*", "", line)
+            line = re.sub(r"\s*\bseed=\S+", "", line)
+            if seed is not None:
+                line += f" seed={seed}"
         lines.append(line)
     if not any(line.endswith("_mismatch") for line in lines):
         raise BenchError("the header names no section that has a mismatch variant")
-    return "\n".join(lines) + "\n", seed
+    if seed is not None and not any(line.lower().startswith(".option") for line in lines):
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder, seed=None):
+def spiceinit(folder):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set")
@@ -51,16 +54,14 @@ def spiceinit(folder, seed=None):
     if not osdi:
         raise BenchError("the kit has no compiled device models")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    if seed is not None:
-        lines.append(f"set rndseed={seed}")
     lines += [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(folder, body, header, netlist, extra=None, seed=None, minutes=10):
+def run_deck(folder, body, header, netlist, extra=None, minutes=10):
     """Run a deck body (title line first) after the header and netlist, and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder, seed)
+    spiceinit(folder)
     for name, text in (extra or {}).items():
         (folder / name).write_text(text)
     title, rest = body.split("\n", 1)
@@ -240,17 +241,17 @@ def main():
         work = Path(os.environ["SIGNOFF_DIR"])
     except (KeyError, OSError) as error:
         raise BenchError(f"no sign-off environment: {error}") from None
-    draws_header, seed = mismatch_header(header, MISMATCH_SEED)
 
     # BLOCKS
     dac_tree = (MODEL / "dac_tree.sp").read_text()
-    log = run_deck(work / "fit", dac_tree, header, netlist, {"draws.spice": ".param draws=1\n"})
+    log = run_deck(work / "fit", dac_tree, header, netlist, {"draws.spice": ".param draws=1 seed=1\n"})
     nominal = fit_legs(records(log, "leg_currents", 16))[0]
     nominal["tree_ratio"], nominal["tree_offset_a"], nominal["tau_s"] = fit_tree(records(log, "tree_ac", 2), nominal)
-    log = run_deck(work / "draws", dac_tree, draws_header, netlist,
-                   {"draws.spice": f".param draws={FIT_DRAWS}\n"}, seed=seed)
+    log = run_deck(work / "draws", dac_tree, mismatch_header(header), netlist,
+                   {"draws.spice": f".param draws={FIT_DRAWS} seed={MISMATCH_SEED}\n"})
     spread = spreads(fit_legs(records(log, "leg_currents", 16)))
-    log = run_deck(work / "offset", (MODEL / "comparator_offset.sp").read_text(), draws_header, netlist, seed=seed)
+    log = run_deck(work / "offset", (MODEL / "comparator_offset.sp").read_text(), mismatch_header(header, MISMATCH_SEED),
+                   netlist)
     offsets = records(log, "comparator_offset", 3)
     log = run_deck(work / "noise", (MODEL / "comparator_noise.sp").read_text(), header, netlist)
     offset_mean, offset_sigma, noise = fit_comparator(offsets, records(log, "comparator_noise", 1), 3)

@@ -34,20 +34,20 @@ def nominal_parameters(**changes):
 
 # HEADER
 
-def test_mismatch_header_switches_sections_and_drops_the_seed():
+def test_mismatch_header_switches_sections_and_sets_the_seed():
     header = "\n".join([".lib /kit/cornerMOSlv.lib mos_ss", ".lib /kit/cornerRES.lib res_wcs",
                         ".lib /kit/cornerDIO.lib dio_ss", ".option seed=1 method=gear reltol=1e-4"])
-    text, seed = model_bench.mismatch_header(header, 5)
+    text = model_bench.mismatch_header(header)
     assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch" in text
     assert ".lib /kit/cornerRES.lib res_wcs_mismatch" in text
     assert ".lib /kit/cornerDIO.lib dio_ss\n" in text
-    assert ".option method=gear reltol=1e-4" in text
-    assert seed == 5
+    assert ".option method=gear reltol=1e-4\n" in text
+    assert ".option method=gear reltol=1e-4 seed=5\n" in model_bench.mismatch_header(header, 5)
 
 
 def test_mismatch_header_without_sections_fails():
     with pytest.raises(BenchError):
-        model_bench.mismatch_header(".temp 27\n.param vdd=3.3\n", 5)
+        model_bench.mismatch_header(".temp 27\n.param vdd=3.3\n")
 
 
 # RECORDS
