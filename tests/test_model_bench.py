@@ -50,6 +50,25 @@ def test_mismatch_header_without_sections_fails():
         model_bench.mismatch_header(".temp 27\n.param vdd=3.3\n")
 
 
+# DECKS
+
+def test_run_deck_returns_the_log(tmp_path):
+    header = ".param level=2\n"
+    body = "divider\nV1 top 0 {level}\nR1 top mid 1k\nR2 mid 0 3k\n.control\nop\nlet half = v(mid)\necho \"mid $&half\"\n.endc\n.end\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    log = model_bench.run_deck(tmp_path / "divider", body, header, netlist)
+    assert model_bench.records(log, "mid", 1)[0, 0] == pytest.approx(1.5)
+
+
+def test_run_deck_fails_on_a_simulator_error(tmp_path):
+    body = "broken\nV1 top 0 1\nR1 top 0 1k\n.control\nop\nlet gone = v(nowhere)\n.endc\n.end\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(BenchError):
+        model_bench.run_deck(tmp_path / "broken", body, "", netlist)
+
+
 # RECORDS
 
 def test_records_read_tagged_lines():
