@@ -54,20 +54,19 @@ module lavbiascal_model (
   end
 
   // CORE
-  // Every change of en restarts the count, so a short pulse of en never raises core_ok.
-  integer enable_count = 0;
+  // core_ok rises once en has stayed high for core_ok_delay_s, so a short pulse of en never
+  // raises it and a later rise never stands for an earlier one.
+  realtime enable_change_ns = 0.0;
 
   initial core_ok = 1'b0;
 
   always @(en) begin
     core_ok = 1'b0;
-    enable_count = enable_count + 1;
+    enable_change_ns = $realtime;
     if (en) fork
       begin : core_start
-        integer count_at_start;
-        count_at_start = enable_count;
         #(core_ok_delay_s * 1e9);
-        if (count_at_start == enable_count) core_ok = 1'b1;
+        if (en && $realtime - enable_change_ns >= core_ok_delay_s * 1e9 - 1e-3) core_ok = 1'b1;
       end
     join_none
   end

@@ -221,6 +221,9 @@ module logic_tb;
     int random_seed;
 
     random_seed = 7;
+
+    // The targets below are ideal codes, so the tree carries no current of its own here.
+    analog.tree_offset_a = 0.0;
     wait_clocks(2);
     sampling = 1'b1;
     sampling_started = 1'b1;
