@@ -87,3 +87,12 @@ Logic and flow
 - **OpenSTA's check_setup passed an SDC without output delays.** It returns 1 when it passes, and without -unconstrained_endpoints it passed a constraint file with no output delay at all. The timing script now fails on unconstrained endpoints.
 - **Logic-bench targets on a threshold decided by rounding.** Targets exactly at a whole or half code made the expected code ambiguous. Every target lies at least 0.2 code from a threshold.
 
+Model
+-----
+
+- **Model one code off at slow and fast.** With the tree as one DC ratio measured at code 64, the model ended at 86 against 87 at slow and 38 against 37 at fast. SENSE carries 70 to 100 nA from the tree's own bias, so the incremental ratio (0.993) lies below the DC ratio (1.001) and the ratio moves with the code. The tree is now its incremental ratio plus an offset current, and the model's code equals the transistors' at the three corners.
+- **Mismatch draws repeated or unrepeatable.** The draws repeated the first one while the header kept its seed option, and without a seed the draw at parse time changed from run to run. The draws' header drops the seed, and the deck sets its own seed and rereads the circuit before every draw.
+- **Sixteen copies of the core, DAC and tree in one operating point ran over ten minutes.** Each draw is one operating point that reads every leg from its device current, because every mirror conducts whether it is steered to IDAC or to the dump, and IDAC checks the sum.
+- **Comparator offset search too costly for the model bench.** A bisection on four comparators over eight decisions took 190 CPU-seconds. The bench takes three instances and two decisions each, which gives the preamplifier's offset alone. The latch's share, divided by the gain, is left out, so the model's offset spread (0.03 to 0.17 mV) is smaller than the offset bench's (0.2 to 0.7 mV). Both are well under an LSB at SENSE.
+- **A short EN pulse raised CORE_OK early in the model.** Every rise of EN waited on one shared count, so a rise cut short by EN low stood for the next one. CORE_OK now rises only once EN has stayed high for the whole delay.
+
