@@ -63,10 +63,10 @@ crossed: all
 	    --corner slow_hot,fast_cold,fast_wcs,slow_bcs --samples 0 -j 2 --out build/crossed | tee build/crossed.log
 
 # DATASHEET PLOTS
-# The offset distribution reads the runs of the last whole sign-off, so run `make signoff` first.
+# The offset and yield distributions read the runs of the last whole sign-off, so run `make signoff` first.
 PLOTS := build/plots
 
-plots: calibrate doc/compliance.png doc/temperature.png doc/offset.png
+plots: calibrate doc/compliance.png doc/temperature.png doc/offset.png doc/yield.png
 	$(PYTHON) scripts/plot_calibration.py build/signoff/lavbiascal.sim.calibrate/spec/calibrate/typ/calibrate.dat \
 	    --vddd 1.2 --output doc/calibration_typ.png
 
@@ -81,6 +81,9 @@ doc/temperature.png: benches/calibrate.sp scripts/plot_results.py
 
 doc/offset.png: scripts/plot_results.py
 	$(PYTHON) scripts/plot_results.py offset build/signoff/lavbiascal/spec/offset --output $@
+
+doc/yield.png: scripts/plot_results.py
+	$(PYTHON) scripts/plot_results.py yield build/signoff/lavbiascal/spec/model/*/yield/run.log --output $@
 
 # DATASHEET RESULTS
 # The results table of the datasheet, from the report of the last whole sign-off run.

@@ -143,6 +143,51 @@ def plot_compliance(traces, output):
     figure_.savefig(output)
 
 
+# MODEL YIELD
+
+def yield_errors(log, vref=0.6, rsense=60e3):
+    """Worst output error in percent of every model start-up in a yield run's log."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise ResultError(f"cannot read {log}: {error}") from None
+    errors = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "startup":
+            continue
+        if len(fields) != 10:
+            raise ResultError(f"{log}: a start-up that did not finish or a garbled line: {line!r}")
+        try:
+            outputs = np.array([float(value) for value in fields[6:10]])
+        except ValueError:
+            raise ResultError(f"{log}: a garbled line: {line!r}") from None
+        errors.append(100 * np.max(np.abs(outputs / (vref / rsense) - 1)))
+    if not errors:
+        raise ResultError(f"{log} reports no model start-up")
+    return np.array(errors)
+
+
+def plot_yield(runs, output):
+    """runs: (label, errors) of each corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(6.4, 3.0), dpi=100)
+    edges = np.linspace(0, 3.2, 33)
+    for label, errors in runs:
+        within = 100 * np.mean(errors <= 3)
+        axes.hist(np.clip(errors, 0, 3.2), bins=edges, histtype="step",
+                  label=f"{label}: {len(errors)} draws, {within:.1f} % within 3 %")
+    axes.axvline(3, color="grey", linestyle="--")
+    axes.set_xlabel("worst output error (%)")
+    axes.set_ylabel("draws")
+    axes.legend(fontsize=7, loc="upper right")
+    figure_.tight_layout()
+    figure_.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the benches' runs.")
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -152,7 +197,9 @@ def main(argv=None):
     temperature.add_argument("runs", help="the calibrate bench's folder of runs (spec/calibrate)")
     compliance = commands.add_parser("compliance", help="outputs against their voltage from the tree's DC sweep")
     compliance.add_argument("traces", nargs="+", help="tree_compliance.dat of each run of the tree_dc bench")
-    for command in (offset, temperature, compliance):
+    model_yield = commands.add_parser("yield", help="model yield from the model bench's yield runs")
+    model_yield.add_argument("logs", nargs="+", help="yield/run.log of each corner's model run")
+    for command in (offset, temperature, compliance, model_yield):
         command.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 
@@ -161,6 +208,8 @@ def main(argv=None):
             plot_offset(offset_samples(args.runs), args.output)
         elif args.plot == "temperature":
             plot_temperature(temperature_points(args.runs), args.output)
+        elif args.plot == "yield":
+            plot_yield([(Path(log).parent.parent.name, yield_errors(log)) for log in args.logs], args.output)
         else:
             plot_compliance([(Path(trace).parent.name, *compliance_trace(trace)) for trace in args.traces],
                             args.output)

@@ -95,3 +95,29 @@ def test_compliance_trace_with_missing_columns_fails(tmp_path):
     np.savetxt(path, [[0.5, 1e-5], [0.6, 1e-5], [0.7, 1e-5]])
     with pytest.raises(plot_results.ResultError, match="columns"):
         plot_results.compliance_trace(path)
+
+
+# MODEL YIELD
+
+def test_yield_errors_take_the_worst_output(tmp_path):
+    log = tmp_path / "typ" / "yield" / "run.log"
+    log.parent.mkdir(parents=True)
+    target = 0.6 / 60e3
+    log.write_text("\n".join([
+        "VCD info: nothing",
+        f"startup 0 54 9.9e-06 1e-05 0.6 {target} {1.02 * target} {target} {target}",
+        f"startup 1 53 9.9e-06 1e-05 0.6 {target} {target} {0.96 * target} {target}",
+        "model.sv:68: $finish called",
+    ]) + "\n")
+    errors = plot_results.yield_errors(log)
+    assert errors == pytest.approx([2.0, 4.0])
+    output = tmp_path / "yield.png"
+    assert plot_results.main(["yield", str(log), "--output", str(output)]) == 0
+    assert output.read_bytes()[:8] == PNG
+
+
+def test_yield_unfinished_start_up_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("startup 0 54 9.9e-06 1e-05 0.6 1e-05 1e-05 1e-05 1e-05\nstartup 1 unfinished\n")
+    with pytest.raises(plot_results.ResultError, match="did not finish"):
+        plot_results.yield_errors(log)
