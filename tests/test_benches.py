@@ -63,9 +63,26 @@ def test_calibrate_without_supply_flag_gives_no_figures(tmp_path):
 
 # LINE AND COMPLIANCE
 
-@pytest.mark.parametrize("variant", ["a", "b"])
-def test_line_known_answer(variant, tmp_path):
-    figures, log = run_deck("benches/line.sp", tmp_path, stand_in(variant))
+def held_cells(folder, *changes):
+    """Stand-in cells of the bias path, with (old, new) text changes for a variant."""
+    text = (CASES / "stub_top_held.spice").read_text()
+    for old, new in changes:
+        if old not in text:
+            raise ValueError(f"stub_top_held.spice does not hold {old}")
+        text = text.replace(old, new)
+    path = folder / "stub_top_held.spice"
+    path.write_text(text)
+    return [path]
+
+
+# Swapping two ports of the tree moves the line and slope outliers to other outputs.
+SWAPPED = ("EN_H IOUT0 IOUT1 IOUT2 IOUT3 SENSE", "EN_H IOUT0 IOUT2 IOUT3 IOUT1 SENSE")
+
+
+@pytest.mark.parametrize("changes", [[], [SWAPPED]])
+def test_line_known_answer(changes, tmp_path):
+    figures, log = run_deck("benches/line.sp", tmp_path, cells=held_cells(tmp_path, *changes))
+    assert figures["code"] == search(2.7), log
     # One output has the line sensitivity twice.
     rise = (1 + LINE * 0.9) ** 2
     fall = ((1 + LINE * (2.45 - 2.7)) / (1 + LINE * 0.9)) ** 2
@@ -74,21 +91,29 @@ def test_line_known_answer(variant, tmp_path):
 
 
 def test_line_without_held_trim_at_low_supply(tmp_path):
-    figures, log = run_deck("benches/line.sp", tmp_path, stand_in("late"))
+    figures, log = run_deck("benches/line.sp", tmp_path, cells=held_cells(tmp_path, ("flag=2.2", "flag=2.5")))
     assert figures["dev_pct"] == pytest.approx(100 * ((1 + LINE * 0.9) ** 2 - 1), rel=0.01), log
     assert "low_pct" not in figures
 
 
-@pytest.mark.parametrize("variant", ["a", "b"])
-def test_compliance_known_answer(variant, tmp_path):
-    figures, log = run_deck("benches/compliance.sp", tmp_path, stand_in(variant))
+@pytest.mark.parametrize("changes", [[], [SWAPPED]])
+def test_compliance_known_answer(changes, tmp_path):
+    figures, log = run_deck("benches/compliance.sp", tmp_path, cells=held_cells(tmp_path, *changes))
+    assert figures["code"] == search(2.7), log
     assert figures["dev_pct"] == pytest.approx(100 * 2 * SLOPE * 1.8, rel=0.01), log
 
 
 @pytest.mark.parametrize("deck", ["benches/line.sp", "benches/compliance.sp"])
-def test_line_and_compliance_without_supply_flag(deck, tmp_path):
-    figures, log = run_deck(deck, tmp_path, stand_in("dead"))
+@pytest.mark.parametrize("change, message", [
+    (("flag=2.2", "flag=5"), "CORE_OK was low"),
+    (("unit=80.3n", "unit=8.03n"), "SENSE never crossed VREF"),
+    (("lag=20n", "lag=3u"), "SENSE had not settled"),
+], ids=["supply_flag_low", "sense_below_vref", "sense_unsettled"])
+def test_line_and_compliance_without_valid_search(deck, change, message, tmp_path):
+    figures, log = run_deck(deck, tmp_path, cells=held_cells(tmp_path, change))
+    assert message in log, log
     assert "dev_pct" not in figures
+    assert "code" not in figures
 
 
 # POWER
