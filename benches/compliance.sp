@@ -111,7 +111,7 @@ Cw_vclamp vclamp 0 30f
 Cw_sense sense 0 30f
 
 .control
-* The rows judge the outputs with the trim held, and the comparator and the SAR are judged
+* The row judges the outputs with the trim held, and the comparator and the SAR are judged
 * by the calibrate bench, so this deck finds the code itself. It repeats the SAR's order
 * (bits 6 to 0 from code 64, then the half unit and the rounding), reads SENSE against VREF
 * 2 us after each trial code as the comparator would, and holds the final code.
