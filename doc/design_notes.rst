@@ -67,7 +67,8 @@ Benches
 - **Calibrate bench still at about 200 CPU-seconds with the extracted comparator.** About 80% of the time goes into the kit's PSP devices (about 440 of them), at about 4 Newton iterations a timepoint, and the search's phase edges take about 100 timepoints each. The trapezoidal rule halved the iterations at typical but stopped with a timestep too small in the VDDA ramp in 10 of 11 runs at slow, and a truncation tolerance of 40 from the start stopped one mismatch sample at slow there too. The benches now keep 7 through every supply ramp and raise it to 40 once the search starts, which leaves the code, the error and DONE unchanged and saves about 30% of the iterations. The calibrate and first-decision runs also end a few microseconds after DONE.
 - **Supply-order bench stopped at ss and -40 °C as VDDD fell.** When HOLD_H cleared the level shifters at VDDD 0.66 V, EN_H and ENB_H swung rail to rail within a nanosecond. A 20 ns step across that edge left a NaN in the Newton iterate (the kit's PSP devices have no voltage limiting), and no shorter retry recovered from it. The fall and the microsecond after it run at a truncation tolerance of 1, which shortens the steps as HOLD_H starts to move, and the fall takes 5 µs instead of 10 µs, so the bench costs no more than before.
 - **Icarus in d_cosim runs once per ngspice process.** A second transient fails ("This VVP simulation has already run"), so the first-decision bench is one transient, with a sample-and-hold in the stimulus that places VREF from SENSE settled at code 64.
-- **Trim search on DC operating points of the whole circuit.** Every operating point needed gmin stepping, took about a minute, and some failed. The line and compliance benches now run the real search in a transient and step VDDA or the outputs once DONE has risen.
+- **Trim search on DC operating points of the whole circuit.** Every operating point needed gmin stepping, took about a minute, and some failed. The line and compliance benches then ran the real search in a transient, at 200 to 285 CPU-seconds a run, most of it in the search.
+- **Line and compliance with their own search.** The rows hold the trim, and the comparator and SAR are judged by calibrate, so these benches now leave both out and search the code in their own control loop, one transient with SENSE read against VREF 2 µs after each trial (45 to 58 CPU-seconds a run). A trim source rewritten between trials gave ngspice no breakpoints, and at slow the first code changes stopped with a timestep too small. Each trim input is a flat PWL source whose edges start 10 ns after a decision, which gives the simulator breakpoints at both ends. The codes match the whole-circuit search within one code, and the figures are unchanged.
 - **Search state lost between analyses.** ngspice vectors made with ``let`` belong to the current plot and vanish when an analysis starts a new one, so the state of a search is kept in ``set`` variables or made before the first analysis.
 - **A comparison inside ``let`` is read as output redirection.** Comparisons are written as ``if`` statements.
 - **A missed DONE printed an output error of 0%.** The calibration deck computed its errors from a failed measure. Every figure now depends on DONE having risen in time, and the bench tests run a stand-in whose supply flag never rises.
