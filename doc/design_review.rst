@@ -153,8 +153,8 @@ The first cut was run whole on a fresh clone and its netlists and benches were r
    * - R7
      - CI may run on two cores within two hours, and the comparator's extraction and the offset over three corners add to the run.
      - Schedule
-     - The whole-circuit benches keep the simulator's default truncation tolerance under XSPICE, a 100 ns maximum step and a shorter stop. Every offset decision of a sample is made in one transient. The cascode-bias fault is caught by the tree's own compliance at DC instead of the whole-circuit compliance bench.
-     - CPU time of each bench in the datasheet
+     - The whole-circuit benches keep the simulator's default truncation tolerance through every supply ramp and four times it once the search runs, and the calibrate and first-decision runs end a few microseconds after DONE (about 30% fewer iterations). The offset bench makes every decision of a sample in one transient and starts at the end of a latch phase. Line and compliance search their own code without the comparator and the SAR (45 to 58 CPU-seconds a run instead of 200 to 285). The cascode-bias fault is caught by the tree's own compliance at DC. The trapezoidal rule, a 50 ns step and a larger truncation tolerance through the ramps each stopped runs at slow and were not kept. The budget is still missed. About 440 PSP devices are evaluated at every Newton iteration, about four iterations at each of about 5500 timepoints, so a calibrate run takes 140 to 200 CPU-seconds, and the specification asks for 33 of them. The offset bench takes 10 to 20 CPU-seconds a sample against 10
+     - CPU time of each bench in the datasheet; ``cpu_budget`` in ``signoff/pending``
 
 Crossed corners
 ---------------
