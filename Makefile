@@ -16,12 +16,13 @@ $(BUILD)/sar_cosim.vvp: rtl/sar.sv benches/sar_cosim.sv | $(BUILD)
 # SAR AS KIT CELLS
 cells: $(BUILD)/sar_cells.spice
 
-$(BUILD)/sar_cells.json: rtl/sar.sv flow/synth_cells.tcl | $(BUILD)
+$(BUILD)/sar_cells.v: rtl/sar.sv flow/synth_cells.tcl | $(BUILD)
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -c flow/synth_cells.tcl -l $(BUILD)/synth.log
 
-$(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.json scripts/cells_to_spice.py
-	$(PYTHON) scripts/cells_to_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice \
-	    --top sar --name sar_cells --wire-load 2f --output $@
+# Every net gets an estimated 2 fF of wire.
+$(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.v flow/cells_spice.tcl
+	KIT=$(KIT) LIBERTY=$(LIBERTY) NETLIST=$< OUTPUT=$@ WIRE_LOAD=2f \
+	    openroad -no_init -no_splash -exit flow/cells_spice.tcl > $(BUILD)/cells_spice.log
 
 # COMPARATOR LAYOUT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

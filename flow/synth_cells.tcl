@@ -5,4 +5,4 @@ yosys abc -liberty $::env(LIBERTY)
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 yosys stat -liberty $::env(LIBERTY)
-yosys write_json build/sar/sar_cells.json
+yosys write_verilog -noattr -noexpr build/sar/sar_cells.v

@@ -1,4 +1,5 @@
-import json
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,103 +9,80 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import cells_to_spice  # noqa: E402
-
-CASES = ROOT / "tests" / "cases" / "cells"
+import iddd_check  # noqa: E402
 
 
-def library():
-    return cells_to_spice.read_pin_orders((CASES / "library.spice").read_text())
+def kit_cells():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 
 
-def chain():
-    return json.loads((CASES / "chain.json").read_text())
+def subckts(text):
+    """Map each subcircuit of a SPICE file to its pins, and list its element lines."""
+    text = re.sub(r"\n\+", " ", text)
+    pins, elements, current = {}, {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            pins[current] = words[2:]
+            elements[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "XxCc":
+            elements[current].append(words)
+    return pins, elements
 
 
-def test_pin_order_follows_library_with_continuation():
-    orders = library()
-    assert orders["sg13g2_nand2_1"] == ["Y", "A", "B", "VDD", "VSS"]
-    assert orders["sg13g2_inv_1"] == ["Y", "A", "VDD", "VSS"]
+@pytest.fixture(scope="module")
+def netlist():
+    subprocess.run(["make", "-C", str(ROOT), "cells"], check=True, capture_output=True)
+    return (ROOT / "build" / "sar" / "sar_cells.spice").read_text()
 
 
-def test_chain_netlist():
-    text = cells_to_spice.convert(chain(), library(), "chain", "chain_cells")
-    lines = text.splitlines()
-    assert lines[0] == ".subckt chain_cells a b y1 y0 VDD VSS"
-    # Cells are written in name order: u_inv, u_nand, u_tie.
-    assert lines[1] == "X0 y0 n4 VDD VSS sg13g2_inv_1"
-    assert lines[2] == "X1 n4 a b VDD VSS sg13g2_nand2_1"
-    assert lines[3] == "X2 y1 VDD VSS sg13g2_tiehi"
-    assert lines[-1] == ".ends"
+def test_cells_follow_the_kit_pin_order(netlist):
+    library, _ = subckts((kit_cells() / "spice" / "sg13g2_stdcell.spice").read_text())
+    pins, elements = subckts(netlist)
+    cells = [words for words in elements["sar"] if words[0][0] in "Xx"]
+    instances = re.findall(r"^\s*sg13g2_\w+\s+\S+\s*\(", (ROOT / "build" / "sar" / "sar_cells.v").read_text(),
+                           flags=re.MULTILINE)
+    assert len(cells) == len(instances) > 100
+    for words in cells:
+        master, nodes = words[-1], words[1:-1]
+        assert master in library, words
+        assert len(nodes) == len(library[master]), words
+        for pin, node in zip(library[master], nodes):
+            if pin in ("VDD", "VSS"):
+                assert node == pin, words
+            else:
+                assert node not in ("VDD", "VSS"), words
+    assert sum(words[-1].startswith("sg13g2_dfrbp") for words in cells) == 28
 
 
-def test_constant_on_a_pin_fails():
-    netlist = chain()
-    netlist["modules"]["chain"]["cells"]["u_inv"]["connections"]["A"] = ["0"]
-    with pytest.raises(cells_to_spice.NetlistError, match="constant"):
-        cells_to_spice.convert(netlist, library(), "chain", "chain_cells")
+def test_ports_are_those_the_bench_connects(netlist):
+    pins, _ = subckts(netlist)
+    assert pins["sar"] == iddd_check.PINS
+    assert iddd_check.subckt_pins(netlist, "sar") == iddd_check.PINS
 
 
-def test_ports_sharing_a_net_fail():
-    netlist = chain()
-    netlist["modules"]["chain"]["ports"]["y"]["bits"] = [5, 5]
-    with pytest.raises(cells_to_spice.NetlistError, match="share a net"):
-        cells_to_spice.convert(netlist, library(), "chain", "chain_cells")
+def test_every_net_has_one_wire_load(netlist):
+    _, elements = subckts(netlist)
+    nets = {node for words in elements["sar"] if words[0][0] in "Xx" for node in words[1:-1]} - {"VDD", "VSS"}
+    loads = [words for words in elements["sar"] if words[0][0] in "Cc"]
+    assert sorted(words[1] for words in loads) == sorted(nets)
+    assert all(words[2:] == ["VSS", "2f"] for words in loads)
 
 
-def test_unknown_cell_fails():
-    netlist = chain()
-    netlist["modules"]["chain"]["cells"]["u_inv"]["type"] = "sg13g2_inv_9"
-    with pytest.raises(cells_to_spice.NetlistError, match="lacks"):
-        cells_to_spice.convert(netlist, library(), "chain", "chain_cells")
-
-
-def test_unconnected_pin_fails():
-    netlist = chain()
-    del netlist["modules"]["chain"]["cells"]["u_nand"]["connections"]["B"]
-    with pytest.raises(cells_to_spice.NetlistError, match="unconnected"):
-        cells_to_spice.convert(netlist, library(), "chain", "chain_cells")
-
-
-def test_command_line_rejects_garbled_json(tmp_path):
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"modules": {"chain": ')
-    output = tmp_path / "out.spice"
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "cells_to_spice.py"), str(garbled), str(CASES / "library.spice"),
-         "--top", "chain", "--name", "chain_cells", "--output", str(output)],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 1
-    assert "cells_to_spice:" in result.stderr
+def test_unknown_cell_fails(netlist, tmp_path):
+    garbled = tmp_path / "sar_cells.v"
+    text = (ROOT / "build" / "sar" / "sar_cells.v").read_text()
+    garbled.write_text(text.replace("sg13g2_inv_1 ", "sg13g2_inv_9 ", 1))
+    output = tmp_path / "sar_cells.spice"
+    environment = {**os.environ, "KIT": str(kit_cells()), "NETLIST": str(garbled), "OUTPUT": str(output),
+                   "LIBERTY": str(kit_cells() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"), "WIRE_LOAD": "2f"}
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "cells_spice.tcl")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "sg13g2_inv_9" in result.stdout + result.stderr
     assert not output.exists()
-
-
-def test_command_line_writes_generated_header(tmp_path):
-    output = tmp_path / "out.spice"
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "cells_to_spice.py"), str(CASES / "chain.json"),
-         str(CASES / "library.spice"), "--top", "chain", "--name", "chain_cells", "--output", str(output)],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stderr
-    assert output.read_text().startswith("* Generated by scripts/cells_to_spice.py")
-
-
-def test_wire_load_on_every_net():
-    text = cells_to_spice.convert(chain(), library(), "chain", "chain_cells", "2f")
-    loads = [line for line in text.splitlines() if line.startswith("Cw")]
-    assert sorted(line.split()[1] for line in loads) == ["a", "b", "n4", "y0", "y1"]
-    assert all(line.endswith(" VSS 2f") for line in loads)
-
-
-def test_command_line_rejects_a_wire_load_without_unit(tmp_path):
-    output = tmp_path / "out.spice"
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "cells_to_spice.py"), str(CASES / "chain.json"),
-         str(CASES / "library.spice"), "--top", "chain", "--name", "chain_cells", "--output", str(output),
-         "--wire-load", "2"],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 1
-    assert "wire load" in result.stderr

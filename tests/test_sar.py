@@ -62,17 +62,36 @@ def test_missing_cases_fail(bench, tmp_path):
     assert "cannot open" in output
 
 
-def test_kit_cell_netlist_passes_the_same_bench(tmp_path):
-    # The synthesised netlist, with each kit cell modelled by its Liberty function.
-    netlist = ROOT / "build" / "sar" / "sar_cells.json"
+@pytest.fixture(scope="module")
+def gates():
     subprocess.run(["make", "-C", str(ROOT), "cells"], check=True, capture_output=True)
-    liberty = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-    cells, gates = tmp_path / "cells.v", tmp_path / "sar_gates.v"
-    script = (f"read_liberty -ignore_miss_func {liberty}; write_verilog -noattr {cells}; design -reset; "
-              f"read_json {netlist}; write_verilog -noattr {gates}")
+    return ROOT / "build" / "sar" / "sar_cells.v"
+
+
+def kit_cells():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+
+
+def test_kit_cell_netlist_passes_the_same_bench(gates, tmp_path):
+    # The synthesised netlist, with each kit cell modelled by its Liberty function.
+    liberty = kit_cells() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    cells = tmp_path / "cells.v"
+    script = f"read_liberty -ignore_miss_func {liberty}; write_verilog -noattr {cells}"
     subprocess.run(["yosys", "-q", "-p", script], check=True, capture_output=True, env={**os.environ, "TMPDIR": "/tmp"})
     vvp = tmp_path / "gates.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(gates), str(ROOT / "tests" / "sar_tb.sv"), str(cells)],
                    check=True)
     code, output = run(vvp, CASES / "sar_targets.txt")
     assert summary(output).endswith(" 0 failed"), output
+
+
+def test_kit_cell_netlist_passes_on_the_kit_verilog_models(gates, tmp_path):
+    # Icarus skips the models' ifnone timing paths with a warning; their functions are unchanged.
+    models = [kit_cells() / "verilog" / "sg13g2_stdcell.v", kit_cells() / "verilog" / "sg13g2_udp.v"]
+    vvp = tmp_path / "models.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(gates), str(ROOT / "tests" / "sar_tb.sv")]
+                   + [str(path) for path in models], check=True, capture_output=True)
+    code, output = run(vvp, CASES / "sar_targets.txt")
+    assert code == 0, output
+    assert summary(output).endswith(" 0 failed"), output
+    assert int(summary(output).split()[1]) > 200, output
