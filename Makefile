@@ -3,7 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD := build/sar
 
-.PHONY: all setup sar cells layout test signoff calibrate crossed plots clean
+.PHONY: all setup sar cells layout test signoff calibrate crossed iddd plots clean
 
 all: sar cells layout
 
@@ -62,6 +62,33 @@ CROSSED_BENCHES := core core_start monitor shifter tree comparator_dc comparator
 crossed: all
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) \
 	    --corner slow_hot,fast_cold,fast_wcs,slow_bcs --samples 0 -j 2 --out build/crossed | tee build/crossed.log
+
+# VDDD CURRENT WITH THE SAR AS KIT CELLS
+# Outside the sign-off, because its header always loads the kit's own models. Run with -j 3 for
+# the corners at once.
+IDDD := build/iddd
+IDDD_CORNERS := tt ss ff
+IDDD_MODELS := $(IDDD)/models/sg13g2_moslv_parm.lib
+CIRCUITS := $(wildcard circuits/*.spice)
+
+iddd: $(foreach corner,$(IDDD_CORNERS),$(IDDD)/$(corner)_cells/figures.json $(IDDD)/$(corner)_cosim/figures.json \
+          $(IDDD)/$(corner)_leakage.txt)
+	cat $(filter %.txt,$^)
+	$(PYTHON) scripts/iddd_check.py report $(filter %.json,$^)
+
+$(IDDD_MODELS): scripts/iddd_check.py
+	$(PYTHON) scripts/iddd_check.py models $(IDDD)/models
+
+$(IDDD)/%_cells/figures.json: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/power_cells.sp benches/logic_cells.spice \
+                              $(CIRCUITS)
+	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cells --models $(IDDD)/models --folder $(@D)
+
+$(IDDD)/%_cosim/figures.json: $(IDDD_MODELS) $(BUILD)/sar_cosim.vvp benches/power_cells.sp benches/logic_cosim.spice \
+                              $(CIRCUITS)
+	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cosim --models $(IDDD)/models --folder $(@D)
+
+$(IDDD)/%_leakage.txt: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/leakage_cells.sp benches/logic_cells.spice
+	$(PYTHON) scripts/iddd_check.py leakage --corner $* --models $(IDDD)/models --folder $(IDDD)/$*_leakage > $@.part && mv $@.part $@
 
 # DATASHEET PLOTS
 # The offset distribution reads the runs of the last whole sign-off, so run `make signoff` first.

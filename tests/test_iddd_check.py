@@ -1,0 +1,85 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from decks import CASES, ROOT, run_deck
+
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import iddd_check  # noqa: E402
+
+def stand_in(logic):
+    return {"$ROOT/circuits/lavbiascal.spice": CASES / "stub_top_a.spice", "$LOGIC": CASES / logic}
+
+
+PARAMETERS = """.model nch psp103va type = +1
++ swgeo = 1.0 swigate = 1.0 swimpact = 1.0
++ swgidl = 1.0 swjuncap = 3.0
+.model pch psp103va type = -1
++ swigate       =  1.0   swimpact      =  1.0
++ swgidl = 1.0
+"""
+
+
+def test_switches_are_off_on_every_model():
+    text = iddd_check.switch_off(PARAMETERS)
+    assert text.count("swigate = 0.0") == 1 and text.count("swigate       =  0.0") == 1
+    assert "swimpact      =  0.0" in text and text.count("swgidl = 0.0") == 2
+    assert "swgeo = 1.0" in text and "swjuncap = 3.0" in text
+
+
+def test_a_model_without_a_switch_fails():
+    with pytest.raises(iddd_check.CheckError, match="swgidl"):
+        iddd_check.switch_off(PARAMETERS.replace("+ swgidl = 1.0\n", "", 1))
+    with pytest.raises(iddd_check.CheckError, match="no .model"):
+        iddd_check.switch_off("* empty\n")
+
+
+def test_model_copy_leaves_the_kit_untouched(tmp_path):
+    source = tmp_path / "kit"
+    source.mkdir()
+    (source / iddd_check.PARAMETERS).write_text(PARAMETERS)
+    (source / "cornerMOSlv.lib").write_text(".lib mos_tt\n.endl\n")
+    copy = iddd_check.copy_models(tmp_path / "copy", source)
+    assert (source / iddd_check.PARAMETERS).read_text() == PARAMETERS
+    assert "swigate = 0.0" in (copy / iddd_check.PARAMETERS).read_text()
+    assert (copy / "cornerMOSlv.lib").exists()
+
+
+def test_subcircuit_pins_across_continuation_lines():
+    text = "* netlist\n.SUBCKT sar clk en\n+ trim[0] VDD VSS\nX1 a b VDD VSS sg13g2_inv_1\n.ENDS sar\n"
+    assert iddd_check.subckt_pins(text, "sar") == ["clk", "en", "trim[0]", "VDD", "VSS"]
+    with pytest.raises(iddd_check.CheckError):
+        iddd_check.subckt_pins(text, "sar_cells")
+
+
+def test_power_bench_known_answer(tmp_path):
+    # The stand-in top draws 20 uA from VDDD once EN is high, the stand-in SAR 5 uA.
+    figures, log = run_deck("benches/power_cells.sp", tmp_path, stand_in("stub_logic.spice"))
+    figures = iddd_check.read_figures(log)
+    assert figures["iddd_ua"] == pytest.approx(25.0, abs=0.1)
+    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.05)
+    assert figures["done_us"] == pytest.approx(28.0, abs=0.05)
+    assert figures["code"] == 83
+    assert figures["half"] == 0
+
+
+def test_power_bench_without_done_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/power_cells.sp", tmp_path, stand_in("stub_logic_undone.spice"))
+    assert "DONE never rose" in log
+    with pytest.raises(iddd_check.CheckError, match="iddd_ua"):
+        iddd_check.read_figures(log)
+
+
+def test_report_flags_a_code_or_done_that_differs():
+    cells = {"iddd_ua": 1.9, "logic_ua": 1.3, "done_us": 28.0, "code": 83, "half": 0}
+    table, failures = iddd_check.compare({"tt": {"cells": cells, "cosim": dict(cells, iddd_ua=0.6)}})
+    assert failures == []
+    assert "| tt | 1.90 | 1.30 | 83 | 28.00 | 83 | 28.00 |" in table
+    _, failures = iddd_check.compare({"tt": {"cells": cells, "cosim": dict(cells, code=84)}})
+    assert failures == ["tt: code differs from the co-simulation"]
+    _, failures = iddd_check.compare({"tt": {"cells": cells, "cosim": dict(cells, done_us=31.0)}})
+    assert failures == ["tt: DONE differs from the co-simulation"]
+    _, failures = iddd_check.compare({"ff": {"cosim": cells}})
+    assert failures == ["ff: a run is missing"]
