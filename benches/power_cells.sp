@@ -87,9 +87,12 @@ if t_done > 0
     let weight = weight / 2
   end
   meas tran level find v(half) at=$&t_read
-  let half = level > threshold
+  let half_bit = 0
+  if level > threshold
+    let half_bit = 1
+  end
   echo "code = $&code"
-  echo "half = $&half"
+  echo "half = $&half_bit"
 else
   echo "DONE never rose"
 end

@@ -62,7 +62,7 @@ def test_power_bench_known_answer(tmp_path):
     assert figures["logic_ua"] == pytest.approx(5.0, abs=0.05)
     assert figures["done_us"] == pytest.approx(28.0, abs=0.05)
     assert figures["code"] == 83
-    assert figures["half"] == 0
+    assert figures["half"] == 1
 
 
 def test_power_bench_without_done_gives_no_figures(tmp_path):

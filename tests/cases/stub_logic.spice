@@ -1,4 +1,4 @@
-* Stand-in SAR for the power bench's measures: 5 uA from VDDD, code 83 and DONE at 30 us.
+* Stand-in SAR for the power bench's measures: 5 uA from VDDD, code 83 with the half unit in and DONE at 30 us.
 .subckt trim_logic CLK EN RECAL CORE_OK DEC TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + HALF DONE PH_RST PH_PRE PH_AMP PH_LAT VDDD VSS
 Iload VDDD VSS 5u
@@ -10,7 +10,7 @@ Vt3 TRIM3 VSS 0
 Vt2 TRIM2 VSS 0
 Vt1 TRIM1 VSS {vddd}
 Vt0 TRIM0 VSS {vddd}
-Vhalf HALF VSS 0
+Vhalf HALF VSS {vddd}
 Vrst PH_RST VSS {vddd}
 Vpre PH_PRE VSS 0
 Vamp PH_AMP VSS 0
