@@ -68,7 +68,7 @@ crossed: all
 # the corners at once.
 IDDD := build/iddd
 IDDD_CORNERS := tt ss ff
-IDDD_MODELS := $(IDDD)/models/sg13g2_moslv_parm.lib
+IDDD_MODELS := $(IDDD)/models/sg13g2_moshv_parm.lib
 CIRCUITS := $(wildcard circuits/*.spice)
 
 iddd: $(foreach corner,$(IDDD_CORNERS),$(IDDD)/$(corner)_cells/figures.json $(IDDD)/$(corner)_cosim/figures.json \

@@ -18,10 +18,11 @@ LEAKAGE = ("leakage_na",)
 PINS = ("clk core_ok dec done en half ph_amp ph_lat ph_pre ph_rst recal "
         "trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6] VDD VSS").split()
 
-# Switched off in the copy of the low-voltage MOS parameters. Without voltage limiting in the
-# compiled PSP103, Newton iterates of kilovolts overflow these currents and the run stops.
+# Switched off in the copy of the MOS parameters. Without voltage limiting in the compiled PSP103,
+# Newton iterates of kilovolts overflow these currents and the run stops. The high-voltage MOS
+# need it too: with the low-voltage ones alone, runs at tt stopped at 3.6 and 8.5 us.
 SWITCHES = ("swigate", "swimpact", "swgidl")
-PARAMETERS = "sg13g2_moslv_parm.lib"
+PARAMETERS = ("sg13g2_moslv_parm.lib", "sg13g2_moshv_parm.lib")
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt",
@@ -64,8 +65,9 @@ def copy_models(target, source=None):
     if target.exists():
         shutil.rmtree(target)
     shutil.copytree(source, target)
-    parameters = target / PARAMETERS
-    parameters.write_text(switch_off(parameters.read_text()))
+    for name in PARAMETERS:
+        parameters = target / name
+        parameters.write_text(switch_off(parameters.read_text()))
     return target
 
 

@@ -39,11 +39,13 @@ def test_a_model_without_a_switch_fails():
 def test_model_copy_leaves_the_kit_untouched(tmp_path):
     source = tmp_path / "kit"
     source.mkdir()
-    (source / iddd_check.PARAMETERS).write_text(PARAMETERS)
+    for name in iddd_check.PARAMETERS:
+        (source / name).write_text(PARAMETERS)
     (source / "cornerMOSlv.lib").write_text(".lib mos_tt\n.endl\n")
     copy = iddd_check.copy_models(tmp_path / "copy", source)
-    assert (source / iddd_check.PARAMETERS).read_text() == PARAMETERS
-    assert "swigate = 0.0" in (copy / iddd_check.PARAMETERS).read_text()
+    for name in iddd_check.PARAMETERS:
+        assert (source / name).read_text() == PARAMETERS
+        assert "swigate = 0.0" in (copy / name).read_text()
     assert (copy / "cornerMOSlv.lib").exists()
 
 
