@@ -72,7 +72,7 @@ IDDD_MODELS := $(IDDD)/models/sg13g2_moshv_parm.lib
 CIRCUITS := $(wildcard circuits/*.spice)
 
 iddd: $(foreach corner,$(IDDD_CORNERS),$(IDDD)/$(corner)_cells/figures.json $(IDDD)/$(corner)_cosim/figures.json \
-          $(IDDD)/$(corner)_leakage.txt)
+          $(IDDD)/$(corner)_leakage.txt) $(IDDD)/tt_kit/figures.json
 	cat $(filter %.txt,$^)
 	$(PYTHON) scripts/iddd_check.py report $(filter %.json,$^)
 
@@ -86,6 +86,10 @@ $(IDDD)/%_cells/figures.json: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/po
 $(IDDD)/%_cosim/figures.json: $(IDDD_MODELS) $(BUILD)/sar_cosim.vvp benches/power_cells.sp benches/logic_cosim.spice \
                               $(CIRCUITS)
 	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cosim --models $(IDDD)/models --folder $(@D)
+
+# The co-simulated SAR on the kit's own models, for what the copy changes in the analog blocks
+$(IDDD)/%_kit/figures.json: $(BUILD)/sar_cosim.vvp benches/power_cells.sp benches/logic_cosim.spice $(CIRCUITS)
+	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cosim --folder $(@D)
 
 $(IDDD)/%_leakage.txt: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/leakage_cells.sp benches/logic_cells.spice
 	$(PYTHON) scripts/iddd_check.py leakage --corner $* --models $(IDDD)/models --folder $(IDDD)/$*_leakage > $@.part && mv $@.part $@

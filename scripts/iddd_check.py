@@ -167,7 +167,12 @@ def compare(results):
             failures.append(f"{corner}: code differs from the co-simulation")
         if abs(cells["done_us"] - cosim["done_us"]) > 0.5:
             failures.append(f"{corner}: DONE differs from the co-simulation")
-    return "\n".join(rows), failures
+    notes = []
+    for corner, runs in results.items():
+        if "kit" in runs and "cosim" in runs:
+            notes.append(f"{corner}: co-simulated VDDD {runs['kit']['iddd_ua']:.3f} uA on the kit's models, "
+                         f"{runs['cosim']['iddd_ua']:.3f} uA on the copy")
+    return "\n".join(rows + notes), failures
 
 
 def main(argv=None):
@@ -178,7 +183,7 @@ def main(argv=None):
     single = sub.add_parser("run", help="one corner with one kind of logic")
     single.add_argument("--corner", choices=sorted(CORNERS), required=True)
     single.add_argument("--logic", choices=("cells", "cosim"), required=True)
-    single.add_argument("--models", type=Path, required=True)
+    single.add_argument("--models", type=Path, help="the copy; the kit's own models if left out")
     single.add_argument("--netlist", type=Path, default=ROOT / "build" / "sar" / "sar_cells.spice")
     single.add_argument("--deck", type=Path, default=ROOT / "benches" / "power_cells.sp")
     single.add_argument("--folder", type=Path, required=True)
@@ -196,7 +201,8 @@ def main(argv=None):
         if args.command == "models":
             copy_models(args.target)
         elif args.command == "run":
-            figures = run(args.deck, args.logic, args.corner, args.models, args.folder, args.netlist, args.minutes)
+            models = args.models or kit() / "libs.tech" / "ngspice" / "models"
+            figures = run(args.deck, args.logic, args.corner, models, args.folder, args.netlist, args.minutes)
             (args.folder / "figures.json").write_text(json.dumps(figures))
             print(f"{args.corner} {args.logic}: " + ", ".join(f"{key} = {value:g}" for key, value in figures.items()))
         elif args.command == "leakage":

@@ -83,5 +83,7 @@ def test_report_flags_a_code_or_done_that_differs():
     assert failures == ["tt: code differs from the co-simulation"]
     _, failures = iddd_check.compare({"tt": {"cells": cells, "cosim": dict(cells, done_us=31.0)}})
     assert failures == ["tt: DONE differs from the co-simulation"]
+    table, _ = iddd_check.compare({"tt": {"cells": cells, "cosim": cells, "kit": dict(cells, iddd_ua=2.0)}})
+    assert "tt: co-simulated VDDD 2.000 uA on the kit's models, 1.900 uA on the copy" in table
     _, failures = iddd_check.compare({"ff": {"cosim": cells}})
     assert failures == ["ff: a run is missing"]
