@@ -64,14 +64,15 @@ crossed: all
 	    --corner slow_hot,fast_cold,fast_wcs,slow_bcs --samples 0 -j 2 --out build/crossed | tee build/crossed.log
 
 # VDDD CURRENT WITH THE SAR AS KIT CELLS
-# Outside the sign-off, because its header always loads the kit's own models. Run with -j 3 for
-# the corners at once.
+# Outside the sign-off, because its header always loads the kit's own models. The SAR as kit
+# cells runs on its own, with DEC from the co-simulated run of the whole circuit at the same
+# corner: with the analog blocks in, ngspice stops at a clock edge. Run with -j 3.
 IDDD := build/iddd
 IDDD_CORNERS := tt ss ff
 IDDD_MODELS := $(IDDD)/models/sg13g2_moshv_parm.lib
 CIRCUITS := $(wildcard circuits/*.spice)
 
-iddd: $(foreach corner,$(IDDD_CORNERS),$(IDDD)/$(corner)_cells/figures.json $(IDDD)/$(corner)_cosim/figures.json \
+iddd: $(foreach corner,$(IDDD_CORNERS),$(IDDD)/$(corner)_alone/figures.json $(IDDD)/$(corner)_cosim/figures.json \
           $(IDDD)/$(corner)_leakage.txt) $(IDDD)/tt_kit/figures.json
 	cat $(filter %.txt,$^)
 	$(PYTHON) scripts/iddd_check.py report $(filter %.json,$^)
@@ -79,20 +80,22 @@ iddd: $(foreach corner,$(IDDD_CORNERS),$(IDDD)/$(corner)_cells/figures.json $(ID
 $(IDDD_MODELS): scripts/iddd_check.py
 	$(PYTHON) scripts/iddd_check.py models $(IDDD)/models
 
-$(IDDD)/%_cells/figures.json: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/power_cells.sp benches/logic_cells.spice \
-                              $(CIRCUITS)
-	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cells --models $(IDDD)/models --folder $(@D)
-
 $(IDDD)/%_cosim/figures.json: $(IDDD_MODELS) $(BUILD)/sar_cosim.vvp benches/power_cells.sp benches/logic_cosim.spice \
                               $(CIRCUITS)
 	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cosim --models $(IDDD)/models --folder $(@D)
+
+$(IDDD)/%_alone/figures.json: $(IDDD)/%_cosim/figures.json $(BUILD)/sar_cells.spice benches/logic_power.sp \
+                              benches/logic_cells.spice circuits/level_shifter.spice
+	$(PYTHON) scripts/iddd_check.py run --corner $* --logic alone --models $(IDDD)/models \
+	    --decisions $(IDDD)/$*_cosim/decisions.dat --folder $(@D)
 
 # The co-simulated SAR on the kit's own models, for what the copy changes in the analog blocks
 $(IDDD)/%_kit/figures.json: $(BUILD)/sar_cosim.vvp benches/power_cells.sp benches/logic_cosim.spice $(CIRCUITS)
 	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cosim --folder $(@D)
 
 $(IDDD)/%_leakage.txt: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/leakage_cells.sp benches/logic_cells.spice
-	$(PYTHON) scripts/iddd_check.py leakage --corner $* --models $(IDDD)/models --folder $(IDDD)/$*_leakage > $@.part && mv $@.part $@
+	$(PYTHON) scripts/iddd_check.py leakage --corner $* --models $(IDDD)/models --folder $(IDDD)/$*_leakage \
+	    > $@.part && mv $@.part $@
 
 # DATASHEET PLOTS
 # The offset distribution reads the runs of the last whole sign-off, so run `make signoff` first.

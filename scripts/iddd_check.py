@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 FIGURES = ("iddd_ua", "logic_ua", "done_us", "code", "half")
+ALONE = ("logic_ua", "done_us", "code", "half")
 LEAKAGE = ("leakage_na",)
 
 # Pins of the synthesised SAR as benches/logic_cells.spice connects them
@@ -94,7 +95,34 @@ def subckt_pins(text, name):
     raise CheckError(f"no subcircuit {name} in the netlist")
 
 
-def write_deck(deck, logic, corner, models, folder, netlist):
+def decisions_pwl(samples, step=0.005):
+    """DEC of a co-simulated run as a PWL source, with the points where it stands still left out."""
+    samples = [(time, value) for time, value in samples]
+    if len(samples) < 2:
+        raise CheckError("no DEC waveform in the co-simulated run")
+    kept = [samples[0]]
+    for previous, sample in zip(samples, samples[1:]):
+        if abs(sample[1] - kept[-1][1]) > step:
+            if previous is not kept[-1]:
+                kept.append(previous)
+            kept.append(sample)
+    if kept[-1] is not samples[-1]:
+        kept.append(samples[-1])
+    lines = ["Vdec dec_src 0 pwl("] + [f"+ {time:.6e} {value:.6e}" for time, value in kept] + ["+ )"]
+    return "\n".join(lines) + "\n"
+
+
+def read_decisions(path):
+    samples = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise CheckError(f"{path}: unparsed line {line!r}")
+        samples.append((float(words[0]), float(words[1])))
+    return samples
+
+
+def write_deck(deck, logic, corner, models, folder, netlist, decisions=None):
     folder = Path(folder).resolve()
     cells = kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     title, body = Path(deck).read_text().split("\n", 1)
@@ -104,6 +132,12 @@ def write_deck(deck, logic, corner, models, folder, netlist):
     logic_file = folder / f"logic_{logic}.spice"
     logic_file.write_text((ROOT / "benches" / logic_file.name).read_text().replace("$ROOT", str(ROOT)))
     body = body.replace("$LOGIC", str(logic_file))
+    if "$DECISIONS" in body:
+        if decisions is None:
+            raise CheckError(f"{deck} needs the DEC waveform of a co-simulated run")
+        pwl = folder / "decisions.spice"
+        pwl.write_text(decisions_pwl(read_decisions(decisions)))
+        body = body.replace("$DECISIONS", str(pwl))
     includes = [cells] + [ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
     if logic == "cells":
         netlist = Path(netlist).resolve()
@@ -133,8 +167,8 @@ def read_figures(log, names=FIGURES):
     return figures
 
 
-def run(deck, logic, corner, models, folder, netlist, minutes, names=FIGURES):
-    path = write_deck(deck, logic, corner, models, folder, netlist)
+def run(deck, logic, corner, models, folder, netlist, minutes, names=FIGURES, decisions=None):
+    path = write_deck(deck, logic, corner, models, folder, netlist, decisions)
     folder = path.parent
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
@@ -151,18 +185,24 @@ def run(deck, logic, corner, models, folder, netlist, minutes, names=FIGURES):
 
 
 def compare(results):
-    """Table of the corners, and the corners whose code or DONE differ from the co-simulation."""
-    rows = ["| Corner | VDDD (uA) | Logic (uA) | Code | DONE (us) | Co-simulation code | Co-simulation DONE (us) |",
-            "|---|---|---|---|---|---|---|"]
+    """Table of the corners, and the corners whose code or DONE differ from the co-simulation.
+
+    The VDDD total is the co-simulated run's analog share (its VDDD less the output buffers in the
+    co-simulated SAR's meter) plus the kit cells' own current.
+    """
+    rows = ["| Corner | Analog VDDD (uA) | Logic VDDD (uA) | VDDD (uA) | Code | DONE (us) "
+            "| Co-simulation code | Co-simulation DONE (us) |",
+            "|---|---|---|---|---|---|---|---|"]
     failures = []
     for corner, runs in results.items():
-        cells, cosim = runs.get("cells"), runs.get("cosim")
+        cells, cosim = runs.get("alone"), runs.get("cosim")
         if cells is None or cosim is None:
             failures.append(f"{corner}: a run is missing")
             continue
-        rows.append(f"| {corner} | {cells['iddd_ua']:.2f} | {cells['logic_ua']:.2f} | {cells['code']:.0f}"
-                    f"{'+' if cells['half'] else ''} | {cells['done_us']:.2f} | {cosim['code']:.0f}"
-                    f"{'+' if cosim['half'] else ''} | {cosim['done_us']:.2f} |")
+        analog = cosim["iddd_ua"] - cosim["logic_ua"]
+        rows.append(f"| {corner} | {analog:.3f} | {cells['logic_ua']:.3f} | {analog + cells['logic_ua']:.3f} "
+                    f"| {cells['code']:.0f}{'+' if cells['half'] else ''} | {cells['done_us']:.2f} "
+                    f"| {cosim['code']:.0f}{'+' if cosim['half'] else ''} | {cosim['done_us']:.2f} |")
         if (cells["code"], cells["half"]) != (cosim["code"], cosim["half"]):
             failures.append(f"{corner}: code differs from the co-simulation")
         if abs(cells["done_us"] - cosim["done_us"]) > 0.5:
@@ -182,10 +222,11 @@ def main(argv=None):
     models.add_argument("target", type=Path)
     single = sub.add_parser("run", help="one corner with one kind of logic")
     single.add_argument("--corner", choices=sorted(CORNERS), required=True)
-    single.add_argument("--logic", choices=("cells", "cosim"), required=True)
+    single.add_argument("--logic", choices=("cells", "cosim", "alone"), required=True,
+                        help="alone: the SAR as kit cells with DEC from --decisions, a co-simulated run")
+    single.add_argument("--decisions", type=Path)
     single.add_argument("--models", type=Path, help="the copy; the kit's own models if left out")
     single.add_argument("--netlist", type=Path, default=ROOT / "build" / "sar" / "sar_cells.spice")
-    single.add_argument("--deck", type=Path, default=ROOT / "benches" / "power_cells.sp")
     single.add_argument("--folder", type=Path, required=True)
     single.add_argument("--minutes", type=float, default=40)
     leakage = sub.add_parser("leakage", help="the SAR held in reset on the kit's models and on the copy")
@@ -202,7 +243,12 @@ def main(argv=None):
             copy_models(args.target)
         elif args.command == "run":
             models = args.models or kit() / "libs.tech" / "ngspice" / "models"
-            figures = run(args.deck, args.logic, args.corner, models, args.folder, args.netlist, args.minutes)
+            if args.logic == "alone":
+                figures = run(ROOT / "benches" / "logic_power.sp", "cells", args.corner, models, args.folder,
+                              args.netlist, args.minutes, ALONE, args.decisions)
+            else:
+                figures = run(ROOT / "benches" / "power_cells.sp", args.logic, args.corner, models, args.folder,
+                              args.netlist, args.minutes)
             (args.folder / "figures.json").write_text(json.dumps(figures))
             print(f"{args.corner} {args.logic}: " + ", ".join(f"{key} = {value:g}" for key, value in figures.items()))
         elif args.command == "leakage":

@@ -75,15 +75,60 @@ def test_power_bench_without_done_gives_no_figures(tmp_path):
 
 
 def test_report_flags_a_code_or_done_that_differs():
-    cells = {"iddd_ua": 1.9, "logic_ua": 1.3, "done_us": 28.0, "code": 83, "half": 0}
-    table, failures = iddd_check.compare({"tt": {"cells": cells, "cosim": dict(cells, iddd_ua=0.6)}})
+    # Analog share 1.1 - 0.03 uA from the co-simulation, 1.3 uA of kit cells.
+    cells = {"logic_ua": 1.3, "done_us": 28.0, "code": 83, "half": 0}
+    cosim = {"iddd_ua": 1.1, "logic_ua": 0.03, "done_us": 28.0, "code": 83, "half": 0}
+    table, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": cosim}})
     assert failures == []
-    assert "| tt | 1.90 | 1.30 | 83 | 28.00 | 83 | 28.00 |" in table
-    _, failures = iddd_check.compare({"tt": {"cells": cells, "cosim": dict(cells, code=84)}})
+    assert "| tt | 1.070 | 1.300 | 2.370 | 83 | 28.00 | 83 | 28.00 |" in table
+    _, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": dict(cosim, code=84)}})
     assert failures == ["tt: code differs from the co-simulation"]
-    _, failures = iddd_check.compare({"tt": {"cells": cells, "cosim": dict(cells, done_us=31.0)}})
+    _, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": dict(cosim, done_us=31.0)}})
     assert failures == ["tt: DONE differs from the co-simulation"]
-    table, _ = iddd_check.compare({"tt": {"cells": cells, "cosim": cells, "kit": dict(cells, iddd_ua=2.0)}})
-    assert "tt: co-simulated VDDD 2.000 uA on the kit's models, 1.900 uA on the copy" in table
-    _, failures = iddd_check.compare({"ff": {"cosim": cells}})
+    table, _ = iddd_check.compare({"tt": {"alone": cells, "cosim": cosim, "kit": dict(cosim, iddd_ua=1.2)}})
+    assert "tt: co-simulated VDDD 1.200 uA on the kit's models, 1.100 uA on the copy" in table
+    _, failures = iddd_check.compare({"ff": {"cosim": cosim}})
     assert failures == ["ff: a run is missing"]
+
+
+def test_decisions_keep_their_edges_and_drop_flat_points():
+    samples = [(0, 0), (1e-6, 0), (2e-6, 0), (2.01e-6, 0.6), (2.02e-6, 1.2), (3e-6, 1.2), (4e-6, 1.2), (4.01e-6, 0),
+               (5e-6, 0)]
+    lines = iddd_check.decisions_pwl(samples).splitlines()
+    points = [tuple(float(word) for word in line[1:].split()) for line in lines[1:-1]]
+    assert points == [(0, 0), (2e-6, 0), (2.01e-6, 0.6), (2.02e-6, 1.2), (4e-6, 1.2), (4.01e-6, 0), (5e-6, 0)]
+    assert lines[0] == "Vdec dec_src 0 pwl(" and lines[-1] == "+ )"
+
+
+def test_garbled_or_missing_decisions_fail(tmp_path):
+    garbled = tmp_path / "decisions.dat"
+    garbled.write_text(" 0.0 0.0\n 1e-6\n")
+    with pytest.raises(iddd_check.CheckError, match="unparsed"):
+        iddd_check.read_decisions(garbled)
+    with pytest.raises(iddd_check.CheckError, match="no DEC"):
+        iddd_check.decisions_pwl([(0, 0)])
+
+
+def test_logic_bench_known_answer(tmp_path):
+    # The stand-in SAR draws 5 uA through the meter; the real level shifters beside it do not count.
+    decisions = tmp_path / "decisions.spice"
+    decisions.write_text(iddd_check.decisions_pwl([(0, 0), (48e-6, 0)]))
+    figures, log = run_deck("benches/logic_power.sp", tmp_path,
+                            {"$LOGIC": CASES / "stub_logic.spice", "$DECISIONS": decisions},
+                            cells=[ROOT / "circuits" / "level_shifter.spice"])
+    figures = iddd_check.read_figures(log, iddd_check.ALONE)
+    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.05)
+    assert figures["done_us"] == pytest.approx(28.0, abs=0.05)
+    assert figures["code"] == 83
+    assert figures["half"] == 1
+
+
+def test_logic_bench_without_done_gives_no_figures(tmp_path):
+    decisions = tmp_path / "decisions.spice"
+    decisions.write_text(iddd_check.decisions_pwl([(0, 0), (48e-6, 0)]))
+    figures, log = run_deck("benches/logic_power.sp", tmp_path,
+                            {"$LOGIC": CASES / "stub_logic_undone.spice", "$DECISIONS": decisions},
+                            cells=[ROOT / "circuits" / "level_shifter.spice"])
+    assert "DONE never rose" in log
+    with pytest.raises(iddd_check.CheckError, match="logic_ua"):
+        iddd_check.read_figures(log, iddd_check.ALONE)
