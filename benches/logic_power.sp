@@ -26,7 +26,7 @@ Ven en_src 0 pwl(0 0 {ten} 0 {ten+5n} {vddd})
 Ren en_src en 1k
 Vrecal recal_src 0 0
 Rrecal recal_src recal 1k
-Vok ok_src 0 {vddd}
+* DEC and CORE_OK replay the co-simulated run of the whole circuit at the same corner.
 Rok ok_src core_ok 1k
 Rdec dec_src dec 1k
 

@@ -49,7 +49,7 @@ Xlogic clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 .control
 let t_done = -1
-save v(done) v(dec) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
+save v(done) v(dec) v(core_ok) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(half)
 + i(vddd) i(vlogic) v(vddd_src) v(par_en)
 * The run ends 0.5 us after DONE, once the code is read.
 stop when v(done) > $&half_c
@@ -60,7 +60,7 @@ if t_end < tstop_c
   stop when time > $&t_end
   resume
 end
-wrdata decisions.dat v(dec)
+wrdata decisions.dat v(dec) v(core_ok)
 
 * SEARCH WINDOW
 let threshold = v(vddd_src)[0] / 2

@@ -95,11 +95,11 @@ def subckt_pins(text, name):
     raise CheckError(f"no subcircuit {name} in the netlist")
 
 
-def decisions_pwl(samples, step=0.005):
-    """DEC of a co-simulated run as a PWL source, with the points where it stands still left out."""
-    samples = [(time, value) for time, value in samples]
+def replay_pwl(name, node, samples, step=0.005):
+    """A waveform of a co-simulated run as a PWL source, with the points where it stands still left out."""
+    samples = list(samples)
     if len(samples) < 2:
-        raise CheckError("no DEC waveform in the co-simulated run")
+        raise CheckError(f"no {node} waveform in the co-simulated run")
     kept = [samples[0]]
     for previous, sample in zip(samples, samples[1:]):
         if abs(sample[1] - kept[-1][1]) > step:
@@ -108,18 +108,29 @@ def decisions_pwl(samples, step=0.005):
             kept.append(sample)
     if kept[-1] is not samples[-1]:
         kept.append(samples[-1])
-    lines = ["Vdec dec_src 0 pwl("] + [f"+ {time:.6e} {value:.6e}" for time, value in kept] + ["+ )"]
+    times = [time for time, _ in kept]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise CheckError(f"the {node} waveform does not run forward in time")
+    lines = [f"{name} {node} 0 pwl("] + [f"+ {time:.10e} {value:.6e}" for time, value in kept] + ["+ )"]
     return "\n".join(lines) + "\n"
 
 
-def read_decisions(path):
-    samples = []
+def read_waveforms(path, count=2):
+    """Columns of a wrdata file of count vectors, each as (time, value) pairs."""
+    waveforms = [[] for _ in range(count)]
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) != 2:
+        if len(words) != 2 * count:
             raise CheckError(f"{path}: unparsed line {line!r}")
-        samples.append((float(words[0]), float(words[1])))
-    return samples
+        for index, waveform in enumerate(waveforms):
+            waveform.append((float(words[2 * index]), float(words[2 * index + 1])))
+    return waveforms
+
+
+def decisions_sources(path):
+    """DEC and CORE_OK of a co-simulated run, so the SAR alone starts and decides as it did."""
+    dec, core_ok = read_waveforms(path)
+    return replay_pwl("Vdec", "dec_src", dec) + replay_pwl("Vok", "ok_src", core_ok)
 
 
 def write_deck(deck, logic, corner, models, folder, netlist, decisions=None):
@@ -136,7 +147,7 @@ def write_deck(deck, logic, corner, models, folder, netlist, decisions=None):
         if decisions is None:
             raise CheckError(f"{deck} needs the DEC waveform of a co-simulated run")
         pwl = folder / "decisions.spice"
-        pwl.write_text(decisions_pwl(read_decisions(decisions)))
+        pwl.write_text(decisions_sources(decisions))
         body = body.replace("$DECISIONS", str(pwl))
     includes = [cells] + [ROOT / "circuits" / f"{block}.spice" for block in BLOCKS]
     if logic == "cells":

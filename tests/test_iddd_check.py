@@ -94,25 +94,47 @@ def test_report_flags_a_code_or_done_that_differs():
 def test_decisions_keep_their_edges_and_drop_flat_points():
     samples = [(0, 0), (1e-6, 0), (2e-6, 0), (2.01e-6, 0.6), (2.02e-6, 1.2), (3e-6, 1.2), (4e-6, 1.2), (4.01e-6, 0),
                (5e-6, 0)]
-    lines = iddd_check.decisions_pwl(samples).splitlines()
+    lines = iddd_check.replay_pwl("Vdec", "dec_src", samples).splitlines()
     points = [tuple(float(word) for word in line[1:].split()) for line in lines[1:-1]]
     assert points == [(0, 0), (2e-6, 0), (2.01e-6, 0.6), (2.02e-6, 1.2), (4e-6, 1.2), (4.01e-6, 0), (5e-6, 0)]
     assert lines[0] == "Vdec dec_src 0 pwl(" and lines[-1] == "+ )"
 
 
+def test_close_edges_keep_their_order():
+    lines = iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (2.0000001e-6, 0), (2.0000002e-6, 1.2)]).splitlines()
+    times = [float(line[1:].split()[0]) for line in lines[1:-1]]
+    assert times == sorted(set(times)) and len(times) == 3
+
+
+def test_both_waveforms_are_replayed(tmp_path):
+    data = tmp_path / "decisions.dat"
+    data.write_text(" 0 0 0 0\n 1e-6 1.2 1e-6 0\n 2e-6 1.2 2e-6 1.2\n")
+    text = iddd_check.decisions_sources(data)
+    assert "Vdec dec_src 0 pwl(\n+ 0.0000000000e+00 0.000000e+00\n+ 1.0000000000e-06 1.200000e+00" in text
+    assert "Vok ok_src 0 pwl(\n+ 0.0000000000e+00 0.000000e+00\n+ 1.0000000000e-06 0.000000e+00" in text
+
+
 def test_garbled_or_missing_decisions_fail(tmp_path):
     garbled = tmp_path / "decisions.dat"
-    garbled.write_text(" 0.0 0.0\n 1e-6\n")
+    garbled.write_text(" 0.0 0.0 0.0 0.0\n 1e-6 0.0\n")
     with pytest.raises(iddd_check.CheckError, match="unparsed"):
-        iddd_check.read_decisions(garbled)
-    with pytest.raises(iddd_check.CheckError, match="no DEC"):
-        iddd_check.decisions_pwl([(0, 0)])
+        iddd_check.decisions_sources(garbled)
+    with pytest.raises(iddd_check.CheckError, match="no dec_src"):
+        iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0)])
+    with pytest.raises(iddd_check.CheckError, match="forward"):
+        iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (1e-6, 1.2), (1e-6, 0)])
+
+
+def stand_in_decisions(folder):
+    decisions = folder / "decisions.spice"
+    decisions.write_text(iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (48e-6, 0)])
+                         + iddd_check.replay_pwl("Vok", "ok_src", [(0, 1.2), (48e-6, 1.2)]))
+    return decisions
 
 
 def test_logic_bench_known_answer(tmp_path):
     # The stand-in SAR draws 5 uA through the meter; the real level shifters beside it do not count.
-    decisions = tmp_path / "decisions.spice"
-    decisions.write_text(iddd_check.decisions_pwl([(0, 0), (48e-6, 0)]))
+    decisions = stand_in_decisions(tmp_path)
     figures, log = run_deck("benches/logic_power.sp", tmp_path,
                             {"$LOGIC": CASES / "stub_logic.spice", "$DECISIONS": decisions},
                             cells=[ROOT / "circuits" / "level_shifter.spice"])
@@ -124,8 +146,7 @@ def test_logic_bench_known_answer(tmp_path):
 
 
 def test_logic_bench_without_done_gives_no_figures(tmp_path):
-    decisions = tmp_path / "decisions.spice"
-    decisions.write_text(iddd_check.decisions_pwl([(0, 0), (48e-6, 0)]))
+    decisions = stand_in_decisions(tmp_path)
     figures, log = run_deck("benches/logic_power.sp", tmp_path,
                             {"$LOGIC": CASES / "stub_logic_undone.spice", "$DECISIONS": decisions},
                             cells=[ROOT / "circuits" / "level_shifter.spice"])
