@@ -3,7 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD := build/sar
 
-.PHONY: all setup sar cells layout test signoff calibrate crossed plots results clean
+.PHONY: all setup sar cells layout test signoff calibrate crossed iddd plots results clean
 
 all: sar cells layout
 
@@ -16,12 +16,13 @@ $(BUILD)/sar_cosim.vvp: rtl/sar.sv benches/sar_cosim.sv | $(BUILD)
 # SAR AS KIT CELLS
 cells: $(BUILD)/sar_cells.spice
 
-$(BUILD)/sar_cells.json: rtl/sar.sv flow/synth_cells.tcl | $(BUILD)
+$(BUILD)/sar_cells.v: rtl/sar.sv flow/synth_cells.tcl | $(BUILD)
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -c flow/synth_cells.tcl -l $(BUILD)/synth.log
 
-$(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.json scripts/cells_to_spice.py
-	$(PYTHON) scripts/cells_to_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice \
-	    --top sar --name sar_cells --wire-load 2f --output $@
+# Every net gets an estimated 2 fF of wire.
+$(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.v flow/cells_spice.tcl
+	KIT=$(KIT) LIBERTY=$(LIBERTY) NETLIST=$< OUTPUT=$@ WIRE_LOAD=2f \
+	    openroad -no_init -no_splash -exit flow/cells_spice.tcl > $(BUILD)/cells_spice.log
 
 # COMPARATOR LAYOUT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -61,6 +62,40 @@ CROSSED_BENCHES := core core_start monitor shifter tree comparator_dc comparator
 crossed: all
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) \
 	    --corner slow_hot,fast_cold,fast_wcs,slow_bcs --samples 0 -j 2 --out build/crossed | tee build/crossed.log
+
+# VDDD CURRENT WITH THE SAR AS KIT CELLS
+# Outside the sign-off, because its header always loads the kit's own models. The SAR as kit
+# cells runs on its own, with DEC from the co-simulated run of the whole circuit at the same
+# corner: with the analog blocks in, ngspice stops at a clock edge. Run with -j 3.
+IDDD := build/iddd
+IDDD_CORNERS := tt ss ff
+IDDD_MODELS := $(IDDD)/models/sg13g2_moshv_parm.lib
+CIRCUITS := $(wildcard circuits/*.spice)
+
+iddd: $(foreach corner,$(IDDD_CORNERS),$(IDDD)/$(corner)_alone/figures.json $(IDDD)/$(corner)_cosim/figures.json \
+          $(IDDD)/$(corner)_leakage.txt) $(IDDD)/tt_kit/figures.json
+	cat $(filter %.txt,$^)
+	$(PYTHON) scripts/iddd_check.py report $(filter %.json,$^)
+
+$(IDDD_MODELS): scripts/iddd_check.py
+	$(PYTHON) scripts/iddd_check.py models $(IDDD)/models
+
+$(IDDD)/%_cosim/figures.json: $(IDDD_MODELS) $(BUILD)/sar_cosim.vvp benches/power_cells.sp benches/logic_cosim.spice \
+                              $(CIRCUITS)
+	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cosim --models $(IDDD)/models --folder $(@D)
+
+$(IDDD)/%_alone/figures.json: $(IDDD)/%_cosim/figures.json $(BUILD)/sar_cells.spice benches/logic_power.sp \
+                              benches/logic_cells.spice circuits/level_shifter.spice
+	$(PYTHON) scripts/iddd_check.py run --corner $* --logic alone --models $(IDDD)/models \
+	    --decisions $(IDDD)/$*_cosim/decisions.dat --folder $(@D)
+
+# The co-simulated SAR on the kit's own models, for what the copy changes in the analog blocks
+$(IDDD)/%_kit/figures.json: $(BUILD)/sar_cosim.vvp benches/power_cells.sp benches/logic_cosim.spice $(CIRCUITS)
+	$(PYTHON) scripts/iddd_check.py run --corner $* --logic cosim --folder $(@D)
+
+$(IDDD)/%_leakage.txt: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/leakage_cells.sp benches/logic_cells.spice
+	$(PYTHON) scripts/iddd_check.py leakage --corner $* --models $(IDDD)/models --folder $(IDDD)/$*_leakage \
+	    > $@.part && mv $@.part $@
 
 # DATASHEET PLOTS
 # The offset and yield distributions read the runs of the last whole sign-off, so run `make signoff` first.

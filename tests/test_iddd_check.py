@@ -1,0 +1,155 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from decks import CASES, ROOT, run_deck
+
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import iddd_check  # noqa: E402
+
+def stand_in(logic):
+    return {"$ROOT/circuits/lavbiascal.spice": CASES / "stub_top_a.spice", "$LOGIC": CASES / logic}
+
+
+PARAMETERS = """.model nch psp103va type = +1
++ swgeo = 1.0 swigate = 1.0 swimpact = 1.0
++ swgidl = 1.0 swjuncap = 3.0
+.model pch psp103va type = -1
++ swigate       =  1.0   swimpact      =  1.0
++ swgidl = 1.0
+"""
+
+
+def test_switches_are_off_on_every_model():
+    text = iddd_check.switch_off(PARAMETERS)
+    assert text.count("swigate = 0.0") == 1 and text.count("swigate       =  0.0") == 1
+    assert "swimpact      =  0.0" in text and text.count("swgidl = 0.0") == 2
+    assert "swgeo = 1.0" in text and "swjuncap = 3.0" in text
+
+
+def test_a_model_without_a_switch_fails():
+    with pytest.raises(iddd_check.CheckError, match="swgidl"):
+        iddd_check.switch_off(PARAMETERS.replace("+ swgidl = 1.0\n", "", 1))
+    with pytest.raises(iddd_check.CheckError, match="no .model"):
+        iddd_check.switch_off("* empty\n")
+
+
+def test_model_copy_leaves_the_kit_untouched(tmp_path):
+    source = tmp_path / "kit"
+    source.mkdir()
+    for name in iddd_check.PARAMETERS:
+        (source / name).write_text(PARAMETERS)
+    (source / "cornerMOSlv.lib").write_text(".lib mos_tt\n.endl\n")
+    copy = iddd_check.copy_models(tmp_path / "copy", source)
+    for name in iddd_check.PARAMETERS:
+        assert (source / name).read_text() == PARAMETERS
+        assert "swigate = 0.0" in (copy / name).read_text()
+    assert (copy / "cornerMOSlv.lib").exists()
+
+
+def test_subcircuit_pins_across_continuation_lines():
+    text = "* netlist\n.SUBCKT sar clk en\n+ trim[0] VDD VSS\nX1 a b VDD VSS sg13g2_inv_1\n.ENDS sar\n"
+    assert iddd_check.subckt_pins(text, "sar") == ["clk", "en", "trim[0]", "VDD", "VSS"]
+    with pytest.raises(iddd_check.CheckError):
+        iddd_check.subckt_pins(text, "sar_cells")
+
+
+def test_power_bench_known_answer(tmp_path):
+    # The stand-in top draws 20 uA from VDDD once EN is high, the stand-in SAR 5 uA.
+    figures, log = run_deck("benches/power_cells.sp", tmp_path, stand_in("stub_logic.spice"))
+    figures = iddd_check.read_figures(log)
+    assert figures["iddd_ua"] == pytest.approx(25.0, abs=0.1)
+    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.05)
+    assert figures["done_us"] == pytest.approx(28.0, abs=0.05)
+    assert figures["code"] == 83
+    assert figures["half"] == 1
+
+
+def test_power_bench_without_done_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/power_cells.sp", tmp_path, stand_in("stub_logic_undone.spice"))
+    assert "DONE never rose" in log
+    with pytest.raises(iddd_check.CheckError, match="iddd_ua"):
+        iddd_check.read_figures(log)
+
+
+def test_report_flags_a_code_or_done_that_differs():
+    # Analog share 1.1 - 0.03 uA from the co-simulation, 1.3 uA of kit cells.
+    cells = {"logic_ua": 1.3, "done_us": 28.0, "code": 83, "half": 0}
+    cosim = {"iddd_ua": 1.1, "logic_ua": 0.03, "done_us": 28.0, "code": 83, "half": 0}
+    table, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": cosim}})
+    assert failures == []
+    assert "| tt | 1.070 | 1.300 | 2.370 | 83 | 28.00 | 83 | 28.00 |" in table
+    _, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": dict(cosim, code=84)}})
+    assert failures == ["tt: code differs from the co-simulation"]
+    _, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": dict(cosim, done_us=31.0)}})
+    assert failures == ["tt: DONE differs from the co-simulation"]
+    table, _ = iddd_check.compare({"tt": {"alone": cells, "cosim": cosim, "kit": dict(cosim, iddd_ua=1.2)}})
+    assert "tt: co-simulated VDDD 1.200 uA on the kit's models, 1.100 uA on the copy" in table
+    _, failures = iddd_check.compare({"ff": {"cosim": cosim}})
+    assert failures == ["ff: a run is missing"]
+
+
+def test_decisions_keep_their_edges_and_drop_flat_points():
+    samples = [(0, 0), (1e-6, 0), (2e-6, 0), (2.01e-6, 0.6), (2.02e-6, 1.2), (3e-6, 1.2), (4e-6, 1.2), (4.01e-6, 0),
+               (5e-6, 0)]
+    lines = iddd_check.replay_pwl("Vdec", "dec_src", samples).splitlines()
+    points = [tuple(float(word) for word in line[1:].split()) for line in lines[1:-1]]
+    assert points == [(0, 0), (2e-6, 0), (2.01e-6, 0.6), (2.02e-6, 1.2), (4e-6, 1.2), (4.01e-6, 0), (5e-6, 0)]
+    assert lines[0] == "Vdec dec_src 0 pwl(" and lines[-1] == "+ )"
+
+
+def test_close_edges_keep_their_order():
+    lines = iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (2.0000001e-6, 0), (2.0000002e-6, 1.2)]).splitlines()
+    times = [float(line[1:].split()[0]) for line in lines[1:-1]]
+    assert times == sorted(set(times)) and len(times) == 3
+
+
+def test_both_waveforms_are_replayed(tmp_path):
+    data = tmp_path / "decisions.dat"
+    data.write_text(" 0 0 0 0\n 1e-6 1.2 1e-6 0\n 2e-6 1.2 2e-6 1.2\n")
+    text = iddd_check.decisions_sources(data)
+    assert "Vdec dec_src 0 pwl(\n+ 0.0000000000e+00 0.000000e+00\n+ 1.0000000000e-06 1.200000e+00" in text
+    assert "Vok ok_src 0 pwl(\n+ 0.0000000000e+00 0.000000e+00\n+ 1.0000000000e-06 0.000000e+00" in text
+
+
+def test_garbled_or_missing_decisions_fail(tmp_path):
+    garbled = tmp_path / "decisions.dat"
+    garbled.write_text(" 0.0 0.0 0.0 0.0\n 1e-6 0.0\n")
+    with pytest.raises(iddd_check.CheckError, match="unparsed"):
+        iddd_check.decisions_sources(garbled)
+    with pytest.raises(iddd_check.CheckError, match="no dec_src"):
+        iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0)])
+    with pytest.raises(iddd_check.CheckError, match="forward"):
+        iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (1e-6, 1.2), (1e-6, 0)])
+
+
+def stand_in_decisions(folder):
+    decisions = folder / "decisions.spice"
+    decisions.write_text(iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (48e-6, 0)])
+                         + iddd_check.replay_pwl("Vok", "ok_src", [(0, 1.2), (48e-6, 1.2)]))
+    return decisions
+
+
+def test_logic_bench_known_answer(tmp_path):
+    # The stand-in SAR draws 5 uA through the meter; the real level shifters beside it do not count.
+    decisions = stand_in_decisions(tmp_path)
+    figures, log = run_deck("benches/logic_power.sp", tmp_path,
+                            {"$LOGIC": CASES / "stub_logic.spice", "$DECISIONS": decisions},
+                            cells=[ROOT / "circuits" / "level_shifter.spice"])
+    figures = iddd_check.read_figures(log, iddd_check.ALONE)
+    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.05)
+    assert figures["done_us"] == pytest.approx(28.0, abs=0.05)
+    assert figures["code"] == 83
+    assert figures["half"] == 1
+
+
+def test_logic_bench_without_done_gives_no_figures(tmp_path):
+    decisions = stand_in_decisions(tmp_path)
+    figures, log = run_deck("benches/logic_power.sp", tmp_path,
+                            {"$LOGIC": CASES / "stub_logic_undone.spice", "$DECISIONS": decisions},
+                            cells=[ROOT / "circuits" / "level_shifter.spice"])
+    assert "DONE never rose" in log
+    with pytest.raises(iddd_check.CheckError, match="logic_ua"):
+        iddd_check.read_figures(log, iddd_check.ALONE)
