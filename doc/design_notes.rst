@@ -97,3 +97,12 @@ Model
 - **Comparator offset search too costly for the model bench.** A bisection on four comparators over eight decisions took 190 CPU-seconds. The bench takes three instances and two decisions each, which gives the preamplifier's offset alone. The latch's share, divided by the gain, is left out, so the model's offset spread (0.03 to 0.17 mV) is smaller than the offset bench's (0.2 to 0.7 mV). Both are well under an LSB at SENSE.
 - **A short EN pulse raised CORE_OK early in the model.** Every rise of EN waited on one shared count, so a rise cut short by EN low stood for the next one. CORE_OK now rises only once EN has stayed high for the whole delay.
 
+VDDD current with the logic
+---------------------------
+
+- **The model copy with the low-voltage switches off still stopped the whole circuit.** With gate tunnelling, impact ionisation and GIDL off in the low-voltage MOS parameters alone, the whole circuit with the SAR as kit cells stopped at typ at 3.6 and 8.5 µs. The copy switches them off in the high-voltage parameters too.
+- **The whole circuit still stopped on that copy.** It reached 27.0 µs at typ (about 1000 CPU-seconds) and 9.5 µs at slow. The own check therefore runs the SAR as kit cells on its own, loaded by the eight level shifters and about 5 fF on each comparator phase, with DEC and CORE_OK replayed from the co-simulated whole circuit at the same corner, and adds the co-simulated analog share.
+- **Wrong codes from the first SAR-alone runs (91 and 118).** CORE_OK was held high from the start and the replayed DEC was out of step with the search. CORE_OK is replayed too.
+- **Close PWL edges merged.** Replayed edges printed with six digits fell on one time. They are printed with ten, and a time that does not increase fails.
+- **The SAR as cells stuck in its hold state at ff and 125 °C.** Its state flop missed a capture at the hold-to-search edge with the bench's 5 ns clock edges, and the re-encoded state machine never left the state it landed in. With 0.5 ns edges, or with reltol 1e-5 and a 1 ns step, the search runs normally, and OpenSTA gives +0.14 to +0.16 ns of hold slack there, so we take it for a simulator artefact. The 5 ns edge lies beyond the Liberty's 2.5 ns table, and the kit's own models stop at 3.0 µs on the same run, so it cannot be confirmed there. No fast figure is recorded yet.
+
