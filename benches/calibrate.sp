@@ -50,13 +50,14 @@ Vpar_cross par_cross 0 {tstart+tramp*2.7/vdd}
 let t_done = -1
 save v(done) v(sense) v(vddd_src) v(par_target) v(par_cross) v(par_fixed) v(par_rsense) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + i(vout0) i(vout1) i(vout2) i(vout3) v(core_ok) v(vdda)
-* XSPICE cuts trtol to 1 whenever a code model is loaded. The start-up keeps the simulator's
-* default of 7: with 40 there, one mismatch sample at slow stopped with a timestep too small,
-* the PSP devices' Newton iterates running away. From the search on, 40 leaves the code, the
-* error and DONE unchanged and saves a third of the iterations. With reltol at 1e-4 it still
-* allows less truncation error than the simulator's defaults (7 with reltol 1e-3).
-* The step stays at 20 ns: with 50 ns or more the run stops in the VDDA ramp.
-set xtrtol=7
+* XSPICE cuts trtol to 1 whenever a code model is loaded, and the start-up keeps that: with 7
+* and with 40 there, mismatch samples at slow stopped with a timestep too small in the VDDA
+* ramp, the PSP devices' Newton iterates running away. From the search on, 40 leaves the code,
+* the error and DONE unchanged and saves a third of the iterations. With reltol at 1e-4 it
+* still allows less truncation error than the simulator's defaults (7 with reltol 1e-3).
+* The step stays at 20 ns: with 10 ns the same sample stopped later, and with 50 ns or more
+* the run stops in the VDDA ramp.
+unset xtrtol
 stop when time > $&tsearch_c
 tran 20n $&tstop_c 0 20n
 option trtol=40

@@ -13,6 +13,7 @@ lavbiascal supplies in either order and VDDD lost after DONE, whole circuit
 .param tdoff=58u tdfall=5u
 .param tclk=1u
 .csparam t_fall={tdoff} t_gone={tdoff+tdfall}
+.csparam t_up={tdon+tdramp+2u}
 
 * SUPPLIES
 * VDDA comes up first with VDDD absent, VDDD follows at tdon and is lost again at tdoff,
@@ -44,10 +45,18 @@ Vpar_vddd par_vddd 0 {vddd}
 let t_done = -1
 save v(done) v(par_target) v(par_on) v(par_off) v(par_vddd) i(vout0) i(vout1) i(vout2) i(vout3)
 + v(xdut.t_h6) v(xdut.t_h5) v(xdut.t_h4) v(xdut.t_h3) v(xdut.t_h2) v(xdut.t_h1) v(xdut.t_h0) v(xdut.half_h)
-* XSPICE cuts trtol to 1 whenever a code model is loaded; the simulator's own default is 7.
+* SUPPLIES UP AT TRTOL 1
+* XSPICE cuts trtol to 1 whenever a code model is loaded, and the supplies' rise keeps that: with
+* the simulator's own 7 there, typ stopped with a timestep too small as VDDD rose. The search
+* and the hold run at 7.
+unset xtrtol
+stop when time > $&t_up
+tran 20n 71u 0 20n
+delete all
+option trtol=7
 set xtrtol=7
 stop when time > $&t_fall
-tran 20n 71u 0 20n
+resume
 
 * VDDD FALL AT TRTOL 1
 * As VDDD falls, HOLD_H clears the level shifters and EN_H swings rail to rail within a
@@ -56,10 +65,12 @@ tran 20n 71u 0 20n
 * which shortens the steps as HOLD_H starts to move.
 let t_settled = t_gone + 1u
 delete all
+option trtol=1
 unset xtrtol
 stop when time > $&t_settled
 resume
 delete all
+option trtol=7
 set xtrtol=7
 resume
 

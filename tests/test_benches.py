@@ -168,8 +168,8 @@ def test_supply_order_known_answer(tmp_path):
     worst = max(abs(current / TARGET - 1), abs(1.02 * current * (1 + LINE * 0.6) / TARGET - 1),
                 abs(0.97 * current / TARGET - 1))
     assert figures["err_pct"] == pytest.approx(100 * worst, abs=0.01)
-    # Only the fall runs at trtol 1.
-    assert log.count("Reducing trtol to 1") == 1
+    # The supplies' rise and the fall run at trtol 1, the rest at 7.
+    assert log.count("Reducing trtol to 1") == 2
     assert log.count("Override trtol to 7") == 2
 
 
