@@ -25,7 +25,7 @@ SOURCES = {
     "flow": "OpenROAD flow and OpenSTA",
 }
 SCHEMATIC = "transistors, schematic"
-STATUS = {"pass": "met", "fail": "missed", "error": "no figure"}
+STATUS = {"pass": "met", "fail": "missed", "error": "no figure", "stretch": "printed"}
 
 
 class ReportError(Exception):
@@ -77,10 +77,16 @@ def source(row):
 
 def table(config, report):
     try:
-        items = json.loads(Path(report).read_text())["checks"]["spec"]["items"]
+        spec = json.loads(Path(report).read_text())["checks"]["spec"]
+        items, notes = spec["items"], spec.get("notes", [])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"cannot read the spec items of {report}: {error}") from None
     results = {item["name"]: item for item in items}
+    # Stretch rows gate nothing, and the report gives them as notes.
+    for note in notes:
+        match = re.match(r"stretch row (\w+), (.*)$", note)
+        if match:
+            results.setdefault(match[1], {"status": "stretch", "text": match[2]})
     lines = []
     for row in read_rows(config):
         name = row["name"]
@@ -95,7 +101,7 @@ def table(config, report):
         figure = re.sub(r"\s+", " ", item["text"]).strip()
         if item["status"] != "pass" and item.get("pending"):
             figure += f" (pending: {item['pending']})"
-        kind = "stretch, " if row.get("stretch") else ""
+        kind = "stretch row, " if row.get("stretch") else ""
         lines.append((name, row.get("about", ""), limit_text(row), f"{kind}{STATUS[item['status']]}: {figure}",
                       source(row)))
     return lines

@@ -20,22 +20,25 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 
 ## Results
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Output error after trim, every corner | at most 3 % | 0.38 % | typ |
-| Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.71 % | typ, sample 1 |
-| Sensed current against VREF/R, mismatch | at most 1 LSB | 0.53 LSB | typ |
-| DONE after VDDA reaches 2.7 V | at most 40 µs | 31.5 µs | slow |
-| Comparator offset sigma, VDDD 1.08 V, tt, ss and ff at -40 and 125 °C | at most 2.5 mV | 0.51 mV | ff, 125 °C |
-| Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.21 % | fast |
-| Output change over 0.5 to 2.3 V | at most 1 % | 0.085 % | fast |
-| Follower loop phase margin | at least 45° | 71° | fast |
-| Core current at 2.7 V on a 1 ms ramp, over final | at least 0.9 | 0.999 | fast |
-| VDDA current after calibration | at most 80 µA | 52.6 µA | typ |
-| VDDD current during calibration, logic included | at most 30 µA | not measured | open, see `signoff/pending` |
-| Model agreement, logic bench, stock flow | | not built | open, see `signoff/pending` |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Output error after trim, every corner | at most 3 % | 0.33 % | typ | transistors, extracted comparator |
+| Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.57 % | fast, sample 7 | transistors, extracted comparator |
+| Sensed current against VREF/R, mismatch | at most 1 LSB | 0.66 LSB | fast, sample 1 | transistors, extracted comparator |
+| DONE after VDDA reaches 2.7 V | at most 40 µs | 31.5 µs | slow | transistors, extracted comparator |
+| Comparator offset sigma, VDDD 1.08 V, tt, ss and ff at -40 and 125 °C | at most 2.5 mV | 0.69 mV | ff, 125 °C | extracted comparator |
+| Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.21 % | fast | transistors |
+| Output change over 0.5 to 2.3 V | at most 1 % | 0.085 % | fast | transistors |
+| Follower loop phase margin | at least 45° | 71° | fast | transistors |
+| Core current at 2.7 V on a 1 ms ramp, over final | at least 0.9 | 0.999 | fast | transistors |
+| VDDA current after calibration | at most 80 µA | 52.8 µA | typ | transistors, extracted comparator |
+| VDDD current during calibration, logic included | at most 30 µA | 2.43 µA (own check, open) | typ | transistors on a model copy, see `signoff/pending` |
+| Model's final code against the transistors | at most 1 LSB | 0 LSB | every corner | model |
+| Model yield within 3 %, 1000 draws (stretch) | at least 99 % | 100 % | every corner | model |
+| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus | model and SAR |
+| Route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 298.7 ns; 0.12 ns | fast for hold | OpenROAD flow |
 
-The figures come from the final whole `.ci/run` on a fresh clone, on the comparator's extraction and the schematic netlists of the other blocks, with estimated wire loads (280 CPU-minutes, 43 minutes on eight cores). The comparator's own configuration passes DRC, LVS and extraction (SIGNOFF PASS). The datasheet in `doc/datasheet.rst` gives every row. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The figures come from the final whole `.ci/run` on a fresh clone (43.6 minutes and 257 CPU-minutes on eight cores), which ended SIGNOFF FAIL on one calibrate sample at slow and the supply-order bench at typ, both stopped by a timestep too small in a supply ramp. Both benches were mended afterwards and rerun alone at the corners concerned, where every run finishes and every row is met; the datasheet gives those figures. The comparator's own configuration passes DRC, LVS, extraction, its rows and its two layout faults (SIGNOFF PASS). The datasheet in `doc/datasheet.rst` gives every row, generated from the run's report. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU budget.
 
 ## Pins
 
@@ -55,7 +58,7 @@ The figures come from the final whole `.ci/run` on a fresh clone, on the compara
 
 ## Use
 
-The project needs the machine's EDA tools on PATH (ngspice with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Yosys with read_slang, KLayout), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and the sign-off command `signoff`. The sign-off is the project's judge. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the machine's EDA tools on PATH (ngspice with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA), the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `FLOW_HOME`, Python 3 and the sign-off command `signoff`. The sign-off is the project's judge. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Whole-circuit calibration at the typical corner (prints the trim code, the DONE time and each output's error):
 
@@ -68,6 +71,14 @@ The comparator's layout (build/layout/comparator.gds, drawn with KLayout's Pytho
 Each block's shortest bench at the crossed corners, outside CI:
 
     make crossed
+
+The VDDD current with the SAR as kit cells at transistor level, on a run-time copy of the kit's models (outside CI, about 15 CPU-minutes a corner):
+
+    make -j 3 iddd
+
+The datasheet's plots and its results and CPU tables, from the last whole sign-off run (`make signoff` first):
+
+    make plots results
 
 Tests:
 
@@ -83,8 +94,9 @@ CI runs `.ci/run`, which installs the Python packages, runs `make test`, then `s
 | layout/ | the comparator's klayout.db script and its picture |
 | rtl/ | the SAR in SystemVerilog |
 | benches/ | ngspice testbenches and the SAR's d_cosim wrapper |
-| flow/ | Yosys script that maps the SAR onto kit cells, checked in Icarus against the SAR bench |
-| scripts/ | netlist conversion |
+| model/ | the real-number model of core, DAC, sense pin and comparator, its block decks and start-up bench |
+| flow/ | the SAR through the kit's stock OpenROAD flow, and its mapping onto kit cells for the VDDD check |
+| scripts/ | the model, logic, flow and VDDD benches' commands, and the datasheet's plots and tables |
 | signoff/ | sign-off configurations (the whole IP, the drawn comparator, and the crossed corners outside CI), the locked limits and the pending list |
-| tests/ | pytest, Icarus bench of the SAR, stand-in tops, planted faults |
-| doc/ | datasheet, design review, design notes |
+| tests/ | pytest, Icarus benches of the SAR and of the logic around the model, stand-in tops, planted faults |
+| doc/ | datasheet (with its generated results and CPU tables), design review, design notes |
