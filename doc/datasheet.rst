@@ -3,7 +3,7 @@ lavbiascal datasheet
 
 lavbiascal is a bias current reference for the column circuits of a CMOS image sensor on IHP SG13G2. A weak-inversion beta-multiplier core sets a current that a 7-bit trim DAC scales. At every start-up a SAR search trims the DAC until the copy of its current in an external 60 kΩ resistor matches a 0.6 V bench reference, and a wide-swing cascode mirror tree then delivers the same trimmed current to four 10 µA NMOS sinks. The comparison is made by a fully differential charge-transfer preamplifier without a precharge voltage (Design and Analysis of Charge-Transfer Amplifiers for Low-Power Analog-to-Digital Converter Applications, section 5.3) and a dynamic latch on VDDD, so the comparator draws no static current.
 
-The comparator is drawn (``layout/comparator.py``), and every whole-circuit and comparator figure here simulates its extraction. The other blocks are schematic netlists with junction areas and estimated wire loads. Each figure names the run that made it.
+The comparator is drawn (``layout/comparator.py``), and every whole-circuit and comparator figure here simulates its extraction. The other blocks are schematic netlists with junction areas and estimated wire loads. A real-number model with the SAR in the loop carries the yield, and the SAR goes through the kit's stock OpenROAD flow. Each figure names the run that made it and whether it comes from the transistors, the extracted comparator or the model.
 
 Operation
 ---------
@@ -15,7 +15,7 @@ Operation
 
 .. figure:: calibration_typ.png
 
-   SENSE and the trim word during start-up at the typical corner, VDDA ramped from 0 to 3.3 V in 10 µs from 1 µs. Drawn by ``scripts/plot_calibration.py`` (``make plots``) from the calibrate bench's typical run in the first whole CI run of the final design. SENSE is flat at code 64 well before the first decision, and the search settles on code 53.
+   SENSE and the trim word during start-up at the typical corner, VDDA ramped from 0 to 3.3 V in 10 µs from 1 µs. Drawn by ``scripts/plot_calibration.py`` from the calibrate bench's run at typ and 27 °C made for the temperature plot below, on the interdigitated layout. SENSE is flat at code 64 well before the first decision, and the search settles on code 54.
 
 Decision timing (one decision, 1 MHz clock):
 
@@ -98,153 +98,69 @@ Pins
      - VDDD
      - trim word settled
 
-Characteristics
----------------
-
-The worst figure of each row over the typical, slow and fast corners, from the final whole ``.ci/run`` on a fresh clone (``signoff run signoff/lavbiascal.toml``, with the comparator's extraction and a 20 ns step in every whole-circuit bench; 280 CPU-minutes, 43 minutes on eight cores). Every calibrate run finished. The supply-order rows are from a rerun of that bench alone with VDDD falling over 10 µs (``signoff sim signoff/lavbiascal.toml supply_order --corner typ,slow,fast``), in which typ and fast finished and slow stopped with a timestep too small as VDDD fell (see open items). The whole table of a run is ``build/signoff/lavbiascal/spec/table.md``.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Figure
-     - Limit
-     - Worst
-     - Where
-   * - cal_typ
-     - Output error after trim, typical
-     - at most 3 %
-     - 0.38 %
-     - typ
-   * - cal_corners
-     - Output error after trim, every corner
-     - at most 3 %
-     - 0.38 %
-     - typ (0.24 % slow, 0.31 % fast)
-   * - cal_mismatch
-     - Output error after trim, 10 mismatch samples a corner
-     - at most 3 %
-     - 0.71 %
-     - typ, sample 1
-   * - sense_lsb
-     - Sensed current against VREF/R, same samples
-     - at most 1 LSB
-     - 0.53 LSB
-     - typ, sample 3
-   * - startup
-     - DONE after VDDA reaches 2.7 V
-     - at most 40 µs
-     - 31.5 µs
-     - slow (30.3 typ, 30.0 fast)
-   * - offset_sigma
-     - Comparator offset, one sigma of 30 samples, VDDD 1.08 V
-     - at most 2.5 mV
-     - 0.51 mV
-     - ff at 125 °C (0.26 mV at best)
-   * - offset_fast
-     - Same at ff, 125 °C, VDDD 1.32 V
-     - at most 2.5 mV, goal 1.5 mV
-     - 0.49 mV
-     - fast
-   * - line_step
-     - Output change, VDDA 2.7 to 3.6 V, trim held
-     - at most 1 %
-     - 0.21 %
-     - fast
-   * - compliance
-     - Output change over 0.5 to 2.3 V at VDDA 2.7 V
-     - at most 1 %
-     - 0.085 %
-     - fast
-   * - tree_stability
-     - Follower loop phase margin
-     - at least 45°
-     - 71°
-     - fast
-   * - core_startup
-     - Core current at 2.7 V on a 1 ms ramp, over final
-     - at least 0.9
-     - 0.999
-     - fast
-   * - idda
-     - VDDA current after calibration, typical
-     - at most 80 µA
-     - 52.6 µA
-     - typ, SAR in Icarus
-   * - iddd
-     - VDDD current during calibration, logic included
-     - at most 30 µA
-     - not measured
-     - open, see below
-   * - first_decision, first_settle
-     - Target 1.2 codes above code 64; SENSE at the first decision against settled
-     - at most 1 LSB; at most 0.25 LSB
-     - 0.20 LSB; 0.16 LSB
-     - slow; fast
-   * - second_decision
-     - Target 1.2 codes above code 32 or 96
-     - at most 1 LSB
-     - 0.47 LSB
-     - typ, code 96
-   * - slow_ramp
-     - Sensed current after a 1 ms VDDA ramp to 3.6 V
-     - at most 1 LSB
-     - 0.40 LSB
-     - slow (0.38 fast)
-   * - supply_order rows
-     - VDDA first, then VDDD, then VDDD lost after DONE
-     - outputs at most 0.1 µA off, trim bits at most 0.5 V, DONE within 40 µs, error at most 3 %
-     - 0.0013 µA, 0.4 µV, 30.5 µs, 0.38 %
-     - typ and fast (slow stopped)
-   * - core_unit
-     - DAC unit current
-     - 49.02 to 100 nA
-     - 58.3, 72.1, 81.5 nA
-     - slow, typ, fast (spread 1.40, goal at most 1.9)
-   * - core_loop
-     - Core loop gain
-     - at most 0.6
-     - 0.39
-     - fast
-   * - monitor_trip, monitor_vddd
-     - VDDA and VDDD at which CORE_OK rises
-     - 2.3 to 2.65 V; 0.9 to 1.08 V
-     - 2.45 to 2.47 V; 0.94 to 1.03 V
-     - every corner
-   * - comp_vtsum, comp_clamp
-     - V_TN + \|V_TP\| at slow; inner input node with SENSE at VDDA
-     - at most 0.8 V; at most 1.32 V
-     - 0.757 V; 1.290 V
-     - slow
-   * - comp_park, comp_decide
-     - Parked VDDD current; decisions at ±0.5 mV
-     - at most 100 nA; right
-     - 65 nA; right at every corner
-     - fast
-   * - line_low
-     - Output change from 3.6 V down to 2.45 V, trim held
-     - at most 0.25 %
-     - 0.22 %
-     - fast
-   * - recycle
-     - DONE after VDDA returns, code against the first search
-     - at most 40 µs, 1 LSB
-     - 29.3 µs, 0
-     - typ
-   * - tree_settle, tree_match, tree_compliance
-     - Residue 2 µs after a 32-LSB step; outputs against SENSE over 30 samples at ss, -40 °C; the tree's own compliance
-     - at most 0.15 LSB; 1 %; 1 %
-     - 0.083 LSB; 0.55 %; 0.084 %
-     - fast; slow sample 5; fast
-   * - shifter_delay, shifter_hold
-     - Level shifter at VDDD 1.08 V and VDDA 3.6 V
-     - at most 100 ns; holds
-     - 3.5 ns; holds
-     - fast
+   * - Quantity
+     - Range
+     - Note
+   * - VDDA
+     - 2.7 to 3.6 V
+     - CORE_OK holds the search until about 2.45 V
+   * - VDDD
+     - 1.08 to 1.32 V
+     - comparator and logic
+   * - Junction temperature
+     - -40 to 125 °C
+     -
+   * - CLK
+     - 1 MHz
+     - three clocks a decision, 30 clocks from CORE_OK to DONE
+   * - VREF
+     - 0.6 V
+     - about 1 pF of pad capacitance on the pin
+   * - SENSE
+     - 60 kΩ and 5 pF to VSS
+     - off chip
+   * - IOUT<3:0>
+     - 0.5 to 2.3 V
+     - compliance at VDDA 2.7 V
 
-The comparator's own configuration (``signoff run signoff/comparator.toml``) passes DRC, LVS and extraction, decides ±0.5 mV right at its three corners and catches its planted capacitor-array fault (SIGNOFF PASS, same run).
+Corners: typ is tt, 27 °C, VDDA 3.3 V, VDDD 1.2 V; slow is ss, -40 °C, VDDA 2.7 V, VDDD 1.08 V with wcs passives; fast is ff, 125 °C, VDDA 3.6 V, VDDD 1.32 V with bcs passives.
 
-The first-decision rows were run once at all three corners and all three trial codes outside CI, on the schematic comparator before its capacitors were scaled (``signoff sim signoff/lavbiascal.toml first_decision --corner typ,slow,fast``): codes 65, 33 and 97 (98 at fast), at most 0.51 LSB, and SENSE within 0.16 LSB of settled at the first decision. The old core gave 2.48 LSB there and ended at code 64 with 1.44 LSB.
+Results
+-------
+
+Every row of the specification and every own row, with its worst figure over the corners that it names, from the final whole ``.ci/run`` on a fresh clone (``signoff run signoff/lavbiascal.toml`` on a clone of commit 2fd2290, 43.6 minutes on eight cores). That run ended SIGNOFF FAIL on two benches that stopped with a timestep too small: one calibrate sample at slow in the VDDA ramp, and the supply-order bench at typ as VDDD rose, so cal_mismatch, sense_lsb and the six supply-order rows have no figure in the table. Both benches were mended after the run (see the design notes) and rerun alone, with the figures given below the table (transistors, extracted comparator). The table is generated by ``scripts/results_table.py`` from that run's report (``make results``). The Source column says what was simulated: the whole circuit's transistors with the extracted comparator, the comparator's extraction with the core beside it, a block's schematic, the model against the transistors, Icarus, or the flow. The run's full table, with every corner's figure, is ``build/signoff/lavbiascal/spec/table.md``.
+
+.. include:: results.rst
+
+The comparator's own configuration (``signoff run signoff/comparator.toml``, same CI run) checks DRC, LVS and extraction, the decisions at ±0.5 mV at its three corners, and its two planted layout faults: SIGNOFF PASS in the same run.
+
+Rerun of the mended benches after that run (``signoff sim signoff/lavbiascal.toml calibrate --corner slow`` and ``signoff sim signoff/lavbiascal.toml supply_order --corner typ,slow,fast``):
+
+- calibrate at slow, all 11 runs finish: cal_mismatch 0.50 % at worst (sample 8), sense_lsb 0.29 LSB at worst (sample 1), sample 10 at code 91 and 0.45 %; cal_corners and startup as in the table (0.24 %, 31.5 µs).
+- supply_order at typ, slow and fast: vdda_first_off at most 0.0004 µA, vdda_first_trim at most 0.4 µV, vdda_first_done at most 33.5 µs (slow), vdda_first_err at most 0.33 % (typ), vddd_lost_off at most 0.0016 µA and vddd_lost_trim at most 0.4 µV (fast).
+- calibrate at typ and fast with the mended ramp (``signoff sim signoff/lavbiascal.toml calibrate --corner typ,fast``): all 22 runs finish with the same figures as in the CI run, cal_mismatch 0.57 % at worst (fast, sample 7) and sense_lsb 0.66 LSB at worst (fast, sample 1).
+
+.. figure:: temperature.png
+
+   Trim code and worst output error after the start-up search at the typical process corner and VDDA 3.3 V from -40 to 125 °C, extracted comparator (``make doc/temperature.png``: ``signoff sim signoff/lavbiascal.toml calibrate --corner typ --samples 0 --at temp=-40,0,27,85,125``, drawn by ``scripts/plot_results.py``).
+
+.. figure:: compliance.png
+
+   IOUT0 against its voltage at VDDA 2.7 V, the mirror tree alone fed by DAC-type units, at the three corners (``make doc/compliance.png``: the tree_dc bench's DC sweep, drawn by ``scripts/plot_results.py``).
+
+.. figure:: offset.png
+
+   Comparator input offset of the 30 samples at each process corner and temperature of offset_sigma, VDDD 1.08 V, extracted comparator (``make doc/offset.png`` from the runs of the final CI run).
+
+.. figure:: yield.png
+
+   Worst output error of the model's 1000 mismatch draws at each corner (``make doc/yield.png`` from the model bench's runs in the final CI run).
 
 Blocks
 ------
@@ -283,6 +199,53 @@ Comparator layout
 
 The script reads ``circuits/comparator.spice`` and places every device with the kit's PCells in rows, with the analog rows mirrored about a middle gap. Each net has one Metal2 track in a channel above its row, Metal3 straps from the terminals and Metal3 or Metal4 trunks in the gap. The transfer and reference capacitors form a 4 x 4 common-centroid array in a ring of shorted dummy units. Each matched pair (charge-transfer, latch, pass and input switch pairs) is split into two units a member and interdigitated A B | A B across the middle gap, each unit facing one of its partner's, with the preamplifier and latch pairs nearest the middle. An earlier two-row common-centroid placement of those pairs doubled the wiring on the dynamic nodes. The extracted wiring is 30 to 65 fF a dynamic node, with partners within 0.25 fF (``signoff extract signoff/comparator.toml comparator``, summing every extracted capacitor on a net).
 
+Model
+-----
+
+``model/lavbiascal_model.sv`` is a real-number model of the core, the trim DAC, the sense pin and the comparator, with ``rtl/sar.sv`` in the loop. The DAC current is the unit current times the fixed units, the weights of the bits that are set and the half unit. SENSE carries the tree's incremental ratio times that current plus the tree's own offset current, and settles to it through one time constant. The comparator decides SENSE against VREF plus its offset and a noise sample at each latch phase.
+
+The model bench (``scripts/model_bench.py``) takes every parameter from block simulations at the corner: the unit current and each weight from one operating point of the core and DAC, the tree's ratio, offset current and time constant from its operating point and AC gain, the preamplifier's offset spread from three mismatch instances of the extracted comparator, and its input noise from .noise of the preamplifier held in amplify. The noise is an estimate, because ngspice has no periodic noise analysis. The bench then runs the transistor calibration of the calibrate bench at the same corner and prints the model's code against it (model_agreement). Over 1000 draws of the spreads that its block runs measured, it prints the share of draws whose outputs lie within 3% (the stretch row yield) and the share within one LSB at SENSE.
+
+The model's offset spread is that of the preamplifier alone. The latch's share, divided by the preamplifier's gain, is left out, so it is smaller than the offset bench's figure, and both are under a tenth of an LSB at SENSE.
+
+Logic and flow
+--------------
+
+``tests/logic/logic_tb.sv`` is a self-checking Icarus bench around the model and the SAR (``scripts/run_logic.py``, bench logic). It covers a normal start-up, RECAL during a search and after DONE, EN low during a search, CORE_OK late and dropping during a search, targets at both ends of the span and one to two codes either side of the first decisions' thresholds (codes 64, 32 and 96), saturation at 0 and 127, and the registration of every decision for its own trial. A reset test in the same run counts every output that is unknown after reset.
+
+``scripts/run_flow.py`` (bench flow) takes the SAR through the kit's stock OpenROAD flow (``flow/config.mk``, ``flow/sar.sdc``) at the slow and fast Liberty corners with a 5% derate. The core is 92 by 87 µm at a placement density of 0.45. Setup and hold slack come from one OpenSTA session per corner on the routed netlist and its parasitics, and the route's violations from the detailed router's log. The input and output delays are 20% of the 1 µs clock each, which sets the setup slack.
+
+VDDD current with the logic
+---------------------------
+
+The iddd row asks for the average VDDD current during calibration with the logic included. The sign-off's header always loads the kit's own models, on which the SAR as kit cells at transistor level stops ngspice at a clock edge, so the power bench co-simulates the SAR and the row stays open with a 'tool:' reason in ``signoff/pending``. An own check stands beside it (``make -j 3 iddd``, ``scripts/iddd_check.py``, outside CI). It makes a run-time copy of the kit's MOS parameters (under ``build/``, never committed) with gate tunnelling, impact ionisation and GIDL switched off, runs the SAR as kit cells from Yosys and OpenROAD's ``write_cdl`` on that copy, loaded by the level shifters and with DEC and CORE_OK replayed from the co-simulated whole circuit at the same corner, and adds the co-simulated analog share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Analog share
+     - Logic
+     - Total, limit 30 µA
+     - Code and DONE, cells against co-simulation
+   * - tt, 27 °C, 1.2 V
+     - 1.03 µA
+     - 1.40 µA
+     - 2.43 µA
+     - 54 at 31.5 µs, both
+   * - ss, -40 °C, 1.08 V
+     - 0.58 µA
+     - 0.64 µA
+     - 1.22 µA
+     - 87 at 33.5 µs, both
+   * - ff, 125 °C, 1.32 V
+     - 1.66 µA
+     - no figure
+     - no figure
+     - the SAR as cells stays in its hold state
+
+The switched-off currents cost 10.7 nA of the SAR's 21.5 nA of reset leakage at tt (0.8% of the logic's current), 1.2 nA at ss and 106 nA of 3270 nA at ff, and change the analog blocks' VDDD current at tt by 0.2% (1.060 against 1.062 µA on the kit's own models). At ff the SAR as cells misses a state capture at the bench's 5 ns clock edges and stays in its hold state. With 0.5 ns edges, or with a tighter tolerance and a 1 ns step, it searches normally, and OpenSTA gives it +0.14 ns of hold slack there, so this is taken for a simulator artefact (see the design notes).
+
 Accuracy budget
 ---------------
 
@@ -291,86 +254,16 @@ The plan's budget holds 2.75% of the 3% limit. The line change from 2.45 to 3.6 
 CPU time
 --------
 
-Each run is one ngspice thread. The times are the wall time of the slowest run of each bench in the earlier whole ``.ci/run`` (100 ns step), with eight runs in parallel on eight cores, so they are upper bounds on CPU time. That run took 235 CPU-minutes in all (tests and both configurations) and 37 minutes on eight cores; the final run with a 20 ns step took 280 CPU-minutes and 43 minutes, against the plan's 120 CPU-minutes. A calibrate run took 203 to 211 s in the final run.
+Each run is one ngspice thread, with the runs of a sign-off in parallel. The table gives each bench's runs in the final whole ``.ci/run``, which took 257 CPU-minutes for the tests and both configurations and 43.6 minutes on eight cores, as the wall time from each run's deck to its log with eight runs on eight cores, so each is an upper bound on that run's CPU time. It is generated by ``scripts/results_table.py`` (``make results``) from the run folders.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Slowest run
-     - Time
-     - Runs in a sign-off
-   * - calibrate
-     - slow
-     - 270 s
-     - 33 (3 corners and 10 samples each)
-   * - offset
-     - fast, -40 °C, sample 29
-     - 36 s (23 s a sample on average)
-     - 210
-   * - recycle
-     - typ
-     - 345 s
-     - 1
-   * - slow_ramp
-     - slow
-     - 264 s
-     - 2
-   * - first_decision
-     - slow, code 64
-     - 248 s
-     - 5
-   * - line
-     - slow
-     - 220 s
-     - 3
-   * - supply_order
-     - typ
-     - 208 s
-     - 3
-   * - power
-     - typ
-     - 209 s
-     - 1
-   * - compliance
-     - slow
-     - 195 s
-     - 3
-   * - monitor
-     - fast
-     - 19 s
-     - 3
-   * - core_start
-     - slow
-     - 16 s
-     - 3
-   * - comparator_park
-     - fast
-     - 15 s
-     - 3
-   * - core
-     - fast
-     - 12 s
-     - 3
-   * - comparator_dc
-     - slow
-     - 9 s
-     - 3
-   * - tree
-     - slow
-     - 7 s
-     - 3
-   * - tree_dc
-     - slow
-     - 2 s
-     - 33
+.. include:: cpu.rst
 
 Crossed corners
 ---------------
 
-Each block's shortest bench also runs at four crossings of the specification's ranges (``make crossed``, outside CI). The design review lists what failed there and what was done. Every row holds at the four crossings on the extracted comparator (``signoff sim signoff/crossed/crossed.toml comparator_dc --corner slow_hot,fast_cold,fast_wcs,slow_bcs``: the clamp at 1.11 to 1.22 V).
+Each block's shortest bench also runs at four crossings of the specification's ranges (``make crossed``, outside CI). The design review lists what failed there and what was done. Every row holds at the four crossings on the extracted comparator (``make crossed`` after the interdigitated layout: the clamp at 1.11 to 1.22 V, tree_settle at most 0.10 LSB, monitor_trip 2.31 to 2.63 V).
 
 Open items
 ----------
 
-Every row not met and every part not built is listed in ``signoff/pending``. The power bench runs the SAR in Icarus, because the SAR as kit cells at transistor level stops ngspice with a timestep too small at a clock edge. The VDDD current is therefore measured without the logic, and the row that includes the logic stays open. The model, the logic bench around it, the stock flow of the SAR and the faults that belong to them are not built. The comparator's noise has not been estimated from .noise yet. The whole sign-off run is over its CPU budget. The supply-order bench stops with a timestep too small as VDDD falls at the slow corner, so its rows are open in ``signoff/pending`` with their figures at typ and fast.
+Every row not met is listed in ``signoff/pending``, which CI prints. Two items stand there. The iddd row needs the SAR as kit cells at transistor level, which stops ngspice on the kit's own models, so it stays open with a 'tool:' reason and the own check above stands in (no figure at ff yet). The whole sign-off run is over the plan's 120 CPU-minutes (257 CPU-minutes with the tests in the final run). The calibrate bench's 33 runs alone take about 80 CPU-minutes and the offset bench's 210 samples about 100 with eight runs in parallel, so the budget cannot be met without fewer devices in the whole circuit or fewer runs than the specification asks for.
