@@ -64,8 +64,8 @@ let t_amp = -1
 save v(done) v(sense) v(held) v(vref_src) v(vddd_src) v(par_fixed) v(par_rsense) v(par_sample) v(par_restart)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ph_amp)
 
-* XSPICE cuts trtol to 1 whenever a code model is loaded: 7 through each VDDA ramp and 40 in
-* the search, as in calibrate. The first ramp runs without clock edges, and larger steps stop on
+* XSPICE cuts trtol to 1 whenever a code model is loaded. This bench keeps the simulator's 7
+* through each VDDA ramp, where it has run at every corner, and takes 40 in the search, as calibrate does. The first ramp runs without clock edges, and larger steps stop on
 * a timestep too small at CORE_OK's trip there, so the step stays at 20 ns.
 set xtrtol=7
 stop when time > $&tsearch_c

@@ -40,8 +40,8 @@ Vpar_en par_en 0 {ten}
 .control
 let t_done = -1
 save v(done) v(core_ok) i(vdda) i(vddd) v(vddd_src) v(par_en)
-* XSPICE cuts trtol to 1 whenever a code model is loaded: 7 while the core starts and 40 in the
-* search, as in calibrate.
+* XSPICE cuts trtol to 1 whenever a code model is loaded. This bench keeps the simulator's 7
+* while the core starts and takes 40 in the search, as calibrate does.
 set xtrtol=7
 stop when time > $&tsearch_c
 tran 20n 48u 0 20n

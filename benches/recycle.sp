@@ -44,8 +44,8 @@ Vpar_drop par_drop 0 {tdrop}
 let t_first = -1
 let t_done = -1
 save v(done) v(vddd_src) v(par_cross) v(par_drop) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* XSPICE cuts trtol to 1 whenever a code model is loaded: 7 through each VDDA ramp and 40 in
-* each search, as in calibrate.
+* XSPICE cuts trtol to 1 whenever a code model is loaded. This bench keeps the simulator's 7
+* through each VDDA ramp, where it has run, and takes 40 in each search, as calibrate does.
 set xtrtol=7
 stop when time > $&tsearch_c
 tran 20n 92u 0 20n
