@@ -60,7 +60,14 @@ optran 0 0 0 100n 10u 0
 * Twice the default truncation tolerance moves the threshold by microvolts against the
 * 0.1 mV grid and saves a sixth of the iterations. Four times the default stopped a sample
 * at ff and 125 C with a timestep too small in the core.
-option trtol=14
+* The trapezoidal rule takes a third fewer iterations here than the header's Gear rule, with
+* the same thresholds on 19 of 24 samples at ss and ff and one grid point apart on the other
+* five. Against Gear at trtol 3 on two of those five, each rule at 14 was one point off once,
+* so either rule resolves the threshold to a grid point. Undamped, the rule stopped 2 of 180
+* samples with a timestep too small (ngspice named ENB_H's node), and with xmu 0.45 a third
+* stopped. With xmu 0.4, which damps the rule a little more, all 210 samples finish; of the
+* three that had stopped, two give Gear's thresholds and one lies a grid point above.
+option trtol=14 method=trap xmu=0.4
 save v(dec) v(vddd) v(vclamp) v(xdut.out1) v(xdut.out2)
 setplot const
 let grid = 0.1m
