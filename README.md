@@ -26,7 +26,7 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.57 % | fast, sample 7 | transistors, extracted comparator |
 | Sensed current against VREF/R, mismatch | at most 1 LSB | 0.66 LSB | fast, sample 1 | transistors, extracted comparator |
 | DONE after VDDA reaches 2.7 V | at most 40 µs | 31.5 µs | slow | transistors, extracted comparator |
-| Comparator offset sigma, VDDD 1.08 V, tt, ss and ff at -40 and 125 °C | at most 2.5 mV | 0.69 mV | ff, 125 °C | extracted comparator |
+| Comparator offset sigma, VDDD 1.08 V, tt, ss and ff at -40 and 125 °C | at most 2.5 mV | 0.68 mV | ff, 125 °C | extracted comparator |
 | Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.21 % | fast | transistors |
 | Output change over 0.5 to 2.3 V | at most 1 % | 0.085 % | fast | transistors |
 | Follower loop phase margin | at least 45° | 71° | fast | transistors |
@@ -38,7 +38,7 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus | model and SAR |
 | Route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 298.7 ns; 0.12 ns | fast for hold | OpenROAD flow |
 
-The figures come from the final whole `.ci/run` on a fresh clone (43.6 minutes and 257 CPU-minutes on eight cores), which ended SIGNOFF FAIL on one calibrate sample at slow and the supply-order bench at typ, both stopped by a timestep too small in a supply ramp. Both benches were mended afterwards and rerun alone at the corners concerned, where every run finishes and every row is met; the datasheet gives those figures. The comparator's own configuration passes DRC, LVS, extraction, its rows and its two layout faults (SIGNOFF PASS). The datasheet in `doc/datasheet.rst` gives every row, generated from the run's report. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU budget.
+The figures come from the final whole `.ci/run` on a fresh clone (29.3 minutes and 184 CPU-minutes on eight cores), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration (DRC, LVS, extraction, its rows and its two layout faults). The datasheet in `doc/datasheet.rst` gives every row, generated from the run's report. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU budget.
 
 ## Pins
 
