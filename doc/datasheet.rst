@@ -224,21 +224,21 @@ The iddd row asks for the average VDDD current during calibration with the logic
      - Code and DONE, cells against co-simulation
    * - tt, 27 °C, 1.2 V
      - 1.03 µA
-     - 1.40 µA
-     - 2.43 µA
+     - 1.20 µA
+     - 2.23 µA
      - 54 at 31.5 µs, both
    * - ss, -40 °C, 1.08 V
      - 0.58 µA
-     - 0.64 µA
-     - 1.22 µA
+     - 0.55 µA
+     - 1.13 µA
      - 87 at 33.5 µs, both
    * - ff, 125 °C, 1.32 V
      - 1.66 µA
-     - no figure
-     - no figure
-     - the SAR as cells stays in its hold state
+     - 7.54 µA
+     - 9.21 µA
+     - 38 at 30.5 µs, both
 
-The switched-off currents cost 10.7 nA of the SAR's 21.5 nA of reset leakage at tt (0.8% of the logic's current), 1.2 nA at ss and 106 nA of 3270 nA at ff, and change the analog blocks' VDDD current at tt by 0.2% (1.060 against 1.062 µA on the kit's own models). At ff the SAR as cells misses a state capture at the bench's 5 ns clock edges and stays in its hold state. With 0.5 ns edges, or with a tighter tolerance and a 1 ns step, it searches normally, and OpenSTA gives it +0.14 ns of hold slack there, so this is taken for a simulator artefact (see the design notes).
+The switched-off currents cost 9.5 nA of the SAR's 18.7 nA of reset leakage at tt (0.8% of the logic's current), 1.1 nA at ss and 93 nA of 2811 nA at ff, and change the analog blocks' VDDD current at tt by 0.2% (1.060 against 1.062 µA on the kit's own models). The clock has the benches' 5 ns edges; with 0.5 ns edges the logic draws 0.70, 0.55 and 4.53 µA at tt, ss and ff, so much of its current at tt and ff flows during the slow edges (the share of each cell was not separated). The figures are from ``make -j 3 iddd`` on the SAR with its two-bit state register (see the design notes: with the one-hot state that synthesis chose before, the SAR as cells missed a capture at ff and never left its hold state).
 
 Accuracy budget
 ---------------
@@ -260,4 +260,4 @@ Each block's shortest bench also runs at four crossings of the specification's r
 Open items
 ----------
 
-Every row not met is listed in ``signoff/pending``, which CI prints. Two items stand there. The iddd row needs the SAR as kit cells at transistor level, which stops ngspice on the kit's own models, so it stays open with a 'tool:' reason and the own check above stands in (no figure at ff yet). The whole sign-off run is over the plan's 120 CPU-minutes (184 CPU-minutes with the tests in the final run, 257 before the offset bench took the trapezoidal rule). The calibrate bench's 33 runs alone take about 64 CPU-minutes (103 to 152 CPU-seconds a run with eight runs in parallel) and the offset bench's 210 samples about 56 (8 to 27 CPU-seconds a sample), so the budget cannot be met without fewer devices in the whole circuit or fewer runs than the specification asks for.
+Every row not met is listed in ``signoff/pending``, which CI prints. Two items stand there. The iddd row needs the SAR as kit cells at transistor level, which stops ngspice on the kit's own models, so it stays open with a 'tool:' reason and the own check above stands in (9.21 µA at worst, at ff). The whole sign-off run is over the plan's 120 CPU-minutes (184 CPU-minutes with the tests in the final run, 257 before the offset bench took the trapezoidal rule). The calibrate bench's 33 runs alone take about 64 CPU-minutes (103 to 152 CPU-seconds a run with eight runs in parallel) and the offset bench's 210 samples about 56 (8 to 27 CPU-seconds a sample), so the budget cannot be met without fewer devices in the whole circuit or fewer runs than the specification asks for.

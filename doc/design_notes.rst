@@ -6,7 +6,7 @@ Each note is a failure met while the design was built, with its cause and the fi
 Core and supply monitor
 -----------------------
 
-- **Core stuck near zero current until VDDA reached about 2.1 V on a ramp.** The gates of the triode device and of the NMOS cascode came from the clamp branch, which needs core current, and the start-up branch let go too early. We moved the triode gate to VNC and gated the start-up release on VNC.
+- **Core stuck near zero current until VDDA reached about 2.1 V on a ramp.** The gates of the triode device and of the NMOS cascode came from the clamp branch, which needs core current, and the start-up branch let go too early. The triode gate now comes from VNC, and the start-up branch lets go only once VNC is up.
 - **Replica trip at 3.08 V cold and 2.49 V hot.** One PMOS diode, a resistor and an NMOS detector gave a strongly temperature-dependent trip. Two diodes near their zero-temperature-coefficient densities and a current-mirror detector now trip between 2.45 and 2.48 V at the three corners.
 - **CORE_OK rose at 2.16 V and then chattered.** The core detector fired at low current while the replica sink was still small. The VNC-gated start-up brings the core to nominal by about 1.65 V, before the replica trips.
 - **Timestep too small with internal nodes at -1.3 V.** The internal nodes of four-device series pull-ups caused it. Each weak pull-up is now one long device (0.3/160 µm).
@@ -105,5 +105,5 @@ VDDD current with the logic
 - **The whole circuit still stopped on that copy.** It reached 27.0 µs at typ (about 1000 CPU-seconds) and 9.5 µs at slow. The own check therefore runs the SAR as kit cells on its own, loaded by the eight level shifters and about 5 fF on each comparator phase, with DEC and CORE_OK replayed from the co-simulated whole circuit at the same corner, and adds the co-simulated analog share.
 - **Wrong codes from the first SAR-alone runs (91 and 118).** CORE_OK was held high from the start and the replayed DEC was out of step with the search. CORE_OK is replayed too.
 - **Close PWL edges merged.** Replayed edges printed with six digits fell on one time. They are printed with ten, and a time that does not increase fails.
-- **The SAR as cells stuck in its hold state at ff and 125 °C.** Its state flop missed a capture at the hold-to-search edge with the bench's 5 ns clock edges, and the re-encoded state machine never left the state it landed in. With 0.5 ns edges, or with reltol 1e-5 and a 1 ns step, the search runs normally, and OpenSTA gives +0.14 to +0.16 ns of hold slack there, so we take it for a simulator artefact. The 5 ns edge lies beyond the Liberty's 2.5 ns table, and the kit's own models stop at 3.0 µs on the same run, so it cannot be confirmed there. No fast figure is recorded yet.
+- **The SAR as cells stuck in its hold state at ff and 125 °C.** Its state flop missed a capture at the hold-to-search edge with the bench's 5 ns clock edges, and the re-encoded state machine never left the state it landed in. With 0.5 ns edges, or with reltol 1e-5 and a 1 ns step, the search runs normally, and OpenSTA gives +0.14 to +0.16 ns of hold slack there, so it is taken for a simulator artefact. The 5 ns edge lies beyond the Liberty's 2.5 ns table, and the kit's own models stop at 3.0 µs on the same run, so it cannot be confirmed there. Synthesis had re-encoded the four states one-hot, so a missed capture could leave a code with no way out; the state register now keeps its two-bit code (an ``fsm_encoding`` attribute in the RTL), every value of which is a state. With it the same 5 ns-edge run at ff searches normally (code 38 and DONE at 30.5 µs, as in the co-simulation), and the own check has a fast figure. With 0.5 ns clock edges the logic draws 0.70, 0.55 and 4.53 µA at tt, ss and ff against 1.20, 0.55 and 7.54 µA with 5 ns edges, so much of its current at tt and ff flows during the slow edges.
 

@@ -52,7 +52,11 @@ module sar (
   assign recal_rise = recal_q[1] & ~recal_q[2];
 
   // SEARCH STATE
-  state_e state_q, state_d;
+  // The state keeps its two-bit code instead of a one-hot code from synthesis, so every
+  // value of the register is a state with a way out, and a capture missed in a supply or
+  // clock glitch cannot leave the search stuck.
+  (* fsm_encoding = "none" *) state_e state_q;
+  state_e state_d;
   logic [1:0] phase_q, phase_d;   // clock within a decision
   logic [2:0] step_q, step_d;     // 0 to 6: bits 6 to 0, 7: rounding
   logic [6:0] code_q, code_d;
