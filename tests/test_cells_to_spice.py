@@ -57,7 +57,9 @@ def test_cells_follow_the_kit_pin_order(netlist):
                 assert node == pin, words
             else:
                 assert node not in ("VDD", "VSS"), words
-    assert sum(words[-1].startswith("sg13g2_dfrbp") for words in cells) == 28
+    # The SAR's 24 register bits: the ready and RECAL synchronisers (2 and 3), the two-bit state,
+    # phase (2), step (3), code (7), HALF, DONE and the three phase registers.
+    assert sum(words[-1].startswith("sg13g2_dfrbp") for words in cells) == 24
 
 
 def test_ports_are_those_the_bench_connects(netlist):
