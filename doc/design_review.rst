@@ -153,7 +153,7 @@ The first cut was run whole on a fresh clone and its netlists and benches were r
    * - R7
      - CI may run on two cores within two hours, and the comparator's extraction and the offset over three corners add to the run.
      - Schedule
-     - The whole-circuit benches keep a truncation tolerance of 1 or the simulator's default through every supply ramp and 40 once the search runs, and the calibrate and first-decision runs end a few microseconds after DONE (about 30% fewer iterations). The offset bench makes every decision of a sample in one transient, starts at the end of a latch phase and integrates with the trapezoidal rule (xmu 0.4), which took its 210 samples from 5952 to 3383 CPU-seconds between the last two whole runs. Line and compliance search their own code without the comparator and the SAR (45 to 58 CPU-seconds a run instead of 200 to 285). The cascode-bias fault is caught by the tree's own compliance at DC. In the whole-circuit benches the trapezoidal rule, a 50 or 100 ns step and a larger truncation tolerance through the ramps each stopped runs or moved a code, and were not kept. The budget is still missed. About 440 PSP devices are evaluated at every Newton iteration, about four iterations at each of about 5500 timepoints, so a calibrate run takes 103 to 152 CPU-seconds with eight runs in parallel, and the specification asks for 33 of them; an offset sample takes 8 to 27 CPU-seconds, against the 10 asked, and the specification asks for 180 of them. The whole run took 184 CPU-minutes with the tests on commit 5451ca2, and 249 on the final commit with the same decks on a slower machine.
+     - The whole-circuit benches keep a truncation tolerance of 1 or the simulator's default through every supply ramp and 40 once the search runs (7 in the supply-order bench), and the calibrate and first-decision runs end a few microseconds after DONE (about 30% fewer iterations). The offset bench makes every decision of a sample in one transient, starts at the end of a latch phase and integrates with the trapezoidal rule (xmu 0.4), which took its 210 samples from 5952 CPU-seconds in the whole run on commit 2fd2290 to 3383 in the one on commit 5451ca2. Line and compliance search their own code without the comparator and the SAR (45 to 58 CPU-seconds a run instead of 200 to 285). The cascode-bias fault is caught by the tree's own compliance at DC. In the whole-circuit benches the trapezoidal rule, a 50 or 100 ns step and a larger truncation tolerance through the ramps each stopped runs or moved a code, and were not kept. The budget is still missed. About 440 PSP devices are evaluated at every Newton iteration, about four iterations at each of about 5500 timepoints, so a calibrate run takes 103 to 152 CPU-seconds with eight runs in parallel, and the specification asks for 33 of them; an offset sample takes 8 to 27 CPU-seconds, against the 10 asked, and the specification asks for 180 of them. The whole run took 184 CPU-minutes with the tests on commit 5451ca2, and 249 on the final commit with the same decks on a slower machine.
      - CPU time of each bench in the datasheet; ``cpu_budget`` in ``signoff/pending``
 
 Crossed corners

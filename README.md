@@ -38,7 +38,7 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus | model and SAR |
 | Route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 298.9 ns; 0.11 ns | fast for hold | OpenROAD flow |
 
-The figures come from the final whole `.ci/run` on a fresh clone (44.7 minutes and 249 CPU-minutes on eight cores; 29.3 minutes and 184 CPU-minutes for the same decks one commit earlier, when the machine ran faster), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration (DRC, LVS, extraction, its rows and its two layout faults). The datasheet in `doc/datasheet.rst` gives every row, generated from the run's report. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU budget.
+The figures come from the final whole `.ci/run` on a fresh clone (44.7 minutes and 249 CPU-minutes on eight cores; 29.3 minutes and 184 CPU-minutes for the same decks on commit 5451ca2, when the machine ran faster), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration (DRC, LVS, extraction, its rows and its two layout faults). The datasheet in `doc/datasheet.rst` gives every row, generated from the run's report. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU budget.
 
 ## Pins
 
