@@ -5,6 +5,9 @@ module lavbiascal_model (
   input  logic       en,
   input  logic [6:0] trim,
   input  logic       half,
+  input  logic       wup,       // window sourced into SENSE
+  input  logic       wdn,       // window sunk from SENSE
+  input  logic       wide,      // widens whichever window is on to a full unit
   input  logic       ph_rst, ph_pre, ph_amp, ph_lat,
   output logic       dec,       // SENSE above VREF, decided as ph_lat rises and held past its falling edge
   output logic       core_ok
@@ -18,6 +21,9 @@ module lavbiascal_model (
   real fixed_units     = 85.0;
   real weight [0:6]    = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0};
   real half_units      = 0.5;
+  real window_up_units   = 0.625;
+  real window_down_units = 0.625;
+  real wide_extra_units  = 0.375;
   real tree_ratio      = 0.993;     // SENSE current over IDAC, incremental
   real tree_offset_a   = 87e-9;     // SENSE current at zero IDAC, from the tree's own bias
   real out_ratio [0:3] = '{1.0, 1.0, 1.0, 1.0};  // each IOUT over the SENSE current
@@ -26,6 +32,7 @@ module lavbiascal_model (
   real noise_v         = 0.0;       // rms input noise, drawn afresh at every decision
   real core_ok_delay_s = 5e-6;
   integer seed         = 1;
+  real temp_c          = 27.0;      // die temperature, set by the bench
 
   // OUTPUTS
   real idac_a = 0.0;
@@ -44,6 +51,9 @@ module lavbiascal_model (
       if ($value$plusargs($sformatf("weight%0d=%%f", bit_index), value)) weight[bit_index] = value;
     end
     void'($value$plusargs("half_units=%f", half_units));
+    void'($value$plusargs("window_up_units=%f", window_up_units));
+    void'($value$plusargs("window_down_units=%f", window_down_units));
+    void'($value$plusargs("wide_extra_units=%f", wide_extra_units));
     void'($value$plusargs("tree_ratio=%f", tree_ratio));
     void'($value$plusargs("tree_offset_a=%f", tree_offset_a));
     void'($value$plusargs("tau_s=%f", tau_s));
@@ -94,14 +104,24 @@ module lavbiascal_model (
     sense_at = target_v + (sense_from_v - target_v) * $exp(-(time_s - sense_from_s) / tau_s);
   endfunction
 
-  always @(en, trim, half) begin
+  // SENSE WINDOW
+  // The window acts on SENSE after the tree, so it never reaches the outputs.
+  function automatic real window_current(input logic on, input logic up, input logic down, input logic widened);
+    real extra;
+    extra = widened ? wide_extra_units : 0.0;
+    window_current = 0.0;
+    if (on && up)   window_current += unit_a * (window_up_units + extra);
+    if (on && down) window_current -= unit_a * (window_down_units + extra);
+  endfunction
+
+  always @(en, trim, half, wup, wdn, wide) begin
     sense_from_v = sense_at(now_s());
     sense_from_s = now_s();
     idac_a = dac_current(en, trim, half);
     isense_a = en ? tree_ratio * idac_a + tree_offset_a : 0.0;
     for (int output_index = 0; output_index < 4; output_index++)
       iout_a[output_index] = out_ratio[output_index] * isense_a;
-    target_v = isense_a * rsense_ohm;
+    target_v = (isense_a + window_current(en, wup, wdn, wide)) * rsense_ohm;
   end
 
   always #10 sense_v = sense_at(now_s());

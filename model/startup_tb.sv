@@ -15,7 +15,7 @@ module startup_tb;
     .ph_rst, .ph_pre, .ph_amp, .ph_lat
   );
 
-  lavbiascal_model part (.en, .trim, .half, .ph_rst, .ph_pre, .ph_amp, .ph_lat, .dec, .core_ok);
+  lavbiascal_model part (.en, .trim, .half, .wup(1'b0), .wdn(1'b0), .wide(1'b0), .ph_rst, .ph_pre, .ph_amp, .ph_lat, .dec, .core_ok);
 
   // DRAWS
   // Each line: unit_a fixed_units weight[0:6] half_units tree_ratio tree_offset_a out_ratio[0:3] tau_s offset_v noise_v

@@ -23,7 +23,7 @@ module logic_tb;
   );
 
   lavbiascal_model analog (
-    .en, .trim, .half, .ph_rst, .ph_pre, .ph_amp, .ph_lat,
+    .en, .trim, .half, .wup(1'b0), .wdn(1'b0), .wide(1'b0), .ph_rst, .ph_pre, .ph_amp, .ph_lat,
     .dec, .core_ok(core_ok_model)
   );
 
