@@ -51,12 +51,19 @@ Vpar_rsense par_rsense 0 {rsense}
 .include $ROOT/benches/whole_circuit.spice
 
 .control
-set xtrtol=7
 let t_done = -1
 let t_ok = -1
 save v(done) v(sense) v(vdda) v(vddd_src) v(core_ok) v(par_target) v(par_fixed) v(par_rsense)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+* The core starts regeneratively near VDDA 1.6 V, VCLAMP rising by over a volt in about 3 us.
+* With XSPICE's truncation tolerance at 7 and 500 ns steps, the run at typ accepted a point off
+* that edge and stopped with a timestep too small, so 1 is kept until the clock starts.
+unset xtrtol
+stop when time > $&ton_c
 tran 20n $&tstop_c 0 500n
+set xtrtol=7
+delete all
+resume
 let threshold = vecmax(v(vddd_src)) / 2
 let t_end = tstart_c + tramp_c
 
