@@ -11,8 +11,8 @@ module startup_tb;
   always #500 clk = ~clk;
 
   sar search (
-    .clk, .en, .recal(1'b0), .core_ok, .dec, .trim, .half, .done,
-    .ph_rst, .ph_pre, .ph_amp, .ph_lat
+    .clk, .en, .recal(1'b0), .core_ok, .dec, .track(1'b0), .upd(1'b0), .trim, .half, .done,
+    .ph_rst, .ph_pre, .ph_amp, .ph_lat, .wup(), .wdn(), .wide()
   );
 
   lavbiascal_model part (.en, .trim, .half, .wup(1'b0), .wdn(1'b0), .wide(1'b0), .ph_rst, .ph_pre, .ph_amp, .ph_lat, .dec, .core_ok);

@@ -11,19 +11,21 @@ module logic_tb;
   logic en = 1'b0;
   logic recal = 1'b0;
   logic core_ok_force = 1'b1;   // low pulls CORE_OK down behind the model
+  logic track = 1'b0;
+  logic upd = 1'b0;
   logic dec, core_ok_model, core_ok;
   logic [6:0] trim;
-  logic half, done, ph_rst, ph_pre, ph_amp, ph_lat;
+  logic half, done, ph_rst, ph_pre, ph_amp, ph_lat, wup, wdn, wide;
 
   assign core_ok = core_ok_model & core_ok_force;
 
   sar dut (
-    .clk, .en, .recal, .core_ok, .dec,
-    .trim, .half, .done, .ph_rst, .ph_pre, .ph_amp, .ph_lat
+    .clk, .en, .recal, .core_ok, .dec, .track, .upd,
+    .trim, .half, .done, .ph_rst, .ph_pre, .ph_amp, .ph_lat, .wup, .wdn, .wide
   );
 
   lavbiascal_model analog (
-    .en, .trim, .half, .wup(1'b0), .wdn(1'b0), .wide(1'b0), .ph_rst, .ph_pre, .ph_amp, .ph_lat,
+    .en, .trim, .half, .wup, .wdn, .wide, .ph_rst, .ph_pre, .ph_amp, .ph_lat,
     .dec, .core_ok(core_ok_model)
   );
 
@@ -96,7 +98,12 @@ module logic_tb;
     return $sformatf("%0d", trial[7:1]);
   endfunction
 
-  always @(posedge ph_pre) trial_pre = {trim, half};
+  logic [2:0] window_pre;
+
+  always @(posedge ph_pre) begin
+    trial_pre = {trim, half};
+    window_pre = {wup, wdn, wide};
+  end
 
   always @(posedge ph_amp) begin
     trial_amp = {trim, half};
@@ -106,10 +113,13 @@ module logic_tb;
   always @(posedge ph_lat) begin
     #1;
     if ({trim, half} !== trial_amp) trial_moved++;
-    trial_decided = trial_amp;
-    decision = dec;
-    decision_pending = 1'b1;
+    if ({wup, wdn, wide} !== window_pre) trial_moved++;
     decisions++;
+    if (done !== 1'b1) begin
+      trial_decided = trial_amp;
+      decision = dec;
+      decision_pending = 1'b1;
+    end
   end
 
   // A reset or a restart between the decision and its register voids the decision.
@@ -136,6 +146,138 @@ module logic_tb;
     #1;
     if (sampling_started && int'(ph_rst) + int'(ph_pre) + int'(ph_amp) + int'(ph_lat) != 1)
       check(0, "one phase", $sformatf("phases %b%b%b%b", ph_rst, ph_pre, ph_amp, ph_lat));
+  end
+
+  // TRACKING SCOREBOARD
+  // Each test is checked against the window it should have, and the test that follows it
+  // against the votes so far. A step must follow three votes of tests that did not follow
+  // a change of the trim, and land in a slot of UPD.
+  localparam int TrackVotes = 3;
+  localparam int HeldClocks = 32;       // clocks of synchronised UPD before every edge is a slot
+
+  int last_step = 0;                    // +1 or -1 for the last step since the search, 0 for none
+  int streak = 0;
+  int pending = 0;                      // direction of the step that should be waiting
+  bit after_change = 1'b1;              // the next test to end follows a change of the trim
+  bit test_ended = 1'b0;
+  logic test_up, test_decision;
+  bit test_after_change;
+  logic [2:0] track_history = '0;       // TRACK at the last three rising edges, the oldest synchronised
+  logic [6:0] trim_before;
+  logic done_before = 1'b0;
+  int tracking_steps = 0;
+  string direction_up = "up";
+  string direction_down = "down";
+  int steps_after_fall = 0;
+  int tracking_tests = 0;
+  realtime upd_rise_ns = 0.0;
+  realtime upd_fall_ns = 0.0;
+  realtime upd_last_width_ns = 0.0;
+
+  always @(posedge upd) upd_rise_ns = $realtime;
+
+  always @(negedge upd) begin
+    upd_fall_ns = $realtime;
+    upd_last_width_ns = upd_fall_ns - upd_rise_ns;
+  end
+
+  always @(posedge ph_lat) begin
+    if (done === 1'b1) begin
+      #1;
+      tracking_tests++;
+      check(wup ^ wdn, "one window a test", $sformatf("window %b%b%b", wup, wdn, wide));
+      check(wide === (wup ? last_step < 0 : last_step > 0), "wide on a reversal",
+            $sformatf("window %b%b%b after a step of %0d", wup, wdn, wide, last_step));
+      test_up = wup;
+      test_decision = dec;
+      test_after_change = after_change;
+      after_change = 1'b0;
+      test_ended = 1'b1;
+    end
+  end
+
+  always @(negedge en or negedge core_ok) test_ended = 1'b0;
+
+  always @(posedge clk) begin
+    bit tracking;
+    track_history = {track_history[1:0], track};
+    tracking = track_history[2];
+    #1;
+
+    // Vote of a test that ended at this edge
+    if (test_ended && done === 1'b1) begin
+      bit vote, next_up, park;
+      vote = test_up ? !test_decision : test_decision;
+      next_up = test_up;
+      park = 1'b0;
+      if (test_after_change) begin
+        streak = 0;
+      end else if (!vote) begin
+        streak = 0;
+        next_up = !test_up;
+      end else if (streak + 1 == TrackVotes) begin
+        streak = 0;
+        if (test_up ? trim != 7'd127 : trim != 7'd0) begin
+          pending = test_up ? 1 : -1;
+          park = 1'b1;
+        end else begin
+          next_up = !test_up;
+        end
+      end else begin
+        streak++;
+      end
+      if (tracking) begin
+        if (park)
+          check(!wup && !wdn && ph_rst, "park while a step waits", $sformatf("window %b%b", wup, wdn));
+        else
+          check(wup === next_up && wdn === !next_up && wide === (next_up ? last_step < 0 : last_step > 0),
+                "next test", $sformatf("window %b%b%b, expected the %s test after a step of %0d", wup, wdn, wide,
+                                       next_up ? direction_up : direction_down, last_step));
+      end
+    end
+    test_ended = 1'b0;
+
+    if (!tracking) begin
+      streak = 0;
+      pending = 0;
+    end
+
+    // Window only while DONE is high
+    if (done !== 1'b1)
+      check(!wup && !wdn && !wide, "no window before done", $sformatf("window %b%b%b", wup, wdn, wide));
+
+    // Changes of the trim
+    if (done_before !== 1'b1 && done === 1'b1) begin
+      last_step = 0;
+      streak = 0;
+      pending = 0;
+      after_change = 1'b1;
+    end else if (done_before === 1'b1 && done === 1'b1 && trim !== trim_before) begin
+      int change;
+      real since_rise;
+      change = int'(trim) - int'(trim_before);
+      since_rise = ($realtime - 1.0 - upd_rise_ns) / ClockPeriod;
+      tracking_steps++;
+      check(change == pending, "step follows three votes",
+            $sformatf("trim %0d to %0d with %0d pending", trim_before, trim, pending));
+      if (upd === 1'b1)
+        check((since_rise >= 2.0 && since_rise <= 3.0) || since_rise >= HeldClocks + 2.0, "step in an upd slot",
+              $sformatf("step %.2f clocks after UPD rose", since_rise));
+      else begin
+        steps_after_fall++;
+        check(upd_last_width_ns > (HeldClocks + 1) * ClockPeriod && $realtime - upd_fall_ns < ClockPeriod,
+              "step inside upd", $sformatf("trim %0d to %0d with UPD low, after a pulse of %.2f clocks",
+                                           trim_before, trim, upd_last_width_ns / ClockPeriod));
+      end
+      check(wup === (change > 0) && wdn === (change < 0) && !wide, "test restarts at the step",
+            $sformatf("window %b%b%b after a step of %0d", wup, wdn, wide, change));
+      last_step = change;
+      streak = 0;
+      pending = 0;
+      after_change = 1'b1;
+    end
+    trim_before = trim;
+    done_before = done;
   end
 
   // SEARCH HELPERS
@@ -172,7 +314,43 @@ module logic_tb;
     en = 1'b0;
     recal = 1'b0;
     core_ok_force = 1'b1;
+    track = 1'b0;
+    upd = 1'b0;
     wait_clocks(3);
+  endtask
+
+  // TRACKING HELPERS
+  task automatic start_tracking(input bit held);
+    @(negedge clk);
+    upd = held;
+    track = 1'b1;
+  endtask
+
+  // A pulse of UPD starting a fraction of a clock after a rising edge
+  task automatic pulse_upd(input real clocks, input real offset);
+    @(posedge clk);
+    #(offset * ClockPeriod) upd = 1'b1;
+    #(clocks * ClockPeriod) upd = 1'b0;
+  endtask
+
+  task automatic wait_steps(input int count, input int max_clocks);
+    int clocks;
+    clocks = 0;
+    while (tracking_steps < count && clocks < max_clocks) begin
+      @(posedge clk);
+      #2;
+      clocks++;
+    end
+    check(tracking_steps >= count, "steps in time", $sformatf("%0d steps of %0d", tracking_steps, count));
+  endtask
+
+  task automatic expect_parked(input string name);
+    check(done === 1'b1 && ph_rst === 1'b1 && !ph_pre && !ph_amp && !ph_lat && !wup && !wdn && !wide, name,
+          $sformatf("done=%b phases %b%b%b%b window %b%b%b", done, ph_rst, ph_pre, ph_amp, ph_lat, wup, wdn, wide));
+  endtask
+
+  task automatic expect_code(input int code, input string name);
+    check(trim == code && done === 1'b1, name, $sformatf("trim=%0d done=%b, expected %0d", trim, done, code));
   endtask
 
   // Enable, wait for CORE_OK and the whole search.
@@ -195,13 +373,13 @@ module logic_tb;
   // Every output of the SAR and of the model is sampled at both clock edges from
   // two clocks into the first reset through a whole search, and counts once if
   // it is ever unknown.
-  logic [14:0] ever_unknown = '0;
+  logic [17:0] ever_unknown = '0;
 
   always @(posedge clk or negedge clk) begin
     if (sampling) begin
-      logic [14:0] outputs;
+      logic [17:0] outputs;
       #3;
-      outputs = {trim, half, done, ph_rst, ph_pre, ph_amp, ph_lat, dec, core_ok_model};
+      outputs = {trim, half, done, ph_rst, ph_pre, ph_amp, ph_lat, wup, wdn, wide, dec, core_ok_model};
       foreach (outputs[index])
         if (outputs[index] === 1'bx || outputs[index] === 1'bz) ever_unknown[index] = 1'b1;
     end
@@ -215,6 +393,9 @@ module logic_tb;
     0.0, 0.3, 0.6, 1.2, 126.1, 126.7, 126.9, 127.4,   // ends of the span
     -0.4, -6.0, 127.6, 140.0                          // saturation
   };
+
+  int pulse_widths [0:9] = '{4, 5, 6, 8, 12, 17, 24, 31, 32, 33};
+  real pulse_offsets [0:4] = '{0.03, 0.3, 0.55, 0.8, 0.97};   // of a clock, after the rising edge
 
   initial begin
     int clocks;
@@ -346,6 +527,213 @@ module logic_tb;
     expect_reset("core_ok glitch");
     wait_done(SearchClocks + 6, clocks);
     expect_result("core_ok glitch", clocks, SearchClocks + 4);
+
+    // TRACKING
+    // UPD low: the tests vote, then park with the step waiting, and the trim holds.
+    start_up(30.3, "before tracking");
+    set_target(31.4);
+    begin
+      int steps_before;
+      steps_before = tracking_steps;
+      tracking_tests = 0;
+      start_tracking(1'b0);
+      wait_clocks(80);
+      check(tracking_steps == steps_before && tracking_tests == 4, "votes without upd",
+            $sformatf("%0d steps in %0d tests", tracking_steps - steps_before, tracking_tests));
+      expect_code(30, "no step without upd");
+      expect_parked("parked with a step waiting");
+
+      // Pulses of 4 and 5 clocks
+      pulse_upd(4, 0.1);
+      wait_clocks(20);
+      expect_code(31, "step in a pulse of 4");
+      set_target(32.6);
+      wait_clocks(20);
+      pulse_upd(5, 0.9);
+      wait_clocks(20);
+      expect_code(32, "step in a pulse of 5");
+      check(tracking_steps == steps_before + 2, "one step a pulse", $sformatf("%0d steps", tracking_steps - steps_before));
+      pulse_upd(5, 0.5);
+      wait_clocks(20);
+      expect_code(32, "target inside the window");
+    end
+
+    // UPD tied high: one code every 13 clocks, a dropped test, three votes and the step
+    set_target(37.2);
+    begin
+      int steps_before;
+      realtime first_step, last_step_time;
+      upd = 1'b1;
+      steps_before = tracking_steps;
+      wait_steps(steps_before + 1, 40);
+      first_step = $realtime;
+      wait_steps(steps_before + 5, 80);
+      last_step_time = $realtime;
+      check(last_step_time - first_step == 4 * 13 * ClockPeriod, "held upd step spacing",
+            $sformatf("%.1f clocks for 4 steps", (last_step_time - first_step) / ClockPeriod));
+      wait_clocks(100);
+      expect_code(37, "held upd follows up");
+      set_target(33.7);
+      wait_clocks(150);
+      expect_code(34, "held upd follows down");
+      check(tracking_steps == steps_before + 8, "held upd steps", $sformatf("%0d steps", tracking_steps - steps_before));
+    end
+
+    // A step only inside UPD, for pulses of 4 to 33 clocks at several phases to the clock.
+    // The target lies far above, so a step waits at every rise.
+    set_target(110.3);
+    begin
+      int steps_before, pulses;
+      upd = 1'b0;
+      wait_clocks(20);
+      steps_before = tracking_steps;
+      pulses = 0;
+      foreach (pulse_widths[width_index])
+        foreach (pulse_offsets[offset_index]) begin
+          pulse_upd(pulse_widths[width_index], pulse_offsets[offset_index]);
+          pulses++;
+          wait_clocks(15);
+        end
+      check(tracking_steps - steps_before == pulses, "a step in every pulse",
+            $sformatf("%0d steps in %0d pulses", tracking_steps - steps_before, pulses));
+    end
+
+    // Pulses that no two rising edges see high give no step.
+    begin
+      int steps_before;
+      steps_before = tracking_steps;
+      foreach (pulse_offsets[offset_index]) begin
+        pulse_upd(0.9, pulse_offsets[offset_index]);
+        wait_clocks(15);
+      end
+      check(tracking_steps == steps_before, "no step in a short pulse",
+            $sformatf("%0d steps", tracking_steps - steps_before));
+    end
+
+    // UPD held past 33 clocks: a step that waits from the fifteenth clock lands in the
+    // first held slot, half a clock after this pulse has fallen.
+    begin
+      int steps_before;
+      steps_before = tracking_steps;
+      steps_after_fall = 0;
+      pulse_upd(34, 0.5);
+      wait_clocks(20);
+      check(tracking_steps - steps_before == 2 && steps_after_fall == 1, "held upd falling",
+            $sformatf("%0d steps, %0d after the fall", tracking_steps - steps_before, steps_after_fall));
+    end
+
+    // TRACK low in the middle of a test: that test ends, then the comparator parks.
+    start_up(52.2, "before track low");
+    start_tracking(1'b1);
+    wait_clocks(30);
+    @(posedge ph_amp);
+    #200 track = 1'b0;
+    begin
+      int decisions_before;
+      logic [6:0] code;
+      code = trim;
+      wait_clocks(6);
+      expect_parked("track low parks");
+      decisions_before = decisions;
+      set_target(60.3);
+      wait_clocks(40);
+      check(decisions == decisions_before && trim == code, "track low holds",
+            $sformatf("%0d decisions, trim %0d to %0d", decisions - decisions_before, code, trim));
+      @(negedge clk) track = 1'b1;
+      wait_clocks(150);
+      expect_code(60, "track back");
+    end
+
+    // RECAL during tracking repeats the search, and tracking resumes after it.
+    set_target(20.6);
+    @(negedge clk) recal = 1'b1;
+    @(negedge clk) recal = 1'b0;
+    wait_clocks(4);
+    check(done === 1'b0 && !wup && !wdn, "recal stops tracking", $sformatf("done=%b window %b%b", done, wup, wdn));
+    wait_done(SearchClocks + 4, clocks);
+    expect_result("recal in tracking", clocks, SearchClocks + 2);
+    set_target(22.8);
+    wait_clocks(60);
+    expect_code(23, "tracking after recal");
+
+    // EN and CORE_OK low during tracking reset everything.
+    wait_clocks(7);
+    #300 en = 1'b0;
+    #50;
+    expect_reset("en low in tracking");
+    check(!wup && !wdn && !wide, "en low clears the window", $sformatf("window %b%b%b", wup, wdn, wide));
+    set_target(90.3);
+    @(negedge clk) en = 1'b1;
+    wait_done($ceil(analog.core_ok_delay_s * 1e9 / ClockPeriod) + SearchClocks + 4, clocks);
+    expect_result("en back in tracking", clocks, $ceil(analog.core_ok_delay_s * 1e9 / ClockPeriod) + SearchClocks + 2);
+    set_target(88.6);
+    wait_clocks(60);
+    expect_code(89, "tracking after en");
+    wait_clocks(5);
+    #300 core_ok_force = 1'b0;
+    #50;
+    expect_reset("core_ok low in tracking");
+    check(!wup && !wdn && !wide, "core_ok low clears the window", $sformatf("window %b%b%b", wup, wdn, wide));
+    set_target(70.3);
+    @(negedge clk) core_ok_force = 1'b1;
+    wait_done(SearchClocks + 6, clocks);
+    expect_result("core_ok back in tracking", clocks, SearchClocks + 4);
+
+    // Saturation at both ends of the span
+    start_up(126.8, "before the top");
+    set_target(140.0);
+    start_tracking(1'b1);
+    wait_clocks(100);
+    expect_code(127, "saturated at the top");
+    start_up(0.2, "before the bottom");
+    set_target(-6.0);
+    start_tracking(1'b1);
+    wait_clocks(100);
+    expect_code(0, "saturated at the bottom");
+
+    // Major carry with a 63 to 64 step of 1.35 and 1.5 units. The target sits in the middle
+    // of the carry band, where the up test at 63 and a normal down test at 64 would both vote.
+    for (int index = 0; index < 2; index++) begin
+      real carry_step, band_target;
+      int steps_before;
+      carry_step = index == 0 ? 1.35 : 1.5;
+      band_target = 63.0 + carry_step / 2.0;
+      analog.weight[6] = 63.0 + carry_step;
+      start_up(band_target, $sformatf("carry of %.2f units", carry_step));
+      steps_before = tracking_steps;
+      start_tracking(1'b1);
+      wait_clocks(900);
+      check(tracking_steps - steps_before <= 1, $sformatf("no cycle at a carry of %.2f units", carry_step),
+            $sformatf("%0d code changes", tracking_steps - steps_before));
+    end
+    analog.weight[6] = 64.0;
+
+    // A target on a half code holds with noise at three times the estimate
+    analog.noise_v = 99e-6;
+    for (int index = 0; index < 2; index++) begin
+      int steps_before, code;
+      start_up(index == 0 ? 40.3 : 40.7, "before a half code");
+      code = trim;
+      set_target(40.5);
+      steps_before = tracking_steps;
+      start_tracking(1'b1);
+      wait_clocks(900);
+      check(tracking_steps == steps_before && trim == code, "half code holds",
+            $sformatf("trim %0d to %0d, %0d steps", code, trim, tracking_steps - steps_before));
+    end
+    analog.noise_v = 0.0;
+
+    // Reset test again, with TRACK and UPD high through the reset
+    power_down();
+    track = 1'b1;
+    upd = 1'b1;
+    sampling = 1'b1;
+    wait_clocks(2);
+    set_target(45.3);
+    @(negedge clk) en = 1'b1;
+    wait_done($ceil(analog.core_ok_delay_s * 1e9 / ClockPeriod) + SearchClocks + 4, clocks);
+    wait_clocks(40);
+    sampling = 1'b0;
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
