@@ -20,8 +20,8 @@ export CORNERS = slow fast
 
 # FLOORPLAN
 # The core sits on the site grid of 0.48 by 3.78 um, inside the platform's power ring.
-export DIE_AREA = 0 0 132.48 124.74
-export CORE_AREA = 20.16 18.90 112.32 105.84
+export DIE_AREA = 0 0 161.28 154.98
+export CORE_AREA = 20.16 18.90 141.12 136.08
 export PLACE_DENSITY = 0.45
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl

@@ -57,9 +57,11 @@ def test_cells_follow_the_kit_pin_order(netlist):
                 assert node == pin, words
             else:
                 assert node not in ("VDD", "VSS"), words
-    # The SAR's 24 register bits: the ready and RECAL synchronisers (2 and 3), the two-bit state,
-    # phase (2), step (3), code (7), HALF, DONE and the three phase registers.
-    assert sum(words[-1].startswith("sg13g2_dfrbp") for words in cells) == 24
+    # The SAR's 45 register bits: the ready, RECAL, TRACK and UPD synchronisers (2, 3, 2 and 3),
+    # the count of UPD held high (6), the two-bit state, phase (2), step (3), code (7), HALF, DONE,
+    # the three phase registers, and the tracker's window (3), votes (2), pending step (2), last
+    # step (2) and discard flag.
+    assert sum(words[-1].startswith("sg13g2_dfrbp") for words in cells) == 45
 
 
 def test_ports_are_those_the_bench_connects(netlist):

@@ -59,6 +59,31 @@ def test_planted_fault_fails(tmp_path):
     assert figures["failures"] > 100, output
 
 
+def test_tracker_fault_fails(tmp_path):
+    copy = tmp_path / "project"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "sar.sv", copy / "rtl" / "sar.sv")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "tracker_down_vote.patch")],
+                   cwd=copy, check=True)
+    code, figures, output = run(tmp_path, "--rtl", copy / "rtl" / "sar.sv")
+    assert code == 0, output
+    assert figures["failures"] > 100, output
+    assert "FAIL half code holds" in output
+
+
+def test_step_after_a_short_pulse_fails(tmp_path):
+    # Without the first flop's qualification a pulse that one edge catches gives a step after UPD has fallen.
+    text = (ROOT / "rtl" / "sar.sv").read_text()
+    slot = "(upd_q[1] & ~upd_q[2] & upd_q[0])"
+    assert slot in text
+    rtl = tmp_path / "sar.sv"
+    rtl.write_text(text.replace(slot, "(upd_q[1] & ~upd_q[2])"))
+    code, figures, output = run(tmp_path, "--rtl", rtl)
+    assert code == 0, output
+    assert figures["failures"] > 0, output
+    assert "FAIL step inside upd" in output
+
+
 def test_decision_one_bit_late_fails(tmp_path):
     # Each decision clears the bit of the trial before, so the register holds the wrong bit.
     text = (ROOT / "rtl" / "sar.sv").read_text()

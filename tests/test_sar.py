@@ -51,6 +51,20 @@ def test_late_decision_is_caught(bench, tmp_path):
     assert "FAIL" in output
 
 
+def test_tracker_fault_is_caught(tmp_path):
+    copy = tmp_path / "project"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "sar.sv", copy / "rtl" / "sar.sv")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "tracker_down_vote.patch")],
+                   cwd=copy, check=True)
+    vvp = tmp_path / "fault.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(copy / "rtl" / "sar.sv"), str(ROOT / "tests" / "sar_tb.sv")],
+                   check=True)
+    code, output = run(vvp, CASES / "sar_targets.txt")
+    assert "FAIL held upd follows" in output
+    assert not summary(output).endswith(" 0 failed"), output
+
+
 def test_garbled_cases_fail(bench):
     code, output = run(bench, CASES / "sar_garbled.txt")
     assert code != 0 or "garbled" in output
