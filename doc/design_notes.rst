@@ -107,3 +107,64 @@ VDDD current with the logic
 - **Close PWL edges merged.** Replayed edges printed with six digits fell on one time. They are printed with ten, and a time that does not increase fails.
 - **The SAR as cells stuck in its hold state at ff and 125 °C.** Its state flop missed a capture at the hold-to-search edge with the bench's 5 ns clock edges, and the re-encoded state machine never left the state it landed in. With 0.5 ns edges, or with reltol 1e-5 and a 1 ns step, the search runs normally, and OpenSTA gives +0.14 to +0.16 ns of hold slack there, so it is taken for a simulator artefact. The 5 ns edge lies beyond the Liberty's 2.5 ns table, and the kit's own models stop at 3.0 µs on the same run, so it cannot be confirmed there. Synthesis had re-encoded the four states one-hot, so a missed capture could leave a code with no way out; the state register now keeps its two-bit code (an ``fsm_encoding`` attribute in the RTL), every value of which is a state. With it the same 5 ns-edge run at ff searches normally (code 38 and DONE at 30.5 µs, as in the co-simulation), and the own check has a fast figure. With 0.5 ns clock edges the logic draws 0.70, 0.55 and 4.53 µA at tt, ss and ff against 1.20, 0.55 and 7.54 µA with 5 ns edges, so much of its current at tt and ff flows during the slow edges.
 
+
+Background tracking
+-------------------
+
+After DONE, with TRACK high, the SAR keeps testing the held code against the window at SENSE. Each test is one decision with the search's own phases. The window is switched at the test's first edge and held until the next test's first edge, where DEC is registered.
+
+- The up test asserts WUP, and DEC low there is a vote to step up. The down test asserts WDN, and DEC high there is a vote to step down.
+- A test that votes is repeated. A test that does not vote clears the count and hands over to the other direction.
+- Three votes in a row make a step pending. No test runs while a step waits, so the comparator stays parked until the step lands.
+- The step restarts the tests at its own edge with a test in the step's direction whose decision is dropped while SENSE settles. The dropped test takes no part in the order, so the test after it has the same direction. The first test after a search is dropped as well.
+- A step that would leave 0 to 127 is dropped at its third vote, not held pending, and the tests go on.
+- TRACK low stops the tests at the end of the running one, switches the window off and parks the comparator. The pending step and the votes clear, and the code is held. RECAL, EN and CORE_OK act as before and clear the tracker with the search.
+
+With UPD tied high and the target several codes away, the code moves by one every 13 clocks (the dropped test, three votes and the step's clock), far faster than the core drifts.
+
+Votes for a step
+~~~~~~~~~~~~~~~~
+
+A false step needs N false votes in a row. The worst target for it lies on a half code, 1/8 LSB from the edge of the 5/8-unit window, which is 0.54 mV at SENSE at typ and about 0.6 mV at fast. The comparator's noise is estimated from .noise at 33 µV rms at typ, and we allow for up to three times that. With one test every 3 µs (1.2·10⁹ tests an hour), the false steps an hour are at most 1.2·10⁹ · pᴺ, where p = Q(0.54 mV / σ) is the chance of one false vote.
+
+=========  ==========  ===========  ===========  ===========
+σ          p           N = 1        N = 2        N = 3
+=========  ==========  ===========  ===========  ===========
+99 µV      2.5·10⁻⁸    30 /h        7·10⁻⁷ /h    2·10⁻¹⁴ /h
+132 µV     2.2·10⁻⁵    2.6·10⁴ /h   0.55 /h      1.2·10⁻⁵ /h
+165 µV     5.3·10⁻⁴    6.4·10⁵ /h   340 /h       0.18 /h
+=========  ==========  ===========  ===========  ===========
+
+One vote fails at three times the estimate. Two votes meet the rule there, but reach one false step an hour at 4.1 times the estimate, which leaves little room, because the noise of a clocked comparator from .noise is itself only an estimate. Three votes stay below one an hour up to 5.3 times the estimate and cost three clocks a step, so we use N = 3 (TrackVotes).
+
+Reversal with the wide window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Let s be the DAC's step from 63 to 64 and L(c) the level of code c, in units. The up test at 63 votes for a target above L(63) + 5/8, and a normal down test at 64 votes for a target below L(64) - 5/8 = L(63) + s - 5/8. For s above 1.25 units both hold in a band of targets, and the code would cycle at every UPD pulse with the full carry glitch on every output.
+
+A test that would reverse the last step therefore asserts WIDE, which makes its window a full unit. After an up step the down tests are wide, and after a down step the up tests are wide. The reversal from 64 then needs a target below L(63) + s - 1, which stays below L(63) + 5/8 for every s up to 1.5 units with 1/8 unit to spare, the same margin that the 5/8 window keeps against a target on a half code. A down step followed by an up reversal is the mirror case. A search clears the last direction, so the first step after it uses the normal windows.
+
+A hold after a reversal was not used, because it still changes the code twice in the carry band, only later. The wide test costs a wider dead band after a reversal: a turning target is followed only once it lies a full unit beyond the code, so the end error can reach 1 LSB plus the comparator's offset (1.42 LSB, about 1.1% at fast) instead of about 1.1 LSB, still well inside the 3% limit.
+
+The logic bench sets the model's weights for a 63-to-64 step of 1.35 and of 1.5 units, puts the target in the middle of the carry band and sees one code change at most in about 300 tests.
+
+UPD slots
+~~~~~~~~~
+
+TRACK and UPD are asynchronous and pass two flops each, and UPD a third for its edge.
+
+- A pending step lands on the edge after the synchronised UPD has risen, which is 2 to 3 clocks after UPD rises, and only if the first flop still sees UPD high. A pulse of 3 clocks or more therefore contains its step, and the outputs need 2 µs after it to settle, which is why UPD must be at least 5 clocks wide.
+- A pulse that no two rising edges see high (under one clock) gives no step. A pulse between one and three clocks may give a step after its fall.
+- Once the synchronised UPD has been high for 32 clocks (HeldClocks), every edge while the first flop still sees UPD high is a slot, so UPD tied high keeps tracking with no limit of one step a pulse. The first such slot comes 34 to 35 clocks after UPD rises, so the code never changes after a pulse of up to 33 clocks has fallen.
+- The one exception: with UPD held for more than 33 clocks, a step that is pending when UPD falls can land on the first edge after the fall, within one clock of it. The logic bench shows it, half a clock after a 34-clock pulse.
+
+Flow
+~~~~
+
+The SAR grew from 24 to 45 register bits and from 2132 to 4231 µm² of cells after synthesis. Its placed area (4979 µm²) would fill about 62% of the former 92 by 87 µm core, above the placement density of 0.45, so the core is now 121 by 117 µm, 35% used after placement. It routes with no violation after four detailed-routing iterations, with 298.5 ns of setup slack at slow and 0.12 ns of hold slack at fast.
+
+Failures met
+~~~~~~~~~~~~
+
+- **Tracker registers as a packed struct in Icarus.** Icarus did not parse a named assignment pattern for the struct's idle value, and warned that every process reading a member was sensitive to the whole struct. The tracker keeps separate registers, cleared in one default block outside the done state.
+- **Benches that hung on a faulty tracker.** The SAR's own bench waited for a precharge, and the logic bench for a number of steps, without a bound, so a tracker that never tested or never stepped ran into a watchdog and gave no figure instead of failing checks. Every wait in the tracking cases is bounded by a count of clocks and checked, and the SAR's own bench has a watchdog too.
