@@ -16,8 +16,8 @@ ALONE = ("logic_ua", "done_us", "code", "half")
 LEAKAGE = ("leakage_na",)
 
 # Pins of the synthesised SAR as benches/logic_cells.spice connects them
-PINS = ("clk core_ok dec done en half ph_amp ph_lat ph_pre ph_rst recal "
-        "trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6] VDD VSS").split()
+PINS = ("clk core_ok dec done en half ph_amp ph_lat ph_pre ph_rst recal track "
+        "trim[0] trim[1] trim[2] trim[3] trim[4] trim[5] trim[6] upd wdn wide wup VDD VSS").split()
 
 # Switched off in the copy of the MOS parameters. Without voltage limiting in the compiled PSP103,
 # Newton iterates of kilovolts overflow these currents and the run stops. The high-voltage MOS
