@@ -4,6 +4,7 @@
 * less gain and twice the output conductance.
 .subckt lavbiascal VDDA VDDD VSS EN VREF SENSE IOUT0 IOUT1 IOUT2 IOUT3
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF PH_RST PH_PRE PH_AMP PH_LAT DEC CORE_OK
++ WUP WDN WIDE
 .param unit=80.3n fixed=94 line=0.002 slope=0.004 flag=2.2
 Bcode code VSS V = 64*(v(TRIM6)>0.6) + 32*(v(TRIM5)>0.6) + 16*(v(TRIM4)>0.6) + 8*(v(TRIM3)>0.6)
 + + 4*(v(TRIM2)>0.6) + 2*(v(TRIM1)>0.6) + (v(TRIM0)>0.6) + 0.5*(v(HALF)>0.6)
