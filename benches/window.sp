@@ -174,8 +174,8 @@ resume
 
 * PHASE LEVELS
 * Each phase's level is the mean of its last microsecond. Phases 0, 3 and 6 are off, and
-* each window is taken against the mean of the off phases on both sides of it, so a slow
-* drift of SENSE cancels.
+* each window is taken against the off level interpolated from the off phases on both
+* sides of it, so a steady drift of SENSE cancels.
 let valid = 1
 if const.code < 0
   let valid = 0
@@ -196,12 +196,10 @@ while index lt 7
 end
 
 * WINDOW IN UNITS
-let up_off = (level[0] + level[3]) / 2
-let down_off = (level[3] + level[6]) / 2
-let up_units = (level[1] - up_off) / lsb_v
-let wide_up_units = (level[2] - up_off) / lsb_v
-let down_units = (down_off - level[4]) / lsb_v
-let wide_down_units = (down_off - level[5]) / lsb_v
+let up_units = (level[1] - (2 * level[0] + level[3]) / 3) / lsb_v
+let wide_up_units = (level[2] - (level[0] + 2 * level[3]) / 3) / lsb_v
+let down_units = ((2 * level[3] + level[6]) / 3 - level[4]) / lsb_v
+let wide_down_units = ((level[3] + 2 * level[6]) / 3 - level[5]) / lsb_v
 
 * WINDOW OFF
 let t_from = twindow_c - 1u

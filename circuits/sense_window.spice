@@ -1,9 +1,8 @@
 .subckt sense_window VDDA VSS VBP VBPC WUP_H WUPB_H WDN_H WDNB_H WIDE_H WIDEB_H SENSE
 
-* Every fraction is a series stack of the DAC's 1u/10u unit mirror under its 2u/2u cascode,
-* so a stack of S devices carries 1/S of a unit and follows the unit over corners and
-* temperature. Each leg is steered between its target and a dump and never switched off,
-* so VBP and VBPC see a constant load.
+* A stack of S of the DAC's unit mirrors under its unit cascode carries 1/S of a unit, so
+* every fraction follows the unit over corners and temperature. Each leg is steered between
+* its target and the dump, never switched off, so VBP and VBPC carry a constant load.
 
 * UP WINDOW, 1/2 + 1/8
 XUH1 uh1 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1           ; two unit mirrors in series, 1/2
@@ -18,7 +17,7 @@ XUE6 ue6 VBP ue5 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XUE7 ue7 VBP ue6 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XUE8 ue8 VBP ue7 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XUEC up VBPC ue8 VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
-XUS SENSE WUPB_H up VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1        ; DAC switch size
+XUS SENSE WUPB_H up VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1        ; the DAC's switch
 XUD dump WUP_H up VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 
 * WIDE UP, 1/4 + 1/8
@@ -47,9 +46,9 @@ XUWD2 dump WIDE_H upwide VDDA sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 * Every leg that is not on SENSE runs into one diode near the SENSE level, so a steered
 * node moves by tens of millivolts. Two units of its own keep the diode biased when the
 * sinks dump the whole down window and the up window is on.
-XKM dk VBP VDDA VDDA sg13_hv_pmos w=1u l=10u ng=1 m=2
+XKM dk VBP VDDA VDDA sg13_hv_pmos w=1u l=10u ng=1 m=2            ; two units, more than the whole down window
 XKC dump VBPC dk VDDA sg13_hv_pmos w=2u l=2u ng=1 m=2
-XDD dump dump VSS VSS sg13_hv_nmos w=1u l=10u ng=1 m=1            ; about 0.6 V at one to three units
+XDD dump dump VSS VSS sg13_hv_nmos w=1u l=10u ng=1 m=1            ; 0.56 to 0.87 V over corners and states, near SENSE
 
 * DOWN WINDOW, 1/2 + 1/8 INTO AN NMOS MIRROR
 XDH1 dh1 VBP VDDA VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
@@ -65,11 +64,11 @@ XDE7 de7 VBP de6 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XDE8 de8 VBP de7 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XDEC down_gate VBPC de8 VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
 * The mirror stays on and only its output is steered, so its gate never has to recharge.
-XNDI dni down_gate VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1       ; pair sigma about 2.8% at ss and -40 C, gate pole about 0.3 us
+XNDI dni down_gate VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1       ; pair sigma about 2.8% at ss and -40 C, gate pole 0.23 us
 XNDIC down_gate ncasc dni VSS sg13_hv_nmos w=2u l=2u ng=1 m=1      ; wide-swing cascode, input and output at equal Vds
 XNDO dno down_gate VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1
 XNDOC down ncasc dno VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
-XNS SENSE WDN_H down VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XNS SENSE WDN_H down VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1         ; passes 0.6 V with its gate at VDDA
 XND dump WDNB_H down VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 
 * WIDE DOWN, 1/4 + 1/8 INTO AN NMOS MIRROR
@@ -87,7 +86,7 @@ XDW6 dw6 VBP dw5 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XDW7 dw7 VBP dw6 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XDW8 dw8 VBP dw7 VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 XDWC downwide_gate VBPC dw8 VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
-XNWI dwi downwide_gate VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1    ; as XNDI
+XNWI dwi downwide_gate VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1    ; as XNDI, gate pole 0.31 us
 XNWIC downwide_gate ncasc dwi VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
 XNWO dwo downwide_gate VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1
 XNWOC downwide ncasc dwo VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
@@ -99,7 +98,7 @@ XNWD2 dump WIDEB_H downwide VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * SINK CASCODE BIAS
 XBM bm VBP VDDA VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1             ; one unit
 XBC ncasc VBPC bm VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
-XBN ncasc ncasc VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1          ; long, leaves the sink mirrors a few hundred mV
+XBN ncasc ncasc VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 m=1          ; narrow and long, leaves the sink mirrors 0.3 to 0.4 V
 
 * WIRE LOADS
 Cw_up up VSS 3f                  ; wire estimate

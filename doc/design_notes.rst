@@ -107,3 +107,24 @@ VDDD current with the logic
 - **Close PWL edges merged.** Replayed edges printed with six digits fell on one time. They are printed with ten, and a time that does not increase fails.
 - **The SAR as cells stuck in its hold state at ff and 125 °C.** Its state flop missed a capture at the hold-to-search edge with the bench's 5 ns clock edges, and the re-encoded state machine never left the state it landed in. With 0.5 ns edges, or with reltol 1e-5 and a 1 ns step, the search runs normally, and OpenSTA gives +0.14 to +0.16 ns of hold slack there, so it is taken for a simulator artefact. The 5 ns edge lies beyond the Liberty's 2.5 ns table, and the kit's own models stop at 3.0 µs on the same run, so it cannot be confirmed there. Synthesis had re-encoded the four states one-hot, so a missed capture could leave a code with no way out; the state register now keeps its two-bit code (an ``fsm_encoding`` attribute in the RTL), every value of which is a state. With it the same 5 ns-edge run at ff searches normally (code 38 and DONE at 30.5 µs, as in the co-simulation), and the own check has a fast figure. With 0.5 ns clock edges the logic draws 0.70, 0.55 and 4.53 µA at tt, ss and ff against 1.20, 0.55 and 7.54 µA with 5 ns edges, so much of its current at tt and ff flows during the slow edges.
 
+
+Sense window
+------------
+
+The sense_window cell sources a window into SENSE while WUP is high and sinks one from it while WDN is high. The normal window is 5/8 of a DAC unit, and WIDE adds 3/8 to whichever direction is on, which makes a full unit. Every fraction is built from the DAC's own unit, a 1/10 µm sg13_hv PMOS mirror at VBP under a 2/2 µm cascode at VBPC. A series stack of S unit mirrors carries 1/S of a unit, and strings in parallel add:
+
+- normal window: 1/2 + 1/8, stacks of two and of eight,
+- wide extra: 1/4 + 1/8, stacks of four and of eight.
+
+Each leg runs either into its target or into the cell's dump diode, so VBP and VBPC carry the same load in every state. The wide legs reach SENSE through two series switches, one on WUP or WDN and one on WIDE, and either control low opens a dump path.
+
+The wide window is a full unit because of the design review's finding T3. A test that would reverse the last step uses it, so for any DAC step s between 0.5 and 1.5 units the up-step condition (target above L(c-1) + 5/8) and the reversal condition (target below L(c) - 1) cannot both hold. s - 1 stays below 5/8 with 1/8 of a unit to spare, the margin that the 5/8 window also keeps against a target at a half code. A hold after a reversal was not used, because it still changes the code twice in the carry band. The rows hold each normal window within 1/16 of a unit of 5/8 and each wide window within 1/16 of a full unit, so the two together never fall below 1.5 units.
+
+The sink folds its PMOS legs into a 1:1 NMOS wide-swing cascode mirror, with 1/20 µm mirror devices and 2/2 µm cascodes biased by one unit in a 0.5/40 µm diode. The mirror runs all the time and only its cascoded output is steered, so its gate never recharges. At a few tens of nA matching and speed trade against each other, because the gate's time constant times the square of the pair's sigma depends only on gm/Id and the current. We sized for about 2.8% pair sigma at ss and -40 °C by the kit's mismatch coefficients, with a gate pole of 0.23 µs (0.31 µs for the wide mirror at 3/8 of a unit), well inside the 2 µs that a test allows. A 30-sample mismatch run of the cell alone at ss and -40 °C with ideal bias, outside CI, gave a sigma of 2.4% of the normal down window and 1.0% of the normal up window.
+
+The window bench reads every window about 1.8% above its fraction at every corner (0.635 to 0.638 and 1.018 to 1.021 units). About 0.7% of that is the tree's incremental gain from IDAC to SENSE (0.993 at typ), which the unit at SENSE carries and the window does not, and the rest is the window's legs against the DAC's unit at IDAC.
+
+- **Crowbar from VDDA into SENSE.** The first sink dumped its current into VDDA through an NMOS switch. The level shifter's OUT rises about 1.3 ns before OUTB falls, and while both switches were on about 240 µA ran from VDDA into SENSE. SENSE jumped by 83 mV at every WDN edge and was still 15 mV high 0.5 µs later. Every leg now dumps into one NMOS diode near the SENSE level (0.56 to 0.87 V over the corners and states), which two units of its own keep biased in every state, so an overlap moves only a little charge.
+- **Window figures from operating points.** The first bench read each code and window state from its own operating point. With the core, the tree and the comparator together, gmin and source stepping failed at every corner, ngspice's transient fallback took about 20 CPU-s an operating point, and the windows read -0.008 to 1.02 units at typ while the transient of the same run showed every window working. The bench is now one transient from one operating point, with the codes and the window states as phases, each read over the last microsecond of its phase.
+- **Comparator on SENSE.** With the extracted comparator parked on SENSE the run took 43 CPU-s at typ instead of 25, and no figure moved by more than 0.0005 units, so the bench leaves it out.
+- **Operating point at slow.** Without the comparator gmin stepping converges at typ and fast but fails at ss and -40 °C, where the failed steps cost about 12 CPU-s before the fallback. The bench starts the transient operating point at once, and each corner takes 25 to 27 CPU-s.
