@@ -22,6 +22,6 @@ Vout3 iout3 0 1.2
 
 * DUT
 Xdut vdda vddd 0 en vref sense iout0 iout1 iout2 iout3
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok lavbiascal
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ph_rst ph_pre ph_amp ph_lat dec core_ok wup wdn wide lavbiascal
 Xsar clk en recal core_ok dec track upd trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + half done ph_rst ph_pre ph_amp ph_lat wup wdn wide vddd 0 sar_cosim
