@@ -121,10 +121,12 @@ Cw_sense sense 0 30f
 .control
 save v(sense) i(vout0) i(vout1) i(vout2) i(vout3) i(vwindow)
 
-* CODES 0 AND 127
-* At ss and -40 C gmin and source stepping fail, and they cost more than the rest of the
-* run before ngspice falls back to a transient operating point. It is started at once.
+* OPERATING POINT
+* At ss and -40 C gmin and source stepping fail, and they cost half the rest of the run
+* before ngspice falls back to a transient operating point. It is started at once.
 optran 0 0 0 100n 10u 0
+
+* CODES 0 AND 127
 * Vectors that the transient plot writes must exist in the constants plot beforehand.
 let sense_zero = -1
 let sense_full = -1

@@ -116,7 +116,7 @@ The sense_window cell sources a window into SENSE while WUP is high and sinks on
 - normal window: 1/2 + 1/8, stacks of two and of eight,
 - wide extra: 1/4 + 1/8, stacks of four and of eight.
 
-Each leg runs either into its target or into the cell's dump diode, so VBP and VBPC carry the same load in every state. The wide legs reach SENSE through two series switches, one on WUP or WDN and one on WIDE, and either control low opens a dump path.
+Each leg runs either into its target or into the cell's dump diode, so VBP and VBPC carry the same load in every state. The wide legs reach SENSE through two series switches, one on WUP or WDN and one on WIDE, and either control low opens a dump path. With every control low the cell passes 28 pA into SENSE at ff and 125 °C, under 0.0004 of a unit. It draws five units from VDDA in all (0.36 µA at typ), and it adds 47 unit mirror gates to VBP beside the DAC's 213 and its diode's 48.
 
 The wide window is a full unit because of the design review's finding T3. A test that would reverse the last step uses it, so for any DAC step s between 0.5 and 1.5 units the up-step condition (target above L(c-1) + 5/8) and the reversal condition (target below L(c) - 1) cannot both hold. s - 1 stays below 5/8 with 1/8 of a unit to spare, the margin that the 5/8 window also keeps against a target at a half code. A hold after a reversal was not used, because it still changes the code twice in the carry band. The rows hold each normal window within 1/16 of a unit of 5/8 and each wide window within 1/16 of a full unit, so the two together never fall below 1.5 units.
 
