@@ -93,11 +93,14 @@ let code = 64 * (v(trim6) gt threshold) + 32 * (v(trim5) gt threshold) + 16 * (v
 + + 8 * (v(trim3) gt threshold) + 4 * (v(trim2) gt threshold) + 2 * (v(trim1) gt threshold)
 + + (v(trim0) gt threshold)
 let points = length(code)
+meas tran t_done when v(done)=$&threshold rise=1
+
+* CODE CHANGES IN TRACKING WHILE UPD IS LOW
+let t_tracking = t_done + 0.5u
 let change = code[1,points-1] ne code[0,points-2]
 let upd_low = v(upd)[1,points-1] lt threshold
-let outside_changes = mean(change * upd_low) * (points - 1)
-
-meas tran t_done when v(done)=$&threshold rise=1
+let tracking = time[1,points-1] gt t_tracking
+let outside_changes = mean(change * upd_low * tracking) * (points - 1)
 let t_held = v(par_sample)[0] - 0.1u
 let held_code = -1
 meas tran held_code find code at=$&t_held

@@ -7,8 +7,8 @@ Rrecal recal_src recal 1k
 
 * TRACKING
 * Held low, so the IP behaves as without tracking, unless the deck drives them through 1 kOhm.
-Rtrack track 0 1meg
-Rupd upd 0 1meg
+Rtrack_low track 0 1meg
+Rupd_low upd 0 1meg
 
 * SENSE PIN
 Rsense sense 0 {rsense}
