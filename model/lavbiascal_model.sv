@@ -34,6 +34,16 @@ module lavbiascal_model (
   integer seed         = 1;
   real temp_c          = 27.0;      // die temperature, set by the bench
 
+  // TEMPERATURE FIT
+  // Rows at rising temperature, each the temperature and then unit_a, fixed_units, weight[0:6],
+  // half_units, tree_ratio, tree_offset_a, out_ratio[0:3], tau_s and noise_v. Once a fit is
+  // loaded these parameters follow temp_c, piecewise linear and held beyond the end rows.
+  localparam int FitRows = 4;
+  localparam int FitColumns = 19;
+  real fit_table [0:FitRows * FitColumns - 1];
+  bit  fit_loaded = 1'b0;
+  string fit_file;
+
   // OUTPUTS
   real idac_a = 0.0;
   real isense_a = 0.0;
@@ -61,7 +71,48 @@ module lavbiascal_model (
     void'($value$plusargs("noise_v=%f", noise_v));
     void'($value$plusargs("core_ok_delay_s=%f", core_ok_delay_s));
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("temp_c=%f", temp_c));
+    if ($value$plusargs("temperature_fit=%s", fit_file)) load_fit(fit_file);
   end
+
+  task automatic load_fit(input string name);
+    integer file, count;
+    file = $fopen(name, "r");
+    if (file == 0) $fatal(1, "cannot open %s", name);
+    for (int index = 0; index < FitRows * FitColumns; index++) begin
+      count = $fscanf(file, " %f", fit_table[index]);
+      if (count != 1) $fatal(1, "%s: %0d of %0d fit values", name, index, FitRows * FitColumns);
+    end
+    $fclose(file);
+    for (int row = 1; row < FitRows; row++)
+      if (fit_table[row * FitColumns] <= fit_table[(row - 1) * FitColumns])
+        $fatal(1, "%s: temperatures do not rise", name);
+    fit_loaded = 1'b1;
+  endtask
+
+  task automatic follow_temperature();
+    int row;
+    real share;
+    real value [0:FitColumns - 1];
+    row = 0;
+    while (row < FitRows - 2 && temp_c > fit_table[(row + 1) * FitColumns]) row++;
+    share = (temp_c - fit_table[row * FitColumns])
+            / (fit_table[(row + 1) * FitColumns] - fit_table[row * FitColumns]);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    for (int column = 1; column < FitColumns; column++)
+      value[column] = fit_table[row * FitColumns + column]
+                      + share * (fit_table[(row + 1) * FitColumns + column] - fit_table[row * FitColumns + column]);
+    unit_a = value[1];
+    fixed_units = value[2];
+    for (int bit_index = 0; bit_index < 7; bit_index++) weight[bit_index] = value[3 + bit_index];
+    half_units = value[10];
+    tree_ratio = value[11];
+    tree_offset_a = value[12];
+    for (int output_index = 0; output_index < 4; output_index++) out_ratio[output_index] = value[13 + output_index];
+    tau_s = value[17];
+    noise_v = value[18];
+  endtask
 
   // CORE
   // core_ok rises once en has stayed high for core_ok_delay_s, so a short pulse of en never
@@ -114,9 +165,11 @@ module lavbiascal_model (
     if (on && down) window_current -= unit_a * (window_down_units + extra);
   endfunction
 
-  always @(en, trim, half, wup, wdn, wide) begin
+  // A change of temp_c moves the parameters, and SENSE heads for its new value from where it is.
+  always @(en, trim, half, wup, wdn, wide, temp_c) begin
     sense_from_v = sense_at(now_s());
     sense_from_s = now_s();
+    if (fit_loaded) follow_temperature();
     idac_a = dac_current(en, trim, half);
     isense_a = en ? tree_ratio * idac_a + tree_offset_a : 0.0;
     for (int output_index = 0; output_index < 4; output_index++)
@@ -124,7 +177,7 @@ module lavbiascal_model (
     target_v = (isense_a + window_current(en, wup, wdn, wide)) * rsense_ohm;
   end
 
-  always #10 sense_v = sense_at(now_s());
+  always #100 sense_v = sense_at(now_s());
 
   // COMPARATOR
   // The latch decides as ph_lat rises and the SR latch holds DEC through reset.

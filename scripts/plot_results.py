@@ -188,6 +188,49 @@ def plot_yield(runs, output):
     figure_.savefig(output)
 
 
+# TRACKING OVER TEMPERATURE
+
+def tracking_curve(path):
+    """The model bench's tracking curve: ramp end, UPD tied, temperature, code, sensed error in LSB,
+    and the tracked and held output errors in percent."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ResultError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 7 or table.shape[0] < 2:
+        raise ResultError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
+                          f"expected 7 columns of ramp, temperature, code and errors")
+    if not np.all(np.isfinite(table)):
+        raise ResultError(f"{path} holds a value that is not a number")
+    return table
+
+
+def plot_tracking(curves, output):
+    """curves: (label, table) of each corner; the ramps with UPD pulsed are drawn, both ends joined."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=100)
+    for label, table in curves:
+        pulsed = table[table[:, 1] == 0]
+        pulsed = pulsed[np.argsort(pulsed[:, 2], kind="stable")]
+        line, = top.plot(pulsed[:, 2], pulsed[:, 5], label=f"{label}, tracked")
+        top.plot(pulsed[:, 2], pulsed[:, 6], color=line.get_color(), linestyle="--", label=f"{label}, held")
+        bottom.plot(pulsed[:, 2], pulsed[:, 4], color=line.get_color(), label=label)
+    for limit in (-3, 3):
+        top.axhline(limit, color="grey", linestyle=":")
+    for limit in (-1.1, 1.1):
+        bottom.axhline(limit, color="grey", linestyle=":")
+    top.set_ylabel("output error (%)")
+    top.legend(fontsize=7, loc="best", ncol=2)
+    bottom.set_ylabel("sensed error (LSB)")
+    bottom.set_xlabel("temperature (°C)")
+    bottom.legend(fontsize=7, loc="lower right")
+    figure_.tight_layout()
+    figure_.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the benches' runs.")
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -199,7 +242,10 @@ def main(argv=None):
     compliance.add_argument("traces", nargs="+", help="tree_compliance.dat of each run of the tree_dc bench")
     model_yield = commands.add_parser("yield", help="model yield from the model bench's yield runs")
     model_yield.add_argument("logs", nargs="+", help="yield/run.log of each corner's model run")
-    for command in (offset, temperature, compliance, model_yield):
+    tracking = commands.add_parser("temperature_tracking",
+                                   help="held and tracked errors over the model bench's temperature ramps")
+    tracking.add_argument("curves", nargs="+", help="tracking.dat of each corner's model run")
+    for command in (offset, temperature, compliance, model_yield, tracking):
         command.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 
@@ -208,6 +254,8 @@ def main(argv=None):
             plot_offset(offset_samples(args.runs), args.output)
         elif args.plot == "temperature":
             plot_temperature(temperature_points(args.runs), args.output)
+        elif args.plot == "temperature_tracking":
+            plot_tracking([(Path(curve).parent.name, tracking_curve(curve)) for curve in args.curves], args.output)
         elif args.plot == "yield":
             plot_yield([(Path(log).parent.parent.name, yield_errors(log)) for log in args.logs], args.output)
         else:

@@ -50,6 +50,26 @@ def test_mismatch_header_without_sections_fails():
         model_bench.mismatch_header(".temp 27\n.param vdd=3.3\n")
 
 
+def test_header_at_sets_the_temperature():
+    header = ".lib /kit/cornerMOShv.lib mos_ss\n.temp -40\n.param vdd=2.7\n"
+    text = model_bench.header_at(header, 85)
+    assert ".temp 85\n" in text and "-40" not in text
+    assert ".param vdd=2.7\n" in text
+    assert model_bench.header_temperature(header) == -40
+    assert model_bench.header_temperature(text) == 85
+
+
+@pytest.mark.parametrize("header", [".param vdd=2.7\n", ".temp 27\n.temp 85\n"])
+def test_header_without_one_temperature_fails(header):
+    with pytest.raises(BenchError):
+        model_bench.header_at(header, 85)
+
+
+def test_header_temperature_missing_fails():
+    with pytest.raises(BenchError):
+        model_bench.header_temperature(".param vdd=2.7\n")
+
+
 # DECKS
 
 def test_run_deck_returns_the_log(tmp_path):
@@ -162,20 +182,40 @@ def test_fit_tree_without_response_fails():
         model_bench.fit_tree(np.zeros((0, 2)), {"tree_ratio": 1.0, "idac_a": 10e-6, "isense_a": 10e-6})
 
 
-def test_fit_comparator_known_answer():
-    offsets = np.array([[0, 1.0, 7.0], [1, -1.0, 7.0], [2, 3.0, 7.0]])
-    mean, sigma, noise = model_bench.fit_comparator(offsets, np.array([[7e-4]]), 3)
+def test_fit_offset_known_answer():
+    mean, sigma, gain = model_bench.fit_offset([[1.0, 6.0], [-1.0, 7.0], [3.0, 8.0]], 3)
     assert mean == pytest.approx(1e-3)
     assert sigma == pytest.approx(2e-3)
-    assert noise == pytest.approx(1e-4)
+    assert gain == pytest.approx(7.0)
 
 
-def test_fit_comparator_missing_offset_or_noise_fails():
-    offsets = np.array([[0, 1.0, 7.0], [1, -1.0, 7.0]])
+def test_fit_offset_missing_draw_or_gain_fails():
     with pytest.raises(BenchError):
-        model_bench.fit_comparator(offsets, np.array([[7e-4]]), 3)
+        model_bench.fit_offset([[1.0, 7.0], [-1.0, 7.0]], 3)
     with pytest.raises(BenchError):
-        model_bench.fit_comparator(np.vstack([offsets, [2, 0, 7]]), np.array([[-7e-4]]), 3)
+        model_bench.fit_offset([[1.0, 7.0], [-1.0, 7.0], [3.0, 0.0]], 3)
+
+
+def test_noise_estimate_known_answer():
+    assert model_bench.noise_estimate(np.array([[7e-4]]), 7.0) == pytest.approx(1e-4)
+
+
+@pytest.mark.parametrize("rows, gain", [(np.array([[-7e-4]]), 7.0), (np.zeros((0, 1)), 7.0), (np.array([[7e-4]]), 0.0)])
+def test_noise_estimate_without_total_or_gain_fails(rows, gain):
+    with pytest.raises(BenchError):
+        model_bench.noise_estimate(rows, gain)
+
+
+def test_figures_take_the_last_value_of_each_name():
+    log = "vos_hit = 1\nvos_mv = 0.3\nsearch_runs = 7\nvos_mv = -0.45\npreamp_gain = 6.5\n"
+    assert model_bench.figures(log, ["vos_mv", "preamp_gain"]) == [-0.45, 6.5]
+
+
+@pytest.mark.parametrize("log", ["preamp_gain = 6.5\n", "vos_mv = x\npreamp_gain = 6.5\n",
+                                 "vos_mv = nan\npreamp_gain = 6.5\n"])
+def test_figures_missing_or_garbled_fail(log):
+    with pytest.raises(BenchError):
+        model_bench.figures(log, ["vos_mv", "preamp_gain"])
 
 
 def test_transistor_code():
@@ -223,3 +263,138 @@ def test_model_rejects_a_garbled_draws_file(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "model_rows", lambda parameters: "1 2 3\n")
     with pytest.raises(BenchError):
         model_bench.run_model(tmp_path, [nominal_parameters()])
+
+
+# TEMPERATURE FIT
+
+def fit_points(units):
+    """(temperature, parameters) at each fit temperature, each with its own unit current."""
+    points = []
+    for temp, unit in zip(model_bench.FIT_TEMPERATURES, units):
+        row = nominal_parameters(unit_a=unit, noise_v=1e-5)
+        points.append((temp, row))
+    return points
+
+
+def test_temperature_table_rises_in_temperature():
+    points = fit_points([60e-9, 70e-9, 80e-9, 90e-9])
+    table = model_bench.temperature_table(points[::-1])
+    assert table[:, 0].tolist() == list(model_bench.FIT_TEMPERATURES)
+    assert table[:, 1] == pytest.approx([60e-9, 70e-9, 80e-9, 90e-9])
+    assert table.shape[1] == 1 + len(model_bench.TEMPERATURE_FIELDS) == 19
+    assert "offset_v" not in model_bench.TEMPERATURE_FIELDS
+    assert table[0, 1 + model_bench.TEMPERATURE_FIELDS.index("weight6")] == 64
+
+
+def test_temperature_table_short_repeated_or_garbled_fails():
+    points = fit_points([60e-9, 70e-9, 80e-9, 90e-9])
+    with pytest.raises(BenchError):
+        model_bench.temperature_table(points[:3])
+    with pytest.raises(BenchError):
+        model_bench.temperature_table(points[:3] + [(points[2][0], points[3][1])])
+    garbled = dict(points[3][1], tau_s=float("nan"))
+    with pytest.raises(BenchError):
+        model_bench.temperature_table(points[:3] + [(points[3][0], garbled)])
+    missing = dict(points[3][1])
+    del missing["noise_v"]
+    with pytest.raises(BenchError):
+        model_bench.temperature_table(points[:3] + [(points[3][0], missing)])
+
+
+def test_model_follows_the_temperature_fit(tmp_path):
+    # 10 uA over 85 fixed units gives code 40 at 80 nA and code 82 at 60 nA (81.67 codes). Halfway
+    # from 27 to 85 C the unit is 70 nA, which gives code 58; beyond 125 C the 125 C row holds.
+    table = model_bench.temperature_table(fit_points([50e-9, 80e-9, 60e-9, 100e-9]))
+    np.savetxt(tmp_path / "fit.txt", table)
+    draws = tmp_path / "draws.txt"
+    draws.write_text(model_bench.model_rows([nominal_parameters()]))
+    codes = {}
+    for temp in (56, 200, -100):
+        log = model_bench.run_icarus(tmp_path / str(temp), "startup_tb.sv", [
+            f"+draws={draws}", f"+temperature_fit={tmp_path / 'fit.txt'}", f"+temp_c={temp}"])
+        codes[temp] = int(model_bench.records(log, "startup", 9)[0, 1])
+    assert codes == {56: 58, 200: 15, -100: 115}
+
+
+def test_model_rejects_a_short_temperature_fit(tmp_path):
+    (tmp_path / "fit.txt").write_text("-40 1e-7 85\n")
+    draws = tmp_path / "draws.txt"
+    draws.write_text(model_bench.model_rows([nominal_parameters()]))
+    with pytest.raises(BenchError):
+        model_bench.run_icarus(tmp_path, "startup_tb.sv", [f"+draws={draws}", f"+temperature_fit={tmp_path / 'fit.txt'}"])
+
+
+# TRACKING RECORDS
+
+def test_sense_current_and_vref_known_answer():
+    row = nominal_parameters(tree_ratio=0.99, tree_offset_a=80e-9, offset_v=1e-3)
+    # Code 5 is bits 0 and 2, five units above the 85 fixed ones.
+    assert model_bench.sense_current(row, 5) == pytest.approx(0.99 * UNIT * 90 + 80e-9)
+    # A comparator that decides 1 mV high needs VREF 1 mV lower for the same threshold.
+    assert model_bench.vref_for(row, 1e-5) == pytest.approx(0.6 - 1e-3)
+    assert model_bench.step_units(row, 63) == pytest.approx(1.0)
+    assert model_bench.step_units(nominal_parameters(weight6=63.6), 63) == pytest.approx(0.6)
+
+
+def test_hold_cases_known_answer():
+    row = nominal_parameters(weight6=64.2, offset_v=0.5e-3)
+    cases = model_bench.hold_cases(row, 54)
+    names = [case["name"] for case in cases]
+    assert len(cases) == 14 and len(set(names)) == 14
+    by_name = dict(zip(names, cases))
+    volts = UNIT * 60e3
+
+    half = by_name["half_code_from_54"]
+    assert half["start_code"] == 54 and by_name["half_code_from_55"]["start_code"] == 55
+    assert half["test_vref"] == pytest.approx(volts * (85 + 54.5) - 0.5e-3)
+    assert half["lead_vref"] == pytest.approx(volts * (85 + 54.25) - 0.5e-3)
+    assert by_name["half_code_from_55"]["lead_vref"] == pytest.approx(volts * (85 + 54.75) - 0.5e-3)
+
+    # Measured weights: a step of 1.2 units, edges 0.625 above 63 and below 64.
+    assert by_name["measured_up_edge_from_63"]["test_vref"] == pytest.approx(volts * (85 + 63.625) - 0.5e-3)
+    assert by_name["measured_down_edge_from_64"]["test_vref"] == pytest.approx(volts * (85 + 63.575) - 0.5e-3)
+    assert by_name["measured_middle_from_63"]["test_vref"] == pytest.approx(volts * (85 + 63.6) - 0.5e-3)
+
+    # Forced DNL: bit 6 is the lower bits and 1.5 units, whatever it measured.
+    forced = by_name["forced_dnl_middle_from_64"]
+    assert model_bench.step_units(forced["parameters"], 63) == pytest.approx(1.5)
+    assert forced["parameters"]["weight6"] == pytest.approx(64.5)
+    assert row["weight6"] == 64.2
+    assert by_name["forced_dnl_down_edge_from_63"]["test_vref"] == pytest.approx(volts * (85 + 63.875) - 0.5e-3)
+    assert by_name["forced_dnl_up_edge_from_64"]["lead_vref"] == pytest.approx(volts * (85 + 64.25) - 0.5e-3)
+
+
+def test_hold_cases_without_a_code_above_fail():
+    with pytest.raises(BenchError):
+        model_bench.hold_cases(nominal_parameters(), 127)
+
+
+def ramp_rows(sensed, tracked, held):
+    return np.column_stack([np.arange(len(sensed)), np.full(len(sensed), 54), sensed, tracked, held])
+
+
+def test_temperature_figures_take_the_worst_magnitude():
+    first = ramp_rows([0.2, -0.9, 0.4], [0.1, -0.6, 0.3], [0.0, 2.0, 5.5])
+    second = ramp_rows([0.5, 0.7, -0.1], [0.4, 0.5, 0.0], [0.0, -6.5, -11.0])
+    expected = (0.9, 0.6, 11.0)
+    assert model_bench.temperature_figures([(125, False, first), (-40, True, second)]) == pytest.approx(expected)
+    assert model_bench.temperature_figures([(-40, True, second), (125, False, first)]) == pytest.approx(expected)
+
+
+def test_temperature_figures_without_ramps_fail():
+    with pytest.raises(BenchError):
+        model_bench.temperature_figures([])
+    with pytest.raises(BenchError):
+        model_bench.temperature_figures([(125, False, np.zeros((0, 5)))])
+
+
+def test_write_curve_keeps_every_ramp(tmp_path):
+    first = ramp_rows([0.2, -0.9], [0.1, -0.6], [0.0, 2.0])
+    second = ramp_rows([0.5, 0.7, -0.1], [0.4, 0.5, 0.0], [0.0, -6.5, -11.0])
+    path = tmp_path / "tracking.dat"
+    model_bench.write_curve(path, [(125, False, first), (-40, True, second)])
+    table = np.loadtxt(path)
+    assert table.shape == (5, 7)
+    assert table[:, 0].tolist() == [125, 125, -40, -40, -40]
+    assert table[:, 1].tolist() == [0, 0, 1, 1, 1]
+    assert table[4, 6] == pytest.approx(-11.0)

@@ -121,3 +121,37 @@ def test_yield_unfinished_start_up_fails(tmp_path):
     log.write_text("startup 0 54 9.9e-06 1e-05 0.6 1e-05 1e-05 1e-05 1e-05\nstartup 1 unfinished\n")
     with pytest.raises(plot_results.ResultError, match="did not finish"):
         plot_results.yield_errors(log)
+
+
+# TRACKING OVER TEMPERATURE
+
+def write_tracking(path, rows):
+    path.parent.mkdir(parents=True)
+    np.savetxt(path, rows, header="ramp_end_c upd_tied temp_c code sensed_lsb tracked_pct held_pct")
+
+
+def test_tracking_curve_keeps_every_column(tmp_path):
+    rows = [[125, 0, 27, 54, -0.3, -0.2, -0.2], [125, 0, 28, 54, 0.4, 0.3, 0.5],
+            [-40, 1, 27, 54, -0.3, -0.2, -0.2], [-40, 1, 26, 55, -0.5, -0.4, -0.6]]
+    path = tmp_path / "typ" / "tracking.dat"
+    write_tracking(path, rows)
+    table = plot_results.tracking_curve(path)
+    assert table.shape == (4, 7)
+    assert table[3].tolist() == [-40, 1, 26, 55, -0.5, -0.4, -0.6]
+    output = tmp_path / "tracking.png"
+    assert plot_results.main(["temperature_tracking", str(path), "--output", str(output)]) == 0
+    assert output.read_bytes()[:8] == PNG
+
+
+def test_tracking_curve_short_or_garbled_fails(tmp_path):
+    path = tmp_path / "a" / "tracking.dat"
+    write_tracking(path, [[125, 0, 27, 54, -0.3, -0.2], [125, 0, 28, 54, 0.4, 0.3]])
+    with pytest.raises(plot_results.ResultError, match="columns"):
+        plot_results.tracking_curve(path)
+    garbled = tmp_path / "b" / "tracking.dat"
+    garbled.parent.mkdir()
+    garbled.write_text("125 0 27 54 -0.3 -0.2 x\n125 0 28 54 0.4 0.3 0.5\n")
+    with pytest.raises(plot_results.ResultError):
+        plot_results.tracking_curve(garbled)
+    assert plot_results.main(["temperature_tracking", str(tmp_path / "none.dat"), "--output",
+                              str(tmp_path / "t.png")]) == 1
