@@ -398,3 +398,56 @@ def test_write_curve_keeps_every_ramp(tmp_path):
     assert table[:, 0].tolist() == [125, 125, -40, -40, -40]
     assert table[:, 1].tolist() == [0, 0, 1, 1, 1]
     assert table[4, 6] == pytest.approx(-11.0)
+
+
+# TRACKING IN ICARUS
+
+def test_hold_counts_the_steps_to_a_target_in_both_directions(tmp_path):
+    # With the offset in VREF, a target 3.25 units above code 40 ends 0.25 above code 43, and one
+    # 2.25 units below code 41 ends 0.25 below code 39; a sign slip on the offset (0.24 unit here)
+    # would take one more step.
+    row = nominal_parameters(offset_v=1e-3)
+    lsb = UNIT
+
+    def case(start, lead_units, target_units):
+        return {"name": f"from_{start}", "parameters": row, "start_code": start,
+                "lead_vref": model_bench.vref_for(row, model_bench.sense_current(row, start) + lead_units * lsb),
+                "test_vref": model_bench.vref_for(row, model_bench.sense_current(row, 40) + target_units * lsb)}
+
+    changes, finals = model_bench.run_hold(tmp_path, [case(40, 0.25, 3.25), case(41, -0.25, -1.25)], tests=60)
+    assert changes.tolist() == [3, 2]
+    assert finals.tolist() == [43, 39]
+
+
+def test_hold_rejects_a_case_that_started_elsewhere(tmp_path):
+    row = nominal_parameters()
+    vref = model_bench.vref_for(row, model_bench.sense_current(row, 40) + 0.25 * UNIT)
+    case = {"name": "wrong", "parameters": row, "start_code": 41, "lead_vref": vref, "test_vref": vref}
+    with pytest.raises(BenchError, match="started at code 40"):
+        model_bench.run_hold(tmp_path, [case], tests=10)
+
+
+def test_temperature_ramps_follow_the_fit(tmp_path, monkeypatch):
+    # The unit holds below 27 C and rises towards 85 C so that the ideal code falls by about two
+    # codes a degree. Warming to 29 C the tracker steps down to the code within the window, and
+    # the held trim's outputs end high by the unit's rise; cooling to 25 C nothing moves.
+    monkeypatch.setattr(model_bench, "RAMP_ENDS", (29.0, 25.0))
+    monkeypatch.setattr(model_bench, "DEGREE_NS", 200e3)
+    monkeypatch.setattr(model_bench, "SETTLE_NS", 100e3)
+    cold, hot = 1e-5 / 139.2, 1e-5 / 81
+    table = model_bench.temperature_table(fit_points([cold, cold, hot, hot]))
+    runs = model_bench.run_temperature(tmp_path, table, 0.0)
+    assert [(end, tied) for end, tied, _ in runs] == [(29, False), (29, True), (25, False), (25, True)]
+
+    warm = cold + (hot - cold) * 2 / 58
+    ideal = 1e-5 / warm - 85
+    for _, _, rows in runs[:2]:
+        assert len(rows) == 4
+        assert rows[0, 1] == 54 and rows[0, 2] == pytest.approx(-0.2, abs=1e-3)
+        assert rows[-1, 1] == np.floor(ideal + 0.625)
+        assert rows[-1, 2] == pytest.approx(rows[-1, 1] - ideal, abs=1e-3)
+        assert rows[-1, 4] == pytest.approx(100 * (warm * 139 * 60e3 / 0.6 - 1), rel=1e-3)
+    for _, _, rows in runs[2:]:
+        assert rows[:, 1].tolist() == [54] * 4
+        assert rows[:, 4] == pytest.approx(rows[:, 3])
+        assert rows[:, 2] == pytest.approx(-0.2, abs=1e-3)
