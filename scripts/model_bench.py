@@ -21,8 +21,8 @@ TOLERANCE = 0.03
 FIELDS = ["unit_a", "fixed_units"] + [f"weight{bit}" for bit in range(7)] + [
     "half_units", "tree_ratio", "tree_offset_a"] + [f"out_ratio{index}" for index in range(4)] + ["tau_s", "offset_v", "noise_v"]
 
-# Thirteen draws know the offset's sigma to about 20% (one sigma of the estimate).
-OFFSET_DRAWS = 13
+# Twelve draws know the offset's sigma to about 20% (one sigma of the estimate).
+OFFSET_DRAWS = 12
 OFFSET_SEED = 301
 FIT_TEMPERATURES = (-40.0, 27.0, 85.0, 125.0)
 TEMPERATURE_FIELDS = [name for name in FIELDS if name != "offset_v"]
@@ -456,7 +456,9 @@ def main():
     corner_temp = header_temperature(header)
 
     # COMPARATOR OFFSET
-    # The whole comparator's threshold from the offset bench's own search, one draw a run.
+    # The whole comparator's threshold from the offset bench's own search, one draw a run. The
+    # model takes the offset of the comparator without mismatch, the mean that twelve draws
+    # know only to about 0.2 mV at fast.
     offset_deck = (ROOT / "benches" / "offset.sp").read_text()
     samples = []
     for index in range(OFFSET_DRAWS):
@@ -464,6 +466,8 @@ def main():
                        minutes=5)
         samples.append(figures(log, ["vos_mv", "preamp_gain"]))
     offset_mean, offset_sigma, gain = fit_offset(samples, OFFSET_DRAWS)
+    log = run_deck(work / "offset_nominal", offset_deck, header, netlist, minutes=5)
+    offset_nominal = figures(log, ["vos_mv"])[0] * 1e-3
 
     # BLOCKS AT EACH TEMPERATURE
     # The noise is referred to the input by the preamplifier's gain at the corner's own temperature.
@@ -479,7 +483,7 @@ def main():
             fit[f"out_ratio{index}"] = fit[f"track{index}"]
         log = run_deck(work / f"noise_{temp:g}", noise_deck, at, netlist)
         fit["noise_v"] = noise_estimate(records(log, "comparator_noise", 1), gain)
-        fit["offset_v"] = offset_mean
+        fit["offset_v"] = offset_nominal
         fits[temp] = fit
     nominal = fits[corner_temp]
     table = temperature_table([(temp, fits[temp]) for temp in FIT_TEMPERATURES])
@@ -501,7 +505,7 @@ def main():
 
     # TRACKING RECORDS
     changes, _ = run_hold(work / "track_hold", hold_cases(nominal, min(codes[0], 126)))
-    runs = run_temperature(work / "track_temperature", table, offset_mean)
+    runs = run_temperature(work / "track_temperature", table, offset_nominal)
     sensed_lsb, tracked_pct, held_pct = temperature_figures(runs)
     write_curve(work / "tracking.dat", runs)
 
@@ -516,6 +520,7 @@ def main():
         print(f"unit_na_{'m' if temp < 0 else ''}{abs(temp):g} = {fits[temp]['unit_a'] * 1e9:.4f}")
     print(f"unit_leg_sigma_pct = {100 * spread['weight_pelgrom']:.4f}")
     print(f"track_sigma_pct = {100 * spread['track']:.4f}")
+    print(f"offset_nominal_mv = {offset_nominal * 1e3:.4f}")
     print(f"offset_mean_mv = {offset_mean * 1e3:.4f}")
     print(f"offset_sigma_mv = {offset_sigma * 1e3:.4f}")
     print(f"preamp_gain = {gain:.3f}")
