@@ -470,7 +470,8 @@ def main():
     offset_nominal = figures(log, ["vos_mv"])[0] * 1e-3
 
     # BLOCKS AT EACH TEMPERATURE
-    # The noise is referred to the input by the preamplifier's gain at the corner's own temperature.
+    # The noise at each temperature is referred to the input by the preamplifier's gain at the
+    # corner's own temperature, which the offset draws measure.
     dac_tree = (MODEL / "dac_tree.sp").read_text()
     noise_deck = (MODEL / "comparator_noise.sp").read_text()
     fits = {}
