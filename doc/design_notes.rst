@@ -169,3 +169,58 @@ Failures met
 
 - **Tracker registers as a packed struct in Icarus.** Icarus did not parse a named assignment pattern for the struct's idle value, and warned that every process reading a member was sensitive to the whole struct. The tracker keeps separate registers, cleared in one default block outside the done state.
 - **Benches that hung on a faulty tracker.** The SAR's own bench waited for a precharge, and the logic bench for a number of steps, without a bound, so a tracker that never tested or never stepped ran into a watchdog and gave no figure instead of failing checks. Every wait in the tracking cases is bounded by a count of clocks and checked, and the SAR's own bench has a watchdog too.
+
+Model over temperature and tracking records
+-------------------------------------------
+
+Temperature fits
+~~~~~~~~~~~~~~~~
+
+The model's parameters follow its die temperature ``temp_c``. At each corner the model bench runs the nominal fit deck of core, DAC and tree and the preamplifier's .noise at -40, 27, 85 and 125 °C, with the corner's process and supplies, and the model interpolates every parameter linearly between those four points and holds the end values beyond them. The noise at each temperature is referred to the input by the preamplifier's gain at the corner's own temperature, so it stays an estimate. The mismatch spreads and the comparator's offset are taken at the corner's temperature only. The unit current moves as follows:
+
+=======  =========  =========  =========  =========
+Corner   -40 °C     27 °C      85 °C      125 °C
+=======  =========  =========  =========  =========
+typ      63.58 nA   72.07 nA   76.21 nA   77.00 nA
+slow     58.31 nA   66.80 nA   71.40 nA   72.80 nA
+fast     69.79 nA   78.12 nA   81.53 nA   81.44 nA
+=======  =========  =========  =========  =========
+
+Comparator offset in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's offset spread came from the preamplifier alone (0.03 to 0.17 mV sigma), because the latch's share was left out, against 0.34 to 0.68 mV from the offset bench. The model bench now runs the offset bench's own deck, which searches the threshold of the whole comparator with a stepped differential input, over 12 mismatch draws at the corner (seeds 301 to 312). Twelve draws know the sigma to about 20%, at 8 to 28 CPU-seconds a draw. The model's offset is that of the comparator without mismatch (one more run), because the mean of twelve draws is only known to about 0.2 mV at fast.
+
+=======  ==========  ==============  ===================================================
+Corner   Model σ     Offset bench σ  Offset bench conditions
+=======  ==========  ==============  ===================================================
+typ      0.401 mV    0.412 mV        tt, VDDD 1.08 V, between 0.342 mV at -40 °C and 0.515 mV at 125 °C, taken linearly at 27 °C
+slow     0.325 mV    0.337 mV        ss, -40 °C, VDDD 1.08 V, as the model
+fast     0.719 mV    0.658 mV        ff, 125 °C, VDDD 1.32 V, as the model
+=======  ==========  ==============  ===================================================
+
+The model runs at the corner's own VDDD, so at typ (1.2 V) no offset-bench figure has the same conditions.
+
+Tracking records
+~~~~~~~~~~~~~~~~
+
+Both records run the SAR with its tracker around the model, with the noise estimate drawn at every decision and the offset of the comparator without mismatch.
+
+- track_hold has 14 cases of 1000 window tests each, with UPD tied high so that a pending step lands at once. Each target is approached from both neighbouring codes: a start-up at a lead-in 0.25 unit from the code, then the target 20 µs after DONE. The targets are a half code above the corner's start-up code, and three targets in the carry band at 63 to 64, once with the DAC's measured weights and once with bit 6 raised so that the step is 1.5 units. The band's edges are the up test's threshold at 63 (63 plus 5/8 of a unit) and the normal down test's threshold at 64 (64 less 5/8), and its middle is halfway between them. An edge is the hardest place for noise, because every test there is a coin toss. The figure is the most code changes in any case.
+- track_temperature starts up at 27 °C with the trim found there, then ramps the temperature to 125 °C, and in a separate run to -40 °C, in steps of 0.01 °C at 100 µs a degree, and holds the end temperature for 200 µs. Each ramp runs once with UPD pulsed (5 µs high in every 15 µs) and once with UPD tied high. The ramp is compressed about 1000 times against a die that warms by 10 °C a second. The core drifts by at most 0.3 LSB a degree and the tracker takes up to about 30 µs a step with UPD pulsed, so the lag stays under 0.1 LSB. A copy of the model with the trim held from the start-up runs beside it. The bench writes the errors against temperature to ``tracking.dat`` in the run's folder, and ``scripts/plot_results.py temperature_tracking`` draws them.
+
+=======  ==================  ======================  ================  ===============  ==========
+Corner   track_hold changes  track_temperature       Tracked output    Held output      Carry step
+=======  ==================  ======================  ================  ===============  ==========
+typ      1                   0.71 LSB                0.51 %            11.4 %           1.00 unit
+slow     1                   0.72 LSB                0.49 %            12.5 %           1.00 unit
+fast     1                   0.70 LSB                0.53 %            10.3 %           1.00 unit
+=======  ==================  ======================  ================  ===============  ==========
+
+Every case that changes the code changes it once, towards the target, and then holds. The measured weights give a step of 1.00 unit at the carry, because the nominal fit has no mismatch.
+
+Failures met
+~~~~~~~~~~~~
+
+- **Model start-up one code high at fast.** With the mean of thirteen offset draws (0.29 mV) the model ended at code 38 against the transistors' 37. At fast the target lies 0.07 LSB below the rounding decision's threshold, and that offset moved it to within 0.01 LSB (54 µV, under one sigma of the noise estimate), so the noise decided the rounding. The mean of the draws is itself uncertain by about 0.2 mV there. The model now takes the offset of the comparator without mismatch (-0.05 mV at fast), which leaves 0.08 LSB, and ends at 37.
+- **Model slow in the long records.** The model refreshed its SENSE voltage for readers every 10 ns, which took three quarters of the Icarus time in the hold cases. It is refreshed every 100 ns, and every decision still solves SENSE exactly.
