@@ -29,7 +29,6 @@ TEMPERATURE_FIELDS = [name for name in FIELDS if name != "offset_v"]
 
 # Tracking records
 WINDOW_UNITS = 0.625
-WIDE_EXTRA_UNITS = 0.375
 HOLD_TESTS = 1000
 HOLD_SEED = 5
 LEAD_UNITS = 0.25
