@@ -98,10 +98,10 @@ $(IDDD)/%_leakage.txt: $(IDDD_MODELS) $(BUILD)/sar_cells.spice benches/leakage_c
 	    > $@.part && mv $@.part $@
 
 # DATASHEET PLOTS
-# The offset and yield distributions read the runs of the last whole sign-off, so run `make signoff` first.
+# The offset and yield distributions and the tracking curve read the runs of the last whole sign-off, so run `make signoff` first.
 PLOTS := build/plots
 
-plots: calibrate doc/compliance.png doc/temperature.png doc/offset.png doc/yield.png
+plots: calibrate doc/compliance.png doc/temperature.png doc/offset.png doc/yield.png doc/tracking.png
 	$(PYTHON) scripts/plot_calibration.py build/signoff/lavbiascal.sim.calibrate/spec/calibrate/typ/calibrate.dat \
 	    --vddd 1.2 --output doc/calibration_typ.png
 
@@ -119,6 +119,9 @@ doc/offset.png: scripts/plot_results.py
 
 doc/yield.png: scripts/plot_results.py
 	$(PYTHON) scripts/plot_results.py yield build/signoff/lavbiascal/spec/model/*/yield/run.log --output $@
+
+doc/tracking.png: scripts/plot_results.py
+	$(PYTHON) scripts/plot_results.py temperature_tracking build/signoff/lavbiascal/spec/model/*/tracking.dat --output $@
 
 # DATASHEET RESULTS
 # The results table of the datasheet, from the report of the last whole sign-off run.

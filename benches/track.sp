@@ -17,8 +17,9 @@ lavbiascal background tracking across the major carry, whole circuit
 * SENSE at code 64 is held before the first decision; tracking from ttrack, VREF steps at tstep
 .param tsample={tstart + tramp + 7.5u}
 .param ttrack=42u tstep=60u
-.param tuntrack={tstep + 64u}
-.param tstop={tuntrack + 4u}
+* TRACK falls after the third step; the window is off two synchroniser clocks and a test later
+.param tuntrack={tstep + 48u}
+.param tstop={tuntrack + 8u}
 * row blanking: 5 clocks high in every 15, a fifth of a clock off the clock edges
 .param tupd_first=40.3u tupd_high=5u tupd_period=15u
 .csparam tstop_c={tstop}
@@ -68,7 +69,7 @@ Vpar_start par_start 0 {code_start}
 
 .control
 let t_done = -1
-save v(done) v(sense) v(vref) v(upd) v(ph_amp) v(vddd_src) v(par_fixed) v(par_rsense) v(par_sample)
+save v(done) v(sense) v(vref) v(upd) v(ph_amp) v(wup) v(wdn) v(vddd_src) v(par_fixed) v(par_rsense) v(par_sample)
 + v(par_track) v(par_step) v(par_untrack) v(par_start)
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vout0) i(vout1) i(vout2) i(vout3)
 
@@ -114,9 +115,12 @@ if held_code = 64 and start_code = v(par_start)[0] and t_done < t_track - 1u
   echo "outside_changes = $&outside_changes"
 
   * OUTPUTS DURING WINDOW TESTS
-  * From two tests after TRACK rises up to the step of VREF the target stays on the held code.
-  let t_ref_from = t_done + 1u
-  let t_quiet_from = t_track + 6u
+  * The level before the tests is read once the last decision's half unit has settled and before
+  * the first window switches, two synchroniser clocks after TRACK rises. The target stays on the
+  * held code until VREF steps.
+  let t_ref_from = t_track + 1u
+  let t_ref_to = t_track + 2.4u
+  let t_quiet_from = t_track + 2.4u
   meas tran tests integ v(ph_amp) from=$&t_quiet_from to=$&t_step
   let tests = tests / 1u
   echo "tests_quiet = $&tests"
@@ -125,7 +129,7 @@ if held_code = 64 and start_code = v(par_start)[0] and t_done < t_track - 1u
   if tests > 1 and quiet_changes < 1e-6
     let quiet_pct = 0
     foreach out vout0 vout1 vout2 vout3
-      meas tran before avg i($out) from=$&t_ref_from to=$&t_track
+      meas tran before avg i($out) from=$&t_ref_from to=$&t_ref_to
       meas tran highest max i($out) from=$&t_quiet_from to=$&t_step
       meas tran lowest min i($out) from=$&t_quiet_from to=$&t_step
       foreach edge highest lowest
@@ -174,10 +178,16 @@ if held_code = 64 and start_code = v(par_start)[0] and t_done < t_track - 1u
   echo "end_code = $&end_code"
   meas tran v_sense avg v(sense) from=$&t_from to=$&t_to
   meas tran v_ref avg v(vref) from=$&t_from to=$&t_to
-  let sense_current = v_sense / rsense
-  let lsb = sense_current / (fixed + end_code)
-  let follow_lsb = abs(sense_current - v_ref / rsense) / lsb
-  echo "follow_lsb = $&follow_lsb"
+  meas tran window_up max v(wup) from=$&t_from to=$&t_to
+  meas tran window_down max v(wdn) from=$&t_from to=$&t_to
+  if window_up < threshold and window_down < threshold
+    let sense_current = v_sense / rsense
+    let lsb = sense_current / (fixed + end_code)
+    let follow_lsb = abs(sense_current - v_ref / rsense) / lsb
+    echo "follow_lsb = $&follow_lsb"
+  else
+    echo "the window was still on when SENSE was read"
+  end
 else
   echo "code 64 was not held at the sample, the start-up did not end on the start code, or DONE came late"
 end

@@ -1,7 +1,7 @@
 lavbiascal datasheet
 ====================
 
-lavbiascal is a bias current reference for the column circuits of a CMOS image sensor on IHP SG13G2. A weak-inversion beta-multiplier core sets a current that a 7-bit trim DAC scales. At every start-up a SAR search trims the DAC until the copy of its current in an external 60 kΩ resistor matches a 0.6 V bench reference, and a wide-swing cascode mirror tree then delivers the same trimmed current to four 10 µA NMOS sinks. The comparison is made by a fully differential charge-transfer preamplifier without a precharge voltage (Design and Analysis of Charge-Transfer Amplifiers for Low-Power Analog-to-Digital Converter Applications, section 5.3) and a dynamic latch on VDDD, so the comparator draws no static current.
+lavbiascal is a bias current reference for the column circuits of a CMOS image sensor on IHP SG13G2. A weak-inversion beta-multiplier core sets a current that a 7-bit trim DAC scales. At every start-up a SAR search trims the DAC until the copy of its current in an external 60 kΩ resistor matches a 0.6 V bench reference, and a wide-swing cascode mirror tree then delivers the same trimmed current to four 10 µA NMOS sinks. The comparison is made by a fully differential charge-transfer preamplifier without a precharge voltage (Design and Analysis of Charge-Transfer Amplifiers for Low-Power Analog-to-Digital Converter Applications, section 5.3) and a dynamic latch on VDDD, so the comparator draws no static current. After start-up a background tracking mode keeps the trim right as the die temperature moves, and steps it only while the sensor's row blanking allows.
 
 The comparator is drawn (``layout/comparator.py``), and every whole-circuit and comparator figure here simulates its extraction. The other blocks are schematic netlists with junction areas and estimated wire loads. A real-number model with the SAR in the loop carries the yield, and the SAR goes through the kit's stock OpenROAD flow. Each figure names the run that made it and whether it comes from the transistors, the extracted comparator or the model.
 
@@ -43,6 +43,43 @@ Decision timing (one decision, 1 MHz clock):
 
 DEC is 1 when SENSE is above VREF, which clears the trial bit.
 
+Background tracking
+-------------------
+
+The untrimmed core moves by about 27 codes from -40 to 125 °C, so a trim held from a start-up at 27 °C leaves the outputs 10.3 to 12.5% off at the far end of the range (the model's records below). With TRACK high after DONE, the SAR keeps testing the held code and steps it by one code during row blanking, so the trim follows the die temperature and the column bias never moves while a row is read.
+
+- A window test is one decision with the search's own phases. The sense_window cell sources 5/8 of a DAC unit into SENSE for an up test (WUP) or sinks it for a down test (WDN). The window acts on SENSE after the mirror tree, so no output moves during a test.
+- DEC low in an up test is a vote to step up, and DEC high in a down test a vote to step down. A test that votes is repeated, and three votes in a row make a step pending. A test that does not vote hands over to the other direction.
+- A pending step is applied while UPD is high, one code at a time and saturating at 0 and 127. The test after a step is dropped while SENSE settles.
+- A test that would reverse the last step uses a window of a full unit (WIDE), so the code cannot cycle between two codes for any DAC step between 0.5 and 1.5 units.
+- DONE stays high. TRACK low stops the tests at the end of the current one, switches the window off and parks the comparator. RECAL repeats the search, and EN or CORE_OK low resets everything. With TRACK tied low the IP behaves as without tracking.
+
+UPD timing (1 MHz clock):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - UPD pulse width
+     - at least 5 clocks
+   * - Code change after UPD rises
+     - 2 to 3 clocks, never after a pulse of up to 33 clocks has fallen
+   * - Outputs within 0.1% of their final value
+     - 2 µs after the code changes
+   * - UPD held high for 32 clocks or more (or tied high)
+     - a step lands as soon as it is pending, at most one step every 13 clocks; a step pending when such a UPD falls can land within one clock of the fall
+   * - Latency of a step with UPD tied high
+     - 13 clocks (a dropped test, three votes and the step's clock)
+   * - Window test rate
+     - one every 3 clocks while TRACK is high and no step is pending
+
+End error in tracking, at fast where the LSB is largest (4.89 mV at SENSE): the window's half width (5/8 LSB), the comparator's offset at 3σ (about 0.42 LSB) and the window's mismatch (a few per cent of the window) add to about 1.1 LSB, 0.86% of the output. After a reversal the dead band is a full unit, so a turning temperature is followed from 1 LSB plus the offset (about 1.1% at fast). Noise is budgeted apart: three votes give fewer than one false step an hour up to 5.3 times the preamplifier's .noise estimate (33 µV rms at typ, an estimate because ngspice has no periodic noise analysis).
+
+.. figure:: tracking.png
+
+   Worst output error against the die temperature with the trim held from a start-up at 27 °C and with tracking, UPD pulsed 5 clocks in every 15, at the three corners (the model's track_temperature records from the model bench, drawn by ``scripts/plot_results.py temperature_tracking``; see Results for the run).
+
 Pins
 ----
 
@@ -77,6 +114,14 @@ Pins
      - input
      - VDDD
      - rising edge repeats the search
+   * - TRACK
+     - input
+     - VDDD
+     - high keeps the trim tracking after DONE; tie low for a trim held from start-up
+   * - UPD
+     - input
+     - VDDD
+     - high while the column bias may change (row blanking), at least 5 clocks; tie high without blanking
    * - VREF
      - input
      - analog
@@ -180,6 +225,9 @@ Blocks
    * - mirror_tree
      - sg13_hv, rppd, cap_cmim
      - Legs of 45/22.5 µm with 40/2 µm cascodes, half-size root, trimmed cascode-bias leg, PMOS and NMOS followers on the gate bus with a 5 x IBIAS sink, 1:1 PMOS sense mirror of 40/12.5 µm.
+   * - sense_window
+     - sg13_hv
+     - Up and down windows of 5/8 of a DAC unit (stacks of two and eight unit mirrors under unit cascodes) and a WIDE leg of 3/8 more, each steered between SENSE and its own dump diode. The down legs fold through 1/20 µm NMOS wide-swing cascode mirrors. 0.635 and 1.018 units at SENSE, five units from VDDA (0.36 µA at typical).
    * - comparator
      - sg13_lv, sg13_hv, cap_cmim
      - C_T 1.2 pF, C_R 150 fF, charge-transfer pair 1/1 µm NMOS and 3/1 µm PMOS, thick-oxide switches on every floating node, transmission-gate inputs behind 0.6/1 µm sg13_hv pass devices in two fingers, PMOS-input latch with a weak 0.5/2 µm tail and NAND SR latch. Extracted preamplifier gain 5.9 to 7.9, 4 to 9 pJ a decision.
@@ -198,16 +246,21 @@ Model
 
 ``model/lavbiascal_model.sv`` is a real-number model of the core, the trim DAC, the sense pin and the comparator, with ``rtl/sar.sv`` in the loop. The DAC current is the unit current times the fixed units, the weights of the bits that are set and the half unit. SENSE carries the tree's incremental ratio times that current plus the tree's own offset current, and settles to it through one time constant. The comparator decides SENSE against VREF plus its offset and a noise sample at each latch phase.
 
-The model bench (``scripts/model_bench.py``) takes every parameter from block simulations at the corner: the unit current and each weight from one operating point of the core and DAC, the tree's ratio, offset current and time constant from its operating point and AC gain, the preamplifier's offset spread from three mismatch instances of the extracted comparator, and its input noise from .noise of the preamplifier held in amplify. The noise is an estimate, because ngspice has no periodic noise analysis. The bench then runs the transistor calibration of the calibrate bench at the same corner and prints the model's code against it (model_agreement). Over 1000 draws of the spreads that its block runs measured, it prints the share of draws whose outputs lie within 3% (the stretch row yield) and the share within one LSB at SENSE.
+The model bench (``scripts/model_bench.py``) takes every parameter from block simulations at the corner: the unit current and each weight from one operating point of the core and DAC, the tree's ratio, offset current and time constant from its operating point and AC gain, the comparator's offset from the offset bench's deck (the whole comparator, preamplifier and latch, with its stepped input) without mismatch and over 12 mismatch draws, and its input noise from .noise of the preamplifier held in amplify. The noise is an estimate, because ngspice has no periodic noise analysis. The core, DAC and tree fits and the noise are taken at -40, 27, 85 and 125 °C at the corner's process and supplies, and the model follows its die temperature (``temp_c``) through them, linearly between the four points. The bench then runs the transistor calibration of the calibrate bench at the same corner and prints the model's code against it (model_agreement). Over 1000 draws of the spreads that its block runs measured, it prints the share of draws whose outputs lie within 3% (the stretch row yield) and the share within one LSB at SENSE.
 
-The model's offset spread is that of the preamplifier alone. The latch's share, divided by the preamplifier's gain, is left out, so it is smaller than the offset bench's figure, and both are under a tenth of an LSB at SENSE.
+The model's offset sigma is 0.401, 0.325 and 0.719 mV at typ, slow and fast, against the offset bench's 0.412 (its -40 and 125 °C figures taken linearly to 27 °C), 0.337 and 0.658 mV, so within 9% at every corner (model bench runs at each corner while this was built, ``signoff sim signoff/lavbiascal.toml model``).
+
+The model also carries tracking's records at every corner, with ``rtl/sar.sv``'s tracker in the loop and the noise estimate drawn at every decision:
+
+- track_hold: 14 cases of 1000 window tests each, UPD tied high, every target approached from both neighbouring codes. The targets are a half code above the corner's start-up code, and three targets in the band at the major carry (the up-test edge at 63 + 5/8, the normal down-test edge at 64 - 5/8 and the middle), once with the DAC's measured weights and once with bit 6 raised so the step from 63 to 64 is 1.5 units. The figure is the most code changes in any case.
+- track_temperature: a start-up at 27 °C, then separate ramps to 125 °C and to -40 °C, each with UPD pulsed 5 clocks in every 15 and with UPD tied high. The ramps are compressed to 100 µs a degree, about a thousand times a die slewing at 10 °C a second, and hold 200 µs at the end. The figure is the worst sensed error with tracking in LSB. The held trim's worst output error is printed beside it.
 
 Logic and flow
 --------------
 
-``tests/logic/logic_tb.sv`` is a self-checking Icarus bench around the model and the SAR (``scripts/run_logic.py``, bench logic). It covers a normal start-up, RECAL during a search and after DONE, EN low during a search, CORE_OK late and dropping during a search, targets at both ends of the span and one to two codes either side of the first decisions' thresholds (codes 64, 32 and 96), saturation at 0 and 127, and the registration of every decision for its own trial. A reset test in the same run counts every output that is unknown after reset.
+``tests/logic/logic_tb.sv`` is a self-checking Icarus bench around the model and the SAR (``scripts/run_logic.py``, bench logic). It covers a normal start-up, RECAL during a search and after DONE, EN low during a search, CORE_OK late and dropping during a search, targets at both ends of the span and one to two codes either side of the first decisions' thresholds (codes 64, 32 and 96), saturation at 0 and 127, and the registration of every decision for its own trial. Its tracking cases cover TRACK with UPD low (votes but no step), UPD tied high, UPD pulses of 4 and 5 clocks, a step only inside UPD for pulses of 4 to 33 clocks at several phases to the clock, TRACK falling during a test, RECAL, EN low and CORE_OK low while tracking, saturation at 0 and 127, the dropped test after a step, the major carry with steps of 1.35 and 1.5 units, and a target at a half code with noise. A reset test in the same run counts every output that is unknown after reset, with TRACK and UPD high through reset.
 
-``scripts/run_flow.py`` (bench flow) takes the SAR through the kit's stock OpenROAD flow (``flow/config.mk``, ``flow/sar.sdc``) at the slow and fast Liberty corners with a 5% derate. The core is 92 by 87 µm at a placement density of 0.45. Setup and hold slack come from one OpenSTA session per corner on the routed netlist and its parasitics, and the route's violations from the detailed router's log. The input and output delays are 20% of the 1 µs clock each, which sets the setup slack.
+``scripts/run_flow.py`` (bench flow) takes the SAR through the kit's stock OpenROAD flow (``flow/config.mk``, ``flow/sar.sdc``) at the slow and fast Liberty corners with a 5% derate. The SAR with its tracker has 45 register bits and 4231 µm² of cells, in a core of 121 by 117 µm at a placement density of 0.45. Setup and hold slack come from one OpenSTA session per corner on the routed netlist and its parasitics, and the route's violations from the detailed router's log. The input and output delays are 20% of the 1 µs clock each, which sets the setup slack.
 
 VDDD current with the logic
 ---------------------------

@@ -16,6 +16,8 @@ Core and supply monitor
 - **SENSE still falling at the first decision.** The 214 DAC gate units (about 2100 µm²) hung on the core's own weak-inversion diode, a pole of about 2 µs, and the start-up injection pulled VBP 0.33 V below its operating point, so the tail outlasted the hold clocks. A weaker injection was worse (VBPC stayed near VDDA, start-up slipped to about 2.9 V), and a faster VBPC or a smaller VCLAMP capacitor changed nothing. The DAC now has its own cascoded diode of 48 units, fed by a copy of the core's NMOS at four times the core current. SENSE settles by about 14 µs at typical, at a cost of about 3.5 µA of VDDA.
 - **Core start-up bench stopped near CORE_OK's trip.** The 1 ms ramp stopped with a timestep too small at the monitor's switching, at one corner or another for maximum steps of 1, 0.5 and 0.2 µs. A 0.25 µs bound runs at the three locked and four crossed corners. The monitor's switching is fragile in this simulator, and CORE_OK also glitches high for about 1 µs at VDDA 1.6 to 1.9 V on the 10 µs ramp, which the SAR's reset absorbs.
 
+- **Column bias rippling with every window test.** In the track run at typ every output moves by about +5 and -3 nA (0.047%) in each test's amplify and latch phases. The comparator's kickback moves VCLAMP by ±7 mV, VCLAMP reaches VNC through the clamp branch's resistor (±1.6 mV), and VNC sets the core's triode degeneration and the DAC's gate diode, so the DAC's current and the outputs follow. The search has the same ripple, but only tracking makes it a standing ripple on the column bias. Two fixes were tried at typ. XCL at 2.4 pF instead of 0.6 pF halved the ripple (+2.4/-0.5 nA), but VCLAMP's slower rise at start-up left the core settling at the first decision (first_settle 0.56 LSB at fast against 0.25). A diode stack of its own under the clamp resistor kept the kick off VNC, but the core bench then stopped with a timestep too small in the core's start-up at typ. Neither was kept, so track_quiet stands at about 0.047% against its 0.05% with the core as it was. The first track run also read the level before the tests too early, while the outputs still settled from the last decision's half unit (1.3 nA), and gave 0.055%; the bench now reads it in the 1.4 µs before the first window switches.
+
 Mirror tree and level shifter
 -----------------------------
 

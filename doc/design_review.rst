@@ -156,6 +156,46 @@ The first cut was run whole on a fresh clone and its netlists and benches were r
      - The whole-circuit benches keep a truncation tolerance of 1 or the simulator's default through every supply ramp and 40 once the search runs (7 in the supply-order bench), and the calibrate and first-decision runs end a few microseconds after DONE (about 30% fewer iterations). The offset bench makes every decision of a sample in one transient, starts at the end of a latch phase and integrates with the trapezoidal rule (xmu 0.4), which took its 210 samples from 5952 CPU-seconds in the whole run on commit 2fd2290 to 3383 in the one on commit 5451ca2. Line and compliance search their own code without the comparator and the SAR (45 to 58 CPU-seconds a run instead of 200 to 285). The cascode-bias fault is caught by the tree's own compliance at DC. In the whole-circuit benches the trapezoidal rule, a 50 or 100 ns step and a larger truncation tolerance through the ramps each stopped runs or moved a code, and were not kept. The budget is still missed. About 440 PSP devices are evaluated at every Newton iteration, about four iterations at each of about 5500 timepoints, so a calibrate run takes 103 to 152 CPU-seconds with eight runs in parallel, and the specification asks for 33 of them; an offset sample takes 8 to 27 CPU-seconds, against the 10 asked, and the specification asks for 180 of them. The whole run took 184 CPU-minutes with the tests on commit 5451ca2, and 249 on the final commit with the same decks on a slower machine.
      - CPU time of each bench in the datasheet; ``cpu_budget`` in ``signoff/pending``
 
+Review of background tracking
+----------------------------
+
+The plan for background tracking and for drawing the trim DAC and the mirror tree was read by one reviewer who had the specification, the plan and the landed circuits. Nothing was simulated in the review. Each finding was checked against the plan, the netlists and the kit's model files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - UPD high for two clocks is seen by the synchroniser 1.5 µs after it rises and the step lands 0.5 µs after it falls, so every output is still a whole code from its final value 2 µs after UPD's edge and the code changes in the active row.
+     - Defeats UPD on every step
+     - The step lands 2 to 3 clocks after UPD rises, only while the first synchroniser flop still sees UPD high, so UPD must be at least 5 clocks wide. Settling is measured from the code change. With UPD held for 32 clocks or more, a step may land within one clock after UPD falls (see the design notes).
+     - Own rows track_settle and track_blanking (track bench); logic bench cases with UPD pulses of 4 and 5 clocks and a step only inside UPD for pulses of 4 to 33 clocks
+   * - T2
+     - With UPD tied high, one step for each UPD pulse allowed one step in all. From a start-up at 27 °C to 85 °C the code stops at 53 against 46 and the outputs end 5.3% high.
+     - Breaks the 3% limit after warm-up
+     - No limit of one step a pulse. UPD held high for 32 clocks opens a slot on every edge, and the three votes and the dropped test space the steps 13 clocks apart.
+     - Logic bench with UPD tied high; track_temperature with UPD tied high (model)
+   * - T3
+     - At the major carry a DAC step of 1.35 units with a 5/8-unit window makes the up test at 63 and the down test at 64 vote against each other for a band of targets, with no noise, so the code cycles with the full carry glitch on every output.
+     - Limit cycle on a few per cent of parts
+     - A test that would reverse the last step uses a window of a full unit (WIDE), so no step between 0.5 and 1.5 units can cycle, with 1/8 unit of margin. A hold after a reversal was not used because it still changes the code twice in the band.
+     - track_hold (model, the DAC's measured weights and a forced step of 1.5 units, targets in the carry band); window_wide_up and window_wide_down (window bench); logic bench carry cases
+   * - T4
+     - The end-error budget took the window at its worst and the offset at 1σ, and mixed offset with noise. At fast a 3σ offset of 2.05 mV with a 5/8 window leaves 1.06 LSB before the code moves, and noise near the window edge would give false steps.
+     - Margin of the one-LSB promise in tracking
+     - Offset and noise are budgeted apart. Three votes give fewer than one false step an hour up to 5.3 times the noise estimate. The tracking end error is about 1.1 LSB at fast, and up to 1 LSB plus the offset after a reversal.
+     - track_hold with the noise estimate and track_temperature (model); track_follow (track bench)
+   * - T5
+     - A tracking run at three corners and two new drawn blocks in every whole-circuit run would use the whole CPU allowance, and a DAC layout with a node per unit would not match the schematic in LVS.
+     - CI may miss its 2-hour limit on two cores
+     - Tracking runs on transistors at typ only, in one run whose start-up ends at code 63 and whose VREF step then crosses the carry. Its corners go to the window bench and the model records. The whole run is measured back to back with the landed main.
+     - CPU section of the datasheet; ``cpu_budget`` while the rule is not met
+
 Crossed corners
 ---------------
 

@@ -14,6 +14,7 @@ SOURCES = {
     "slow_ramp": "transistors, extracted comparator",
     "recycle": "transistors, extracted comparator",
     "supply_order": "transistors, extracted comparator",
+    "track": "transistors, extracted comparator",
     "power": "transistors, extracted comparator, SAR in Icarus",
     "offset": "extracted comparator with the core",
     "comparator_dc": "extracted comparator with the core",
