@@ -15,7 +15,7 @@ lavbiascal background tracking across the major carry, whole circuit
 * start-up target on code 63, then three codes up, across the major carry
 .param code_start=63 code_end=66
 * SENSE at code 64 is held before the first decision; tracking from ttrack, VREF steps at tstep
-.param tsample={tstart + tramp + 7.5u}
+.param tsample={tstart + tramp + 6.5u}
 .param ttrack=42u tstep=60u
 * TRACK falls after the third step; the window is off two synchroniser clocks and a test later
 .param tuntrack={tstep + 48u}

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 
@@ -257,3 +258,40 @@ def test_slow_ramp_without_supply_flag_gives_no_figures(tmp_path):
     figures, log = run_deck("benches/slow_ramp.sp", tmp_path, stand_in("dead"))
     assert "sense_lsb" not in figures, log
     assert "code" not in figures
+
+
+# TRACK
+
+def test_track_known_answer(tmp_path):
+    figures, log = run_deck("benches/track.sp", tmp_path, stand_in("track"))
+    # Code 64 is held before the first decision, the search ends on 63, and three steps inside
+    # UPD take the code to 66 against a target of 64 x 151/149 codes of the deck's 85 fixed units.
+    assert figures["held_code"] == 64, log
+    assert figures["start_code"] == 63
+    assert figures["end_code"] == 66
+    assert figures["outside_changes"] == 0
+    target = (FIXED + 64) * (85 + 66) / (85 + 64)
+    assert figures["follow_lsb"] == pytest.approx((target - FIXED - 66) * (85 + 66) / (FIXED + 66), rel=0.01)
+    # IOUT2 drops by 0.045% in each amplify phase, more than IOUT1 rises (0.03%).
+    assert figures["quiet_pct"] == pytest.approx(0.045, rel=0.01)
+    # The outputs lag the code by 0.5 us, so after 2 us the step of 1/158 is e^-4 short.
+    assert figures["settle_pct"] == pytest.approx(100 * math.exp(-4) / (FIXED + 64), rel=0.02)
+
+
+def test_track_sees_a_step_after_upd_falls(tmp_path):
+    # UPD of two clocks ends before the step lands 2.2 us after it rises. The stand-in's
+    # ripple is swapped, so the larger one is now IOUT1's rise.
+    deck = (ROOT / "benches" / "track.sp").read_text().replace("tupd_high=5u", "tupd_high=2u")
+    copy = tmp_path / "track.sp"
+    copy.write_text(deck)
+    stub = tmp_path / "stub_top_swapped.spice"
+    stub.write_text((CASES / "stub_top_track.spice").read_text().replace("rise=3e-4 fall=4.5e-4", "rise=4.5e-4 fall=3e-4"))
+    figures, log = run_deck(copy, tmp_path, {TOP: stub})
+    assert figures["outside_changes"] > 0, log
+    assert figures["quiet_pct"] == pytest.approx(0.045, rel=0.01)
+
+
+def test_track_without_supply_flag_gives_no_figures(tmp_path):
+    figures, log = run_deck("benches/track.sp", tmp_path, stand_in("dead"))
+    for name in ("follow_lsb", "quiet_pct", "settle_pct", "outside_changes"):
+        assert name not in figures, log

@@ -1,23 +1,26 @@
 # lavbiascal
 
-lavbiascal is a self-calibrating bias current reference for a CMOS image sensor on IHP SG13G2. At every start-up it trims a beta-multiplier core with a 7-bit current DAC until the copy of its current in an external 60 kΩ resistor matches a 0.6 V bench reference. It then delivers four 10 µA cascoded NMOS column-bias sinks. The comparison is made by a fully differential charge-transfer preamplifier without a precharge voltage and a dynamic latch on the 1.2 V supply, so the comparator draws no static current.
+lavbiascal is a self-calibrating bias current reference for a CMOS image sensor on IHP SG13G2. At every start-up it trims a beta-multiplier core with a 7-bit current DAC until the copy of its current in an external 60 kΩ resistor matches a 0.6 V bench reference. It then delivers four 10 µA cascoded NMOS column-bias sinks, and with TRACK high it keeps the trim right as the die temperature moves, stepping it only while UPD (the sensor's row blanking) is high. The comparison is made by a fully differential charge-transfer preamplifier without a precharge voltage and a dynamic latch on the 1.2 V supply, so the comparator draws no static current.
 
 ```
             VDDA domain, sg13_hv                                    VDDD domain, sg13_lv
  EN ────────────[level_shifter]── EN_H            HOLD_H (VDDD absent) to every level_shifter
           ┌──────┐ VBP,VBPC ┌──────────┐  IDAC ┌─────────────┐── IOUT<3:0>  (4 x 10 uA sinks)
-          │ core │─────────▶│ trim_dac │──────▶│ mirror_tree │── SENSE ──┬── 60 kOhm ── VSS
-          └──────┘          └──────────┘       └─────────────┘     │     └── 5 pF (off chip)
-           │ ICORE  │ VCLAMP     ▲ T_H<6:0>, HALF_H                 ▼
-  ┌────────▼─────┐  └────────────┼───────────────────────────▶┌────────────┐◀── VREF
-  │supply_monitor│        [level_shifter x8]                  │ comparator │
-  └──────────────┘               ▲ TRIM<6:0>, HALF            └────────────┘
-           │ CORE_OK         ┌─────┐ ◀──────── DEC ─────────────────┘  ▲
-           └───────────────▶ │ sar │ ── PH_RST, PH_PRE, PH_AMP, PH_LAT ┘
-                       CLK ─▶│     │ ── TRIM<6:0>, DONE
-                     RECAL ─▶└─────┘
+          │ core │───┬─────▶│ trim_dac │──────▶│ mirror_tree │── SENSE ──┬── 60 kOhm ── VSS
+          └──────┘   │      └──────────┘       └─────────────┘     │     └── 5 pF (off chip)
+           │ ICORE   │  ┌──────────────┐ window 5/8 or 1 unit      │
+           │         └─▶│ sense_window │───────────────────────────┤
+           │            └──────────────┘                           ▼
+           │ VCLAMP ───────▲─────────▲──────────────────────▶┌────────────┐◀── VREF
+  ┌────────▼─────┐  WUP_H,WDN_H,WIDE_H  T_H<6:0>, HALF_H     │ comparator │
+  │supply_monitor│       [level_shifter x11]                 └────────────┘
+  └──────────────┘     ▲ WUP, WDN, WIDE, TRIM<6:0>, HALF            │  ▲
+           │ CORE_OK  ┌─────┐ ◀──────── DEC ──────────────────────┘  │
+           └────────▶ │ sar │ ── PH_RST, PH_PRE, PH_AMP, PH_LAT ─────┘
+                CLK ─▶│     │ ── TRIM<6:0>, DONE
+         RECAL, EN ──▶│     │
+        TRACK, UPD ──▶└─────┘
 ```
-
 ## Results
 
 | Row | Limit | Worst figure | Where | Source |
@@ -50,6 +53,8 @@ The figures come from the final whole `.ci/run` on a fresh clone (44.7 minutes a
 | CLK | input | VDDD | 1 MHz |
 | EN | input | VDDD | high runs the reference; low resets the search and turns the outputs off |
 | RECAL | input | VDDD | rising edge repeats the search |
+| TRACK | input | VDDD | high keeps the trim tracking the temperature after DONE; low holds the trim found at start-up |
+| UPD | input | VDDD | high while the column bias may change (row blanking), at least 5 clocks; tie high without blanking |
 | VREF | input | analog | 0.6 V bench reference |
 | SENSE | analog | VDDA | external 60 kΩ and 5 pF to VSS |
 | IOUT<3:0> | output | VDDA | 10 µA cascoded NMOS sinks, 0.5 to 2.3 V compliance |
