@@ -246,9 +246,9 @@ Model
 
 ``model/lavbiascal_model.sv`` is a real-number model of the core, the trim DAC, the sense pin and the comparator, with ``rtl/sar.sv`` in the loop. The DAC current is the unit current times the fixed units, the weights of the bits that are set and the half unit. SENSE carries the tree's incremental ratio times that current plus the tree's own offset current, and settles to it through one time constant. The comparator decides SENSE against VREF plus its offset and a noise sample at each latch phase.
 
-The model bench (``scripts/model_bench.py``) takes every parameter from block simulations at the corner: the unit current and each weight from one operating point of the core and DAC, the tree's ratio, offset current and time constant from its operating point and AC gain, the comparator's offset from the offset bench's deck (the whole comparator, preamplifier and latch, with its stepped input) without mismatch and over 12 mismatch draws, and its input noise from .noise of the preamplifier held in amplify. The noise is an estimate, because ngspice has no periodic noise analysis. The core, DAC and tree fits and the noise are taken at -40, 27, 85 and 125 °C at the corner's process and supplies, and the model follows its die temperature (``temp_c``) through them, linearly between the four points. The bench then runs the transistor calibration of the calibrate bench at the same corner and prints the model's code against it (model_agreement). Over 1000 draws of the spreads that its block runs measured, it prints the share of draws whose outputs lie within 3% (the stretch row yield) and the share within one LSB at SENSE.
+The model bench (``scripts/model_bench.py``) takes every parameter from block simulations at the corner: the unit current and each weight from one operating point of the core and DAC, the tree's ratio, offset current and time constant from its operating point and AC gain, the comparator's offset from the offset bench's deck (the whole comparator, preamplifier and latch, with its stepped input) without mismatch and over 8 mismatch draws, and its input noise from .noise of the preamplifier held in amplify. The noise is an estimate, because ngspice has no periodic noise analysis. The core, DAC and tree fits and the noise are taken at -40, 27, 85 and 125 °C at the corner's process and supplies, and the model follows its die temperature (``temp_c``) through them, linearly between the four points. The bench then runs the transistor calibration of the calibrate bench at the same corner and prints the model's code against it (model_agreement). Over 1000 draws of the spreads that its block runs measured, it prints the share of draws whose outputs lie within 3% (the stretch row yield) and the share within one LSB at SENSE.
 
-The model's offset sigma is 0.401, 0.325 and 0.719 mV at typ, slow and fast, against the offset bench's 0.412 (its -40 and 125 °C figures taken linearly to 27 °C), 0.337 and 0.658 mV, so within 9% at every corner (model bench runs at each corner while this was built, ``signoff sim signoff/lavbiascal.toml model``).
+The model's offset sigma from the eight draws is 0.393, 0.277 and 0.691 mV at typ, slow and fast, against the offset bench's 0.412 (its -40 and 125 °C figures taken linearly to 27 °C), 0.337 and 0.658 mV, within 18% at every corner (the draws of the model bench runs at each corner while this was built, ``signoff sim signoff/lavbiascal.toml model``, whose first eight seeds the bench keeps).
 
 The model also carries tracking's records at every corner, with ``rtl/sar.sv``'s tracker in the loop and the noise estimate drawn at every decision:
 

@@ -212,7 +212,7 @@ fast     69.79 nA   78.12 nA   81.53 nA   81.44 nA
 Comparator offset in the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's offset spread came from the preamplifier alone (0.03 to 0.17 mV sigma), because the latch's share was left out, against 0.34 to 0.68 mV from the offset bench. The model bench now runs the offset bench's own deck, which searches the threshold of the whole comparator with a stepped differential input, over 12 mismatch draws at the corner (seeds 301 to 312). Twelve draws know the sigma to about 20%, at 8 to 28 CPU-seconds a draw. The model's offset is that of the comparator without mismatch (one more run), because the mean of twelve draws is only known to about 0.2 mV at fast.
+The model's offset spread came from the preamplifier alone (0.03 to 0.17 mV sigma), because the latch's share was left out, against 0.34 to 0.68 mV from the offset bench. The model bench now runs the offset bench's own deck, which searches the threshold of the whole comparator with a stepped differential input, over 8 mismatch draws at the corner (seeds 301 to 308), at 8 to 28 CPU-seconds a draw. Eight draws know the sigma to about 26%. With twelve (seeds 301 to 312) the sigma was within 9% of the offset bench's at every corner, and the first eight of them give 0.393, 0.277 and 0.691 mV at typ, slow and fast, within 18%, for about 200 CPU-seconds less over the three corners. The model's offset is that of the comparator without mismatch (one more run), because the mean of the draws is only known to about 0.25 mV at fast.
 
 =======  ==========  ==============  ===================================================
 Corner   Model σ     Offset bench σ  Offset bench conditions

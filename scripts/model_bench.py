@@ -21,8 +21,9 @@ TOLERANCE = 0.03
 FIELDS = ["unit_a", "fixed_units"] + [f"weight{bit}" for bit in range(7)] + [
     "half_units", "tree_ratio", "tree_offset_a"] + [f"out_ratio{index}" for index in range(4)] + ["tau_s", "offset_v", "noise_v"]
 
-# Twelve draws know the offset's sigma to about 20% (one sigma of the estimate).
-OFFSET_DRAWS = 12
+# Eight draws know the offset's sigma to about 26% (one sigma of the estimate), and the model's
+# records use the offset without mismatch, so more draws would buy little for their CPU.
+OFFSET_DRAWS = 8
 OFFSET_SEED = 301
 FIT_TEMPERATURES = (-40.0, 27.0, 85.0, 125.0)
 TEMPERATURE_FIELDS = [name for name in FIELDS if name != "offset_v"]
@@ -456,8 +457,8 @@ def main():
 
     # COMPARATOR OFFSET
     # The whole comparator's threshold from the offset bench's own search, one draw a run. The
-    # model takes the offset of the comparator without mismatch, the mean that twelve draws
-    # know only to about 0.2 mV at fast.
+    # model takes the offset of the comparator without mismatch, the mean that eight draws
+    # know only to about 0.25 mV at fast.
     offset_deck = (ROOT / "benches" / "offset.sp").read_text()
     samples = []
     for index in range(OFFSET_DRAWS):
