@@ -17,10 +17,12 @@ Ren low_src en 1k
 Rrecal low_src recal 1k
 Rok low_src core_ok 1k
 Rdec low_src dec 1k
+Rtrack low_src track 1k
+Rupd low_src upd 1k
 
 * DUT
-Xlogic clk en recal core_ok dec trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ half done ph_rst ph_pre ph_amp ph_lat vddd_logic 0 trim_logic
+Xlogic clk en recal core_ok dec track upd trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ half done ph_rst ph_pre ph_amp ph_lat wup wdn wide vddd_logic 0 trim_logic
 
 .control
 save i(vlogic)

@@ -11,8 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-FIGURES = ("iddd_ua", "logic_ua", "done_us", "code", "half")
-ALONE = ("logic_ua", "done_us", "code", "half")
+FIGURES = ("iddd_ua", "logic_ua", "done_us", "code", "half", "iddd_track_ua", "logic_track_ua", "track_tests",
+           "track_code")
+ALONE = ("logic_ua", "done_us", "code", "half", "logic_track_ua", "track_tests", "track_code")
 LEAKAGE = ("leakage_na",)
 
 # Pins of the synthesised SAR as benches/logic_cells.spice connects them
@@ -196,34 +197,58 @@ def run(deck, logic, corner, models, folder, netlist, minutes, names=FIGURES, de
 
 
 def compare(results):
-    """Table of the corners, and the corners whose code or DONE differ from the co-simulation.
+    """Tables of the corners in the search and in tracking, and what differs between the runs.
 
-    The VDDD total is the co-simulated run's analog share (its VDDD less the output buffers in the
-    co-simulated SAR's meter) plus the kit cells' own current.
+    A VDDD total is the co-simulated run's analog share (its VDDD less the output buffers in the
+    co-simulated SAR's meter) plus the kit cells' own current over the same window.
     """
-    rows = ["| Corner | Analog VDDD (uA) | Logic VDDD (uA) | VDDD (uA) | Code | DONE (us) "
-            "| Co-simulation code | Co-simulation DONE (us) |",
-            "|---|---|---|---|---|---|---|---|"]
+    search = ["Search, EN to DONE, limit 30 uA",
+              "| Corner | Analog VDDD (uA) | Logic VDDD (uA) | VDDD (uA) | Code | DONE (us) "
+              "| Co-simulation code | Co-simulation DONE (us) |",
+              "|---|---|---|---|---|---|---|---|"]
+    tracking = ["Tracking, nine tests from DONE + 4 us, limit 30 uA",
+                "| Corner | Analog VDDD (uA) | Logic VDDD (uA) | VDDD (uA) | Tests | Co-simulation tests "
+                "| Code at end | Co-simulation code at end |",
+                "|---|---|---|---|---|---|---|---|"]
     failures = []
     for corner, runs in results.items():
         cells, cosim = runs.get("alone"), runs.get("cosim")
         if cells is None or cosim is None:
             failures.append(f"{corner}: a run is missing")
             continue
+        missing = [f"{name} of the cells" for name in ALONE if name not in cells]
+        missing += [f"{name} of the co-simulation" for name in FIGURES if name not in cosim]
+        if missing:
+            failures.append(f"{corner}: no " + ", ".join(missing))
+            continue
+
         analog = cosim["iddd_ua"] - cosim["logic_ua"]
-        rows.append(f"| {corner} | {analog:.3f} | {cells['logic_ua']:.3f} | {analog + cells['logic_ua']:.3f} "
-                    f"| {cells['code']:.0f}{'+' if cells['half'] else ''} | {cells['done_us']:.2f} "
-                    f"| {cosim['code']:.0f}{'+' if cosim['half'] else ''} | {cosim['done_us']:.2f} |")
+        search.append(f"| {corner} | {analog:.3f} | {cells['logic_ua']:.3f} | {analog + cells['logic_ua']:.3f} "
+                      f"| {cells['code']:.0f}{'+' if cells['half'] else ''} | {cells['done_us']:.2f} "
+                      f"| {cosim['code']:.0f}{'+' if cosim['half'] else ''} | {cosim['done_us']:.2f} |")
+        analog = cosim["iddd_track_ua"] - cosim["logic_track_ua"]
+        tracking.append(f"| {corner} | {analog:.3f} | {cells['logic_track_ua']:.3f} "
+                        f"| {analog + cells['logic_track_ua']:.3f} | {cells['track_tests']:.0f} "
+                        f"| {cosim['track_tests']:.0f} | {cells['track_code']:.0f} | {cosim['track_code']:.0f} |")
+
         if (cells["code"], cells["half"]) != (cosim["code"], cosim["half"]):
             failures.append(f"{corner}: code differs from the co-simulation")
         if abs(cells["done_us"] - cosim["done_us"]) > 0.5:
             failures.append(f"{corner}: DONE differs from the co-simulation")
+        if cells["track_tests"] != cosim["track_tests"]:
+            failures.append(f"{corner}: tests in tracking differ from the co-simulation")
+        for name, figures in (("cells", cells), ("co-simulation", cosim)):
+            if figures["track_code"] != figures["code"]:
+                failures.append(f"{corner}: code of the {name} moved in tracking")
+
     notes = []
     for corner, runs in results.items():
         if "kit" in runs and "cosim" in runs:
-            notes.append(f"{corner}: co-simulated VDDD {runs['kit']['iddd_ua']:.3f} uA on the kit's models, "
-                         f"{runs['cosim']['iddd_ua']:.3f} uA on the copy")
-    return "\n".join(rows + notes), failures
+            kit_run, copy_run = runs["kit"], runs["cosim"]
+            notes.append(f"{corner}: co-simulated VDDD {kit_run['iddd_ua']:.3f} uA in the search and "
+                         f"{kit_run['iddd_track_ua']:.3f} uA in tracking on the kit's models, "
+                         f"{copy_run['iddd_ua']:.3f} and {copy_run['iddd_track_ua']:.3f} uA on the copy")
+    return "\n".join(search + [""] + tracking + [""] + notes).rstrip("\n"), failures
 
 
 def main(argv=None):
@@ -280,7 +305,7 @@ def main(argv=None):
             for failure in failures:
                 print(failure)
             return 1 if failures else 0
-    except (OSError, ValueError, CheckError) as error:
+    except (OSError, ValueError, KeyError, CheckError) as error:
         print(f"iddd_check: {error}", file=sys.stderr)
         return 1
     return 0

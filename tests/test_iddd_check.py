@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -9,8 +10,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import iddd_check  # noqa: E402
 
-def stand_in(logic):
-    return {"$ROOT/circuits/lavbiascal.spice": CASES / "stub_top_a.spice", "$LOGIC": CASES / logic}
+def stand_in(logic, top="stub_top_track.spice"):
+    return {"$ROOT/circuits/lavbiascal.spice": CASES / top, "$LOGIC": CASES / logic}
 
 
 PARAMETERS = """.model nch psp103va type = +1
@@ -57,14 +58,26 @@ def test_subcircuit_pins_across_continuation_lines():
 
 
 def test_power_bench_known_answer(tmp_path):
-    # The stand-in top draws 20 uA from VDDD once EN is high, the stand-in SAR 5 uA.
+    # The stand-in top draws 20 uA from VDDD once EN is high and 2.7 uA more while WUP is high,
+    # which is 12 of the 27 us in tracking. The stand-in SAR draws 5 uA in the search, 2 uA in
+    # the first test after DONE and 8 uA in the nine that follow.
     figures, log = run_deck("benches/power_cells.sp", tmp_path, stand_in("stub_logic.spice"))
     figures = iddd_check.read_figures(log)
     assert figures["iddd_ua"] == pytest.approx(25.0, abs=0.1)
-    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.05)
+    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.02)
     assert figures["done_us"] == pytest.approx(28.0, abs=0.05)
     assert figures["code"] == 83
     assert figures["half"] == 1
+    assert figures["iddd_track_ua"] == pytest.approx(29.2, abs=0.05)
+    assert figures["logic_track_ua"] == pytest.approx(8.0, abs=0.02)
+    assert figures["track_tests"] == 9
+    assert figures["track_code"] == 83
+
+
+def test_power_bench_reads_the_code_after_tracking(tmp_path):
+    figures, log = run_deck("benches/power_cells.sp", tmp_path, stand_in("stub_logic_step.spice"))
+    figures = iddd_check.read_figures(log)
+    assert figures["code"] == 83 and figures["track_code"] == 82
 
 
 def test_power_bench_without_done_gives_no_figures(tmp_path):
@@ -74,21 +87,59 @@ def test_power_bench_without_done_gives_no_figures(tmp_path):
         iddd_check.read_figures(log)
 
 
-def test_report_flags_a_code_or_done_that_differs():
-    # Analog share 1.1 - 0.03 uA from the co-simulation, 1.3 uA of kit cells.
-    cells = {"logic_ua": 1.3, "done_us": 28.0, "code": 83, "half": 0}
-    cosim = {"iddd_ua": 1.1, "logic_ua": 0.03, "done_us": 28.0, "code": 83, "half": 0}
-    table, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": cosim}})
+CELLS = {"logic_ua": 1.3, "done_us": 28.0, "code": 83, "half": 0,
+         "logic_track_ua": 2.5, "track_tests": 9, "track_code": 83}
+COSIM = {"iddd_ua": 1.1, "logic_ua": 0.03, "done_us": 28.0, "code": 83, "half": 0,
+         "iddd_track_ua": 4.2, "logic_track_ua": 0.2, "track_tests": 9, "track_code": 83}
+
+
+def test_report_adds_the_analog_share_to_the_cells():
+    # Analog share 1.1 - 0.03 uA in the search and 4.2 - 0.2 uA in tracking.
+    table, failures = iddd_check.compare({"tt": {"alone": CELLS, "cosim": COSIM}})
     assert failures == []
     assert "| tt | 1.070 | 1.300 | 2.370 | 83 | 28.00 | 83 | 28.00 |" in table
-    _, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": dict(cosim, code=84)}})
-    assert failures == ["tt: code differs from the co-simulation"]
-    _, failures = iddd_check.compare({"tt": {"alone": cells, "cosim": dict(cosim, done_us=31.0)}})
-    assert failures == ["tt: DONE differs from the co-simulation"]
-    table, _ = iddd_check.compare({"tt": {"alone": cells, "cosim": cosim, "kit": dict(cosim, iddd_ua=1.2)}})
-    assert "tt: co-simulated VDDD 1.200 uA on the kit's models, 1.100 uA on the copy" in table
-    _, failures = iddd_check.compare({"ff": {"cosim": cosim}})
+    assert "| tt | 4.000 | 2.500 | 6.500 | 9 | 9 | 83 | 83 |" in table
+    search, tracking = table.split("\n\n")[:2]
+    assert search.startswith("Search") and "2.370" not in tracking
+    assert tracking.startswith("Tracking") and "6.500" not in search
+
+
+def test_report_flags_a_code_done_or_test_that_differs():
+    def failures(cells=None, cosim=None):
+        return iddd_check.compare({"tt": {"alone": dict(CELLS, **(cells or {})),
+                                          "cosim": dict(COSIM, **(cosim or {}))}})[1]
+
+    assert failures(cosim={"code": 84, "track_code": 84}) == ["tt: code differs from the co-simulation"]
+    assert failures(cosim={"half": 1}) == ["tt: code differs from the co-simulation"]
+    assert failures(cosim={"done_us": 31.0}) == ["tt: DONE differs from the co-simulation"]
+    assert failures(cells={"track_tests": 4}) == ["tt: tests in tracking differ from the co-simulation"]
+    assert failures(cells={"track_code": 84}) == ["tt: code of the cells moved in tracking"]
+    assert failures(cosim={"track_code": 82}) == ["tt: code of the co-simulation moved in tracking"]
+
+
+def test_report_notes_the_kit_run_and_fails_on_a_missing_run_or_figure():
+    table, _ = iddd_check.compare({"tt": {"alone": CELLS, "cosim": COSIM,
+                                          "kit": dict(COSIM, iddd_ua=1.2, iddd_track_ua=4.3)}})
+    assert ("tt: co-simulated VDDD 1.200 uA in the search and 4.300 uA in tracking on the kit's models, "
+            "1.100 and 4.200 uA on the copy") in table
+    _, failures = iddd_check.compare({"ff": {"cosim": COSIM}})
     assert failures == ["ff: a run is missing"]
+    cells = {name: value for name, value in CELLS.items() if name != "logic_track_ua"}
+    table, failures = iddd_check.compare({"ss": {"alone": cells, "cosim": COSIM}})
+    assert failures == ["ss: no logic_track_ua of the cells"] and "| ss |" not in table
+
+
+def test_report_command_fails_on_a_missing_figure(tmp_path, capsys):
+    paths = []
+    for logic, figures in (("alone", CELLS), ("cosim", dict(COSIM, track_code=None))):
+        folder = tmp_path / f"tt_{logic}"
+        folder.mkdir()
+        paths.append(folder / "figures.json")
+        paths[-1].write_text(json.dumps({k: v for k, v in figures.items() if v is not None}))
+    assert iddd_check.main(["report", *map(str, paths)]) == 1
+    assert "tt: no track_code of the co-simulation" in capsys.readouterr().out
+    paths[1].write_text("{")
+    assert iddd_check.main(["report", *map(str, paths)]) == 1
 
 
 def test_decisions_keep_their_edges_and_drop_flat_points():
@@ -127,22 +178,35 @@ def test_garbled_or_missing_decisions_fail(tmp_path):
 
 def stand_in_decisions(folder):
     decisions = folder / "decisions.spice"
-    decisions.write_text(iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (48e-6, 0)])
-                         + iddd_check.replay_pwl("Vok", "ok_src", [(0, 1.2), (48e-6, 1.2)]))
+    decisions.write_text(iddd_check.replay_pwl("Vdec", "dec_src", [(0, 0), (80e-6, 0)])
+                         + iddd_check.replay_pwl("Vok", "ok_src", [(0, 1.2), (80e-6, 1.2)]))
     return decisions
 
 
 def test_logic_bench_known_answer(tmp_path):
-    # The stand-in SAR draws 5 uA through the meter; the real level shifters beside it do not count.
+    # The stand-in SAR draws 5 uA in the search and 8 uA in tracking through the meter. The real
+    # level shifters beside it, WUP's too, do not count.
     decisions = stand_in_decisions(tmp_path)
     figures, log = run_deck("benches/logic_power.sp", tmp_path,
                             {"$LOGIC": CASES / "stub_logic.spice", "$DECISIONS": decisions},
                             cells=[ROOT / "circuits" / "level_shifter.spice"])
     figures = iddd_check.read_figures(log, iddd_check.ALONE)
-    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.05)
+    assert figures["logic_ua"] == pytest.approx(5.0, abs=0.02)
     assert figures["done_us"] == pytest.approx(28.0, abs=0.05)
     assert figures["code"] == 83
     assert figures["half"] == 1
+    assert figures["logic_track_ua"] == pytest.approx(8.0, abs=0.02)
+    assert figures["track_tests"] == 9
+    assert figures["track_code"] == 83
+
+
+def test_logic_bench_reads_the_code_after_tracking(tmp_path):
+    decisions = stand_in_decisions(tmp_path)
+    figures, log = run_deck("benches/logic_power.sp", tmp_path,
+                            {"$LOGIC": CASES / "stub_logic_step.spice", "$DECISIONS": decisions},
+                            cells=[ROOT / "circuits" / "level_shifter.spice"])
+    figures = iddd_check.read_figures(log, iddd_check.ALONE)
+    assert figures["code"] == 83 and figures["track_code"] == 82
 
 
 def test_logic_bench_without_done_gives_no_figures(tmp_path):
