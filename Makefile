@@ -66,7 +66,8 @@ crossed: all
 # VDDD CURRENT WITH THE SAR AS KIT CELLS
 # Outside the sign-off, because its header always loads the kit's own models. The SAR as kit
 # cells runs on its own, with DEC from the co-simulated run of the whole circuit at the same
-# corner: with the analog blocks in, ngspice stops at a clock edge. Run with -j 3.
+# corner: with the analog blocks in, ngspice stops at a clock edge. Both runs keep TRACK high and
+# UPD low and go on for ten tests after DONE. Run with -j 3.
 IDDD := build/iddd
 IDDD_CORNERS := tt ss ff
 IDDD_MODELS := $(IDDD)/models/sg13g2_moshv_parm.lib

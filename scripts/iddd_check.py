@@ -35,7 +35,7 @@ CORNERS = {
            "vdd": 3.6, "vddd": 1.32, "temp": 125},
 }
 OPTIONS = ".option seed=1 method=gear reltol=1e-4 rshunt=1e12"
-BLOCKS = ("core", "supply_monitor", "level_shifter", "trim_dac", "mirror_tree", "comparator")
+BLOCKS = ("core", "supply_monitor", "level_shifter", "trim_dac", "mirror_tree", "sense_window", "comparator")
 
 
 class CheckError(Exception):
@@ -264,7 +264,7 @@ def main(argv=None):
     single.add_argument("--models", type=Path, help="the copy; the kit's own models if left out")
     single.add_argument("--netlist", type=Path, default=ROOT / "build" / "sar" / "sar_cells.spice")
     single.add_argument("--folder", type=Path, required=True)
-    single.add_argument("--minutes", type=float, default=40)
+    single.add_argument("--minutes", type=float, default=150)
     leakage = sub.add_parser("leakage", help="the SAR held in reset on the kit's models and on the copy")
     leakage.add_argument("--corner", choices=sorted(CORNERS), required=True)
     leakage.add_argument("--models", type=Path, required=True)

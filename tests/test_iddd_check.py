@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -55,6 +56,12 @@ def test_subcircuit_pins_across_continuation_lines():
     assert iddd_check.subckt_pins(text, "sar") == ["clk", "en", "trim[0]", "VDD", "VSS"]
     with pytest.raises(iddd_check.CheckError):
         iddd_check.subckt_pins(text, "sar_cells")
+
+
+def test_decks_include_every_block_of_the_top():
+    top = re.sub(r"\n\+", " ", (ROOT / "circuits" / "lavbiascal.spice").read_text())
+    used = {line.split()[-1] for line in top.splitlines() if line[:1].upper() == "X"}
+    assert used == set(iddd_check.BLOCKS) - {"lavbiascal"}
 
 
 def test_power_bench_known_answer(tmp_path):
