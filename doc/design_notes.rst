@@ -107,6 +107,10 @@ VDDD current with the logic
 - **Wrong codes from the first SAR-alone runs (91 and 118).** CORE_OK was held high from the start and the replayed DEC was out of step with the search. CORE_OK is replayed too.
 - **Close PWL edges merged.** Replayed edges printed with six digits fell on one time. They are printed with ten, and a time that does not increase fails.
 - **The SAR as cells stuck in its hold state at ff and 125 °C.** Its state flop missed a capture at the hold-to-search edge with the bench's 5 ns clock edges, and the re-encoded state machine never left the state it landed in. With 0.5 ns edges, or with reltol 1e-5 and a 1 ns step, the search runs normally, and OpenSTA gives +0.14 to +0.16 ns of hold slack there, so it is taken for a simulator artefact. The 5 ns edge lies beyond the Liberty's 2.5 ns table, and the kit's own models stop at 3.0 µs on the same run, so it cannot be confirmed there. Synthesis had re-encoded the four states one-hot, so a missed capture could leave a code with no way out; the state register now keeps its two-bit code (an ``fsm_encoding`` attribute in the RTL), every value of which is a state. With it the same 5 ns-edge run at ff searches normally (code 38 and DONE at 30.5 µs, as in the co-simulation), and the own check has a fast figure. With 0.5 ns clock edges the logic draws 0.70, 0.55 and 4.53 µA at tt, ss and ff against 1.20, 0.55 and 7.54 µA with 5 ns edges, so much of its current at tt and ff flows during the slow edges.
+- **The first tracking runs stopped at once.** The check's deck includes every block of the top by name, and its list had no sense_window, so ngspice found no such subcircuit. The list has it now, and a test compares it with the instances in the top.
+- **The SAR-alone runs passed the check's 40-minute guard.** With 45 register bits instead of 24 and the run going on for 31.5 µs after DONE, the SAR as cells ran for more than 40 minutes at every corner, and the run at tt was stopped there. They take 47 to 56 CPU-minutes a corner. The guard is now 150 minutes, which still ends a run that hangs.
+
+In tracking, both runs keep TRACK high and UPD low and go on for 31.5 µs after DONE. With UPD low no step lands, so the kit cells run the same tests as the co-simulation on the replayed DEC. The tracking figures average VDDD over the nine whole tests from DONE + 4 µs, which leaves out the first test, whose decision is dropped. The report adds the co-simulated analog share in tracking to the cells' current, as in the search. It also fails when the two runs count different latch strobes in that window, or when a run's code at the end differs from its code at DONE.
 
 
 Background tracking
