@@ -271,27 +271,51 @@ The iddd row asks for the average VDDD current during calibration with the logic
    :header-rows: 1
 
    * - Corner
+     - Phase
      - Analog share
      - Logic
      - Total, limit 30 µA
      - Code and DONE, cells against co-simulation
    * - tt, 27 °C, 1.2 V
+     - search
      - 1.03 µA
-     - 1.20 µA
-     - 2.23 µA
+     - 2.04 µA
+     - 3.07 µA
      - 54 at 31.5 µs, both
+   * - tt, 27 °C, 1.2 V
+     - tracking
+     - 1.38 µA
+     - 2.05 µA
+     - 3.43 µA
+     - 9 tests, code 54 kept, both
    * - ss, -40 °C, 1.08 V
-     - 0.58 µA
-     - 0.55 µA
-     - 1.13 µA
-     - 87 at 33.5 µs, both
+     - search
+     - 0.56 µA
+     - 0.85 µA
+     - 1.41 µA
+     - 87 at 34.5 µs, both
+   * - ss, -40 °C, 1.08 V
+     - tracking
+     - 0.84 µA
+     - 0.89 µA
+     - 1.73 µA
+     - 9 tests, code 87 kept, both
    * - ff, 125 °C, 1.32 V
-     - 1.66 µA
-     - 7.54 µA
-     - 9.21 µA
+     - search
+     - 1.67 µA
+     - 13.92 µA
+     - 15.59 µA
      - 38 at 30.5 µs, both
+   * - ff, 125 °C, 1.32 V
+     - tracking
+     - 2.13 µA
+     - 14.21 µA
+     - 16.34 µA
+     - 9 tests, code 38 kept, both
 
-The switched-off currents cost 9.5 nA of the SAR's 18.7 nA of reset leakage at tt (0.8% of the logic's current), 1.1 nA at ss and 93 nA of 2811 nA at ff, and change the analog blocks' VDDD current at tt by 0.2% (1.060 against 1.062 µA on the kit's own models). The clock has the benches' 5 ns edges; with 0.5 ns edges the logic draws 0.70, 0.55 and 4.53 µA at tt, ss and ff, so much of its current at tt and ff flows during the slow edges (the share of each cell was not separated). The figures are from ``make -j 3 iddd`` on the SAR with its two-bit state register (see the design notes: with the one-hot state that synthesis chose before, the SAR as cells missed a capture at ff and never left its hold state).
+In tracking both runs hold TRACK high and UPD low, so the code stays and the cells run the same window tests as the co-simulation. The average is taken over nine whole tests from 4 µs after DONE. The search figures are the average from EN to DONE, with the SAR of 45 register bits that tracking needs (2.04, 0.85 and 13.92 µA of logic against 1.20, 0.55 and 7.54 µA for the 24 bits before). At ff the logic draws 14.2 µA in tracking, above the plan's estimate of about 8 µA, and the total of 16.3 µA stays under the 30 µA limit.
+
+The switched-off currents cost 18.8 nA of the SAR's 38.1 nA of reset leakage at tt (0.9% of the logic's current), 2.1 nA at ss and 182 nA of 5874 nA at ff, and change the analog blocks' VDDD current at tt by 0.2% (1.060 against 1.062 µA in the search and 1.420 against 1.422 µA in tracking on the kit's own models). The clock has the benches' 5 ns edges; with 0.5 ns edges the logic draws 0.70, 0.55 and 4.53 µA at tt, ss and ff, so much of its current at tt and ff flows during the slow edges (the share of each cell was not separated). The figures are from ``make -j 3 iddd`` on the SAR with its tracker and its two-bit state register (about 60 to 70 CPU-minutes a corner) (see the design notes: with the one-hot state that synthesis chose before, the SAR as cells missed a capture at ff and never left its hold state).
 
 Accuracy budget
 ---------------

@@ -35,7 +35,7 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Follower loop phase margin | at least 45° | 71° | fast | transistors |
 | Core current at 2.7 V on a 1 ms ramp, over final | at least 0.9 | 0.999 | fast | transistors |
 | VDDA current after calibration | at most 80 µA | 52.8 µA | typ | transistors, extracted comparator |
-| VDDD current during calibration, logic included | at most 30 µA | 9.21 µA (own check, open) | ff | transistors on a model copy, see `signoff/pending` |
+| VDDD current during calibration, logic included | at most 30 µA | 15.59 µA (own check, open); 16.34 µA in tracking | ff | transistors on a model copy, see `signoff/pending` |
 | Model's final code against the transistors | at most 1 LSB | 0 LSB | every corner | model |
 | Model yield within 3 %, 1000 draws (stretch) | at least 99 % | 100 % | every corner | model |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus | model and SAR |
@@ -77,7 +77,7 @@ Each block's shortest bench at the crossed corners, outside CI:
 
     make crossed
 
-The VDDD current with the SAR as kit cells at transistor level, on a run-time copy of the kit's models (outside CI, about 18 CPU-minutes a corner):
+The VDDD current with the SAR as kit cells at transistor level, on a run-time copy of the kit's models (outside CI, about 60 to 70 CPU-minutes a corner):
 
     make -j 3 iddd
 
