@@ -52,18 +52,18 @@ save v(done) v(sense) v(vddd_src) v(par_target) v(par_cross) v(par_fixed) v(par_
 + i(vout0) i(vout1) i(vout2) i(vout3) v(core_ok) v(vdda)
 * XSPICE cuts trtol to 1 whenever a code model is loaded, and the start-up keeps that: with 7
 * and with 40 there, mismatch samples at slow stopped with a timestep too small in the VDDA
-* ramp, the PSP devices' Newton iterates running away. From the search on, 20 leaves the code,
+* ramp, the PSP devices' Newton iterates running away. From the search on, 14 leaves the code,
 * the error and DONE unchanged and saves iterations. 40 saved more, but with the sense window
-* in the circuit typ sample 3 stopped with a timestep too small at a latch edge at 30 us. With
-* reltol at 1e-4 it still allows less truncation error than the simulator's defaults (7 with
-* reltol 1e-3).
+* in the circuit typ sample 3 stopped with a timestep too small at a latch edge at 30 us, and
+* at 20 slow sample 4 did so at 42 us; both finish at 14. With reltol at 1e-4 it still allows
+* less truncation error than the simulator's defaults (7 with reltol 1e-3).
 * The step stays at 20 ns: with 10 ns the same sample stopped later, and with 50 ns or more
 * the run stops in the VDDA ramp.
 unset xtrtol
 stop when time > $&tsearch_c
 tran 20n $&tstop_c 0 20n
-option trtol=20
-set xtrtol=20
+option trtol=14
+set xtrtol=14
 
 * The run ends 6.5 us after DONE, once the outputs are read.
 delete all

@@ -39,9 +39,17 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Model's final code against the transistors | at most 1 LSB | 0 LSB | every corner | model |
 | Model yield within 3 %, 1000 draws (stretch) | at least 99 % | 100 % | every corner | model |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus | model and SAR |
+| Tracking: sensed current after following VREF from code 63 across the major carry to 66 | at most 1 LSB | 0.003 LSB | typ | transistors, extracted comparator |
+| Tracking: code changes while UPD is low | none | 0 | typ | transistors, extracted comparator |
+| Tracking: largest output change during window tests | at most 0.05 % | 0.048 % | typ | transistors, extracted comparator |
+| Tracking: outputs 2 µs after the 63 to 64 step, against their final value | at most 0.1 % | under 0.0001 % | typ | transistors, extracted comparator |
+| Window against the DAC unit at SENSE, normal; wide | 0.5625 to 0.6875; 0.9375 to 1.0625 units | 0.635 to 0.638; 1.018 to 1.021 | every corner | transistors, schematic |
+| Tracking records: code changes in 1000 tests at a half code and in the carry band | at most 1 | 1 | every corner | model with the SAR |
+| Tracking records: sensed error over ramps from 27 °C to 125 °C and to -40 °C | at most 1.1 LSB | 0.72 LSB (held trim: 12.5 % output error) | slow | model with the SAR |
+| Sensed current at the end of a 1 ms VDDA ramp | at most 1 LSB | 0.613 LSB | fast | transistors, extracted comparator |
 | Route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 298.9 ns; 0.11 ns | fast for hold | OpenROAD flow |
 
-The figures come from the final whole `.ci/run` on a fresh clone (44.7 minutes and 249 CPU-minutes on eight cores; 29.3 minutes and 184 CPU-minutes for the same decks on commit 5451ca2, when the machine ran faster), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration (DRC, LVS, extraction, its rows and its two layout faults). The datasheet in `doc/datasheet.rst` gives every row, generated from the run's report. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU budget.
+The rows down to the logic bench come from the last whole `.ci/run` before background tracking (commit a413465), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration. The tracking, window, record and slow-ramp rows come from single-bench runs (`signoff sim`) made while tracking was built, which the datasheet names; the track figures are from the deck before its sample of SENSE moved one clock earlier. No whole `.ci/run` of the final commit finished here: two whole runs stopped on calibrate mismatch samples (see `doc/design_notes.rst`), and the calibrate bench was then rerun alone at every corner and sample. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU rule for the new work.
 
 ## Pins
 
