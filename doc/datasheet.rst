@@ -78,7 +78,7 @@ End error in tracking, at fast where the LSB is largest (4.89 mV at SENSE): the 
 
 .. figure:: tracking.png
 
-   Worst output error against the die temperature with the trim held from a start-up at 27 °C and with tracking, UPD pulsed 5 clocks in every 15, at the three corners (the model's track_temperature records from the model bench, drawn by ``scripts/plot_results.py temperature_tracking``; see Results for the run).
+   Worst output error against the die temperature with the trim held from a start-up at 27 °C and with tracking, UPD pulsed 5 clocks in every 15, at the three corners, with UPD pulsed and tied high (the model's track_temperature records from the model bench runs at each corner while tracking was built, ``make doc/tracking.png`` after a whole sign-off run, drawn by ``scripts/plot_results.py``). Beyond 85 °C at fast the core's drift flattens and no step is needed.
 
 Pins
 ----
