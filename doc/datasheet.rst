@@ -236,12 +236,12 @@ No whole run of the commit with tracking finished while it was built: two whole 
      - model with the SAR
    * - slow_ramp
      - at most 1 LSB
-     - 0.541
-     - 0.589
-     - 0.613
+     - open
+     - 0.598
+     - 0.619
      - transistors, extracted comparator
 
-The track figures come from the deck before its sample of SENSE moved one clock earlier, the slow-ramp figures from the runs before the window cell joined the top, and the model figures from runs with twelve offset draws, of which the bench now keeps eight.
+The track figures come from the deck before its sample of SENSE moved one clock earlier, and the model figures from runs with twelve offset draws, of which the bench now keeps eight. The slow-ramp run at typ stops in the simulator as CORE_OK rises with the window cell in the circuit, so the row keeps its slow and fast corners and the run at typ stands in ``signoff/pending`` (see the design notes).
 
 .. include:: results.rst
 
@@ -401,4 +401,4 @@ Each block's shortest bench also runs at four crossings of the specification's r
 Open items
 ----------
 
-Every row not met is listed in ``signoff/pending``, which CI prints. The iddd row needs the SAR as kit cells at transistor level, which stops ngspice on the kit's own models, so it stays open with a 'tool:' reason and the own check above stands in (15.59 µA at worst in the search and 16.34 µA in tracking, at ff). The CPU rule for the new work stands there too, because no whole run of the commit with tracking finished here (see CPU time).
+Every row not met is listed in ``signoff/pending``, which CI prints. The iddd row needs the SAR as kit cells at transistor level, which stops ngspice on the kit's own models, so it stays open with a 'tool:' reason and the own check above stands in (15.59 µA at worst in the search and 16.34 µA in tracking, at ff). The CPU rule for the new work stands there too, because no whole run of the commit with tracking finished here (see CPU time), and so does the slow-ramp row's run at typ.

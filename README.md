@@ -46,10 +46,10 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Window against the DAC unit at SENSE, normal; wide | 0.5625 to 0.6875; 0.9375 to 1.0625 units | 0.635 to 0.638; 1.018 to 1.021 | every corner | transistors, schematic |
 | Tracking records: code changes in 1000 tests at a half code and in the carry band | at most 1 | 1 | every corner | model with the SAR |
 | Tracking records: sensed error over ramps from 27 °C to 125 °C and to -40 °C | at most 1.1 LSB | 0.72 LSB (held trim: 12.5 % output error) | slow | model with the SAR |
-| Sensed current at the end of a 1 ms VDDA ramp | at most 1 LSB | 0.613 LSB | fast | transistors, extracted comparator |
+| Sensed current at the end of a 1 ms VDDA ramp (slow and fast; typ open) | at most 1 LSB | 0.619 LSB | fast | transistors, extracted comparator |
 | Route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 298.9 ns; 0.11 ns | fast for hold | OpenROAD flow |
 
-The rows down to the logic bench come from the last whole `.ci/run` before background tracking (commit a413465), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration. The tracking, window, record and slow-ramp rows come from single-bench runs (`signoff sim`) made while tracking was built, which the datasheet names; the track figures are from the deck before its sample of SENSE moved one clock earlier. No whole `.ci/run` of the final commit finished here: two whole runs stopped on calibrate mismatch samples (see `doc/design_notes.rst`), and the calibrate bench was then rerun alone at every corner and sample. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check) and the CPU rule for the new work.
+The rows down to the logic bench come from the last whole `.ci/run` before background tracking (commit a413465), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration. The tracking, window, record and slow-ramp rows come from single-bench runs (`signoff sim`) made while tracking was built, which the datasheet names; the track figures are from the deck before its sample of SENSE moved one clock earlier. No whole `.ci/run` of the final commit finished here: two whole runs stopped on calibrate mismatch samples (see `doc/design_notes.rst`), and the calibrate bench was then rerun alone at every corner and sample. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check), the slow-ramp row's run at typ, and the CPU rule for the new work.
 
 ## Pins
 
