@@ -57,13 +57,11 @@ save v(done) v(sense) v(vdda) v(vddd_src) v(core_ok) v(par_target) v(par_fixed) 
 + v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * The core starts regeneratively near VDDA 1.6 V, VCLAMP rising by over a volt in about 3 us.
 * With XSPICE's truncation tolerance at 7 and 500 ns steps, the run at typ accepted a point off
-* that edge and stopped with a timestep too small, so 1 is kept until the clock starts.
+* that edge and stopped with a timestep too small. With the sense window in the circuit the
+* run at typ stopped the same way at 681.1 us as CORE_OK rose, after the tolerance had gone
+* back to 7 once the clock started, so 1 is kept for the whole ramp.
 unset xtrtol
-stop when time > $&ton_c
 tran 20n $&tstop_c 0 500n
-set xtrtol=7
-delete all
-resume
 let threshold = vecmax(v(vddd_src)) / 2
 let t_end = tstart_c + tramp_c
 

@@ -69,7 +69,7 @@ Benches
 - **Calibrate bench still at about 200 CPU-seconds with the extracted comparator.** About 80% of the time goes into the kit's PSP devices (about 440 of them), at about 4 Newton iterations a timepoint, and the search's phase edges take about 100 timepoints each. The trapezoidal rule halved the iterations at typical but stopped with a timestep too small in the VDDA ramp in 10 of 11 runs at slow, and a truncation tolerance of 40 from the start stopped one mismatch sample at slow there too. The benches now keep 7 through every supply ramp and raise it to 40 once the search starts, which leaves the code, the error and DONE unchanged and saves about 30% of the iterations. With the interdigitated layout one calibrate sample at slow then stopped at 7.8 µs in the VDDA ramp (also with a 10 ns step, later), so the calibrate bench keeps XSPICE's own tolerance of 1 through the ramp, with which it runs. The calibrate and first-decision runs also end a few microseconds after DONE.
 - **Supply-order bench stopped at ss and -40 °C as VDDD fell.** When HOLD_H cleared the level shifters at VDDD 0.66 V, EN_H and ENB_H swung rail to rail within a nanosecond. A 20 ns step across that edge left a NaN in the Newton iterate (the kit's PSP devices have no voltage limiting), and no shorter retry recovered from it. The fall and the microsecond after it run at a truncation tolerance of 1, which shortens the steps as HOLD_H starts to move, and the fall takes 5 µs instead of 10 µs, so the bench costs no more than before. With the interdigitated layout the bench then stopped at typ as VDDD rose (17.3 µs), so the supplies' rise runs at a tolerance of 1 too, and the bench finishes at the three corners.
 - **Calibrate samples stopped in the search with the window in the circuit.** In the whole CI run after the sense window was added, typ mismatch sample 3 stopped with a timestep too small at 30.04 µs, just after a latch edge, at the search's truncation tolerance of 40. Run alone it stopped at the same point, and finished at 20, 14 and 7 (code 53, 0.26%). At 20, the next whole run stopped slow sample 4 at 42.14 µs, again at a latch edge, which finishes at 40 and at 14 (code 117, 0.43%). The stops move from sample to sample with the tolerance, so they are numerical, not a decision of the circuit. The calibrate bench now searches at 14, and all 33 runs finish there (``signoff sim signoff/lavbiascal.toml calibrate --corner typ,slow,fast``): cal_mismatch 0.865% at slow sample 6, sense_lsb 0.489 LSB at typ sample 1, DONE at most 31.5 µs.
-- **Slow-ramp bench stopped at typ at VDDA 1.63 V.** The cause was the bench, not a block. On the 1 ms ramp the core starts regeneratively at about 1.6 V at typ, VCLAMP rising from 0.3 to 1.57 V in about 3 µs, and the supply monitor follows it (dcore falls and o1 rises as the core current arrives), with CORE_OK low as it should be. The bench ran that edge at the simulator's truncation tolerance of 7 with a 500 ns maximum step, accepted a point off the edge at 452.7 µs and then stopped with a timestep too small. A rerun with a 20 ns maximum step passed the same edge at 454 µs with every node continuous. The bench now keeps XSPICE's tolerance of 1 until the clock starts (VDDA 2.25 V) and 7 after it, and the row runs at typ too: 0.54 LSB at typ, with slow and fast unchanged at 0.589 and 0.613 LSB (``signoff sim signoff/lavbiascal.toml slow_ramp --corner typ,slow,fast --samples 0``, about 220 CPU-seconds a run). Once the sense window joined the top, the run at typ stopped again with a timestep too small, at 681.1 µs where CORE_OK rises (VDDA 2.45 V), after the tolerance had returned to 7; slow and fast still finish (0.598 and 0.619 LSB). A run at typ that keeps the tolerance of 1 throughout passed that point but was not finished, so the row keeps its slow and fast corners and the run at typ stands in ``signoff/pending``.
+- **Slow-ramp bench stopped at typ at VDDA 1.63 V.** The cause was the bench, not a block. On the 1 ms ramp the core starts regeneratively at about 1.6 V at typ, VCLAMP rising from 0.3 to 1.57 V in about 3 µs, and the supply monitor follows it (dcore falls and o1 rises as the core current arrives), with CORE_OK low as it should be. The bench ran that edge at the simulator's truncation tolerance of 7 with a 500 ns maximum step, accepted a point off the edge at 452.7 µs and then stopped with a timestep too small. A rerun with a 20 ns maximum step passed the same edge at 454 µs with every node continuous. The bench now keeps XSPICE's tolerance of 1 until the clock starts (VDDA 2.25 V) and 7 after it, and the row runs at typ too: 0.54 LSB at typ, with slow and fast unchanged at 0.589 and 0.613 LSB (``signoff sim signoff/lavbiascal.toml slow_ramp --corner typ,slow,fast --samples 0``, about 220 CPU-seconds a run). Once the sense window joined the top, the run at typ stopped again with a timestep too small, at 681.1 µs where CORE_OK rises (VDDA 2.45 V), after the tolerance had returned to 7; slow and fast still finish (0.598 and 0.619 LSB). The bench now keeps the tolerance of 1 for the whole ramp, and the row runs at every corner again: 0.547 LSB at typ, 0.599 at slow and 0.619 at fast (``signoff sim signoff/lavbiascal.toml slow_ramp --corner typ``, and likewise at slow and fast, 428, 481 and 382 CPU-seconds, against about 200 a run before). Keeping 1 only until DONE rose saved nothing, because almost all of the run's time is spent before DONE.
 - **Offset bench at 12 to 28 CPU-seconds a sample, and whole-circuit runs that no integration setting shortened.** In the offset bench about 80% of the timepoints fall in the 100 ns after each of a decision's four phase edges, most of them in the first 10 to 15 ns, at about 4.6 Newton iterations each. The trapezoidal rule takes a third to a half fewer iterations there, with thresholds equal to Gear's or one 0.1 mV grid point apart; against Gear at a truncation tolerance of 3, each rule at 14 was one point off on one of two samples. Undamped, it stopped 2 of 180 samples with a timestep too small, and with xmu 0.45 a third; with xmu 0.4 all 210 samples finish, so the offset bench uses that. In the whole-circuit benches the same rule at the search's tolerance of 40 ended fast mismatch sample 9 one code low (code 32 and 0.79 LSB, where Gear at 40 and at 7 both give code 33 and 0.18 LSB); at 14 it took only 3 to 6% fewer iterations than Gear at 40; and with a 100 ns step it stopped two of five first-decision runs in the first VDDA ramp. A 100 ns maximum step with Gear saved about 10% of the iterations but stopped three of 33 calibrate runs in the search (at typ and slow, 24 to 33 µs) and two of three first-decision runs at code 64, one in each VDDA ramp. The whole-circuit benches keep Gear and the 20 ns step.
 - **Icarus in d_cosim runs once per ngspice process.** A second transient fails ("This VVP simulation has already run"), so the first-decision bench is one transient, with a sample-and-hold in the stimulus that places VREF from SENSE settled at code 64.
 - **Trim search on DC operating points of the whole circuit.** Every operating point needed gmin stepping, took about a minute, and some failed. The line and compliance benches then ran the real search in a transient, at 200 to 285 CPU-seconds a run, most of it in the search.
