@@ -25,15 +25,20 @@ $(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.v flow/cells_spice.tcl
 	    openroad -no_init -no_splash -exit flow/cells_spice.tcl > $(BUILD)/cells_spice.log
 
 # COMPARATOR LAYOUT
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under a fixed name in the temporary
+# folder and deletes them, so every KLayout run gets a folder of its own: two layouts built at
+# once (the planted faults' builds) otherwise race for the same file.
+KLAYOUT := tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/layout/comparator.gds
 
 build/layout/comparator.gds: layout/comparator.py circuits/comparator.spice | build/layout
-	$(KLAYOUT) -rd netlist=circuits/comparator.spice -rd output=$@ -r layout/comparator.py
+	$(KLAYOUT) -rd netlist=circuits/comparator.spice -rd output=$@ -r layout/comparator.py; \
+	    status=$$?; rm -rf $$tmp; exit $$status
 
 doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
-	$(KLAYOUT) -rd layout=$< -rd output=$@ -r layout/picture.py
+	$(KLAYOUT) -rd layout=$< -rd output=$@ -r layout/picture.py; \
+	    status=$$?; rm -rf $$tmp; exit $$status
 
 $(BUILD) build/layout:
 	mkdir -p $@
