@@ -26,15 +26,15 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Output error after trim, every corner | at most 3 % | 0.33 % | typ | transistors, extracted comparator |
-| Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.57 % | fast, sample 7 | transistors, extracted comparator |
-| Sensed current against VREF/R, mismatch | at most 1 LSB | 0.66 LSB | fast, sample 1 | transistors, extracted comparator |
+| Output error after trim, 10 mismatch samples a corner | at most 3 % | 0.87 % | slow, sample 6 | transistors, extracted comparator |
+| Sensed current against VREF/R, mismatch | at most 1 LSB | 0.49 LSB | typ, sample 1 | transistors, extracted comparator |
 | DONE after VDDA reaches 2.7 V | at most 40 µs | 31.5 µs | slow | transistors, extracted comparator |
 | Comparator offset sigma, VDDD 1.08 V, tt, ss and ff at -40 and 125 °C | at most 2.5 mV | 0.68 mV | ff, 125 °C | extracted comparator |
 | Output change, VDDA 2.7 to 3.6 V | at most 1 % | 0.21 % | fast | transistors |
 | Output change over 0.5 to 2.3 V | at most 1 % | 0.085 % | fast | transistors |
 | Follower loop phase margin | at least 45° | 71° | fast | transistors |
 | Core current at 2.7 V on a 1 ms ramp, over final | at least 0.9 | 0.999 | fast | transistors |
-| VDDA current after calibration | at most 80 µA | 52.8 µA | typ | transistors, extracted comparator |
+| VDDA current after calibration | at most 80 µA | 53.1 µA | typ | transistors, extracted comparator |
 | VDDD current during calibration, logic included | at most 30 µA | 15.59 µA (own check, open); 16.34 µA in tracking | ff | transistors on a model copy, see `signoff/pending` |
 | Model's final code against the transistors | at most 1 LSB | 0 LSB | every corner | model |
 | Model yield within 3 %, 1000 draws (stretch) | at least 99 % | 100 % | every corner | model |
@@ -42,14 +42,14 @@ lavbiascal is a self-calibrating bias current reference for a CMOS image sensor 
 | Tracking: sensed current after following VREF from code 63 across the major carry to 66 | at most 1 LSB | 0.003 LSB | typ | transistors, extracted comparator |
 | Tracking: code changes while UPD is low | none | 0 | typ | transistors, extracted comparator |
 | Tracking: largest output change during window tests | at most 0.05 % | 0.048 % | typ | transistors, extracted comparator |
-| Tracking: outputs 2 µs after the 63 to 64 step, against their final value | at most 0.1 % | under 0.0001 % | typ | transistors, extracted comparator |
+| Tracking: outputs 2 µs after the 63 to 64 step, against their final value | at most 0.1 % | 0 % (as printed) | typ | transistors, extracted comparator |
 | Window against the DAC unit at SENSE, normal; wide | 0.5625 to 0.6875; 0.9375 to 1.0625 units | 0.635 to 0.638; 1.018 to 1.021 | every corner | transistors, schematic |
 | Tracking records: code changes in 1000 tests at a half code and in the carry band | at most 1 | 1 | every corner | model with the SAR |
 | Tracking records: sensed error over ramps from 27 °C to 125 °C and to -40 °C | at most 1.1 LSB | 0.72 LSB (held trim: 12.5 % output error) | slow | model with the SAR |
-| Sensed current at the end of a 1 ms VDDA ramp (slow and fast; typ open) | at most 1 LSB | 0.619 LSB | fast | transistors, extracted comparator |
-| Route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 298.9 ns; 0.11 ns | fast for hold | OpenROAD flow |
+| Sensed current at the end of a 1 ms VDDA ramp | at most 1 LSB | 0.619 LSB | fast | transistors, extracted comparator |
+| Route violations; setup and hold slack, slow and fast, 5 % derate | 0; at least 0 ns | 0; 298.5 ns; 0.12 ns | fast for hold | OpenROAD flow |
 
-The rows down to the logic bench come from the last whole `.ci/run` before background tracking (commit a413465), which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration. The tracking, window, record and slow-ramp rows come from single-bench runs (`signoff sim`) made while tracking was built, which the datasheet names; the track figures are from the deck before its sample of SENSE moved one clock earlier. No whole `.ci/run` of the final commit finished here: two whole runs stopped on calibrate mismatch samples (see `doc/design_notes.rst`), and the calibrate bench was then rerun alone at every corner and sample. Rows not met are listed in `signoff/pending`, which CI prints: the VDDD current with the logic (a 'tool:' row with its own check), the slow-ramp row's run at typ, and the CPU rule for the new work.
+Every figure comes from one whole `.ci/run` on a fresh clone of commit 62d757b, which ended SIGNOFF OPEN for the IP, with every row measured and met but the VDDD current with the logic, and SIGNOFF PASS for the comparator's own configuration. The VDDD row is open with its own check (a 'tool:' row in `signoff/pending`, which CI prints). The same list holds the CPU rule for background tracking, which that run does not meet: the whole run took 307.5 CPU-minutes against 191.1 for the landed commit before tracking, measured back to back (see the datasheet's CPU section).
 
 ## Pins
 
