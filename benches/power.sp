@@ -6,11 +6,6 @@ lavbiascal supply currents
 .include $ROOT/benches/sar_buffers.spice
 .model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/sar_cosim.vvp"]
 
-* SOLVER
-* KLU solves the whole circuit's matrix about 30% faster than the default sparse solver, with
-* the same time points, iterations and figures (recycle at typ: 227 against 323 CPU-seconds).
-.option klu
-
 * PARAMETERS
 .param vref=0.6 rsense=60k
 .param tclk=1u ten=2u
