@@ -347,7 +347,7 @@ Each run is one ngspice thread, with the runs of a sign-off in parallel. Backgro
 
 Tracking's run is 61% over the landed one, against the 10% allowed, so the rule is not met and stands in ``signoff/pending``. Against the landed run, the growth of 116 CPU-minutes is spread as follows (each bench's runs summed, from the run folders of both runs):
 
-- 52 CPU-minutes in the calibrate bench, whose 33 runs are each 62% slower. The window cell adds 78 devices to the whole circuit, and its three level shifters and the tracker's registers add more, which costs 34% a whole-circuit run at the same number of time points (recycle at typ: 241, 278 and 323 CPU-seconds for the landed circuit, the circuit with the window cell emptied and the circuit as it is). The search's truncation tolerance of 14, which the window's latch-edge stops needed, costs 17% more than 40 (216 against 184 CPU-seconds at typ).
+- 52 CPU-minutes in the calibrate bench, whose 33 runs are each 62% slower. The window cell adds 78 devices to the whole circuit, and its three level shifters and the tracker's registers add more, which costs 34% a whole-circuit run at the same number of time points (recycle at typ: 241, 278 and 323 CPU-seconds for the landed circuit, the circuit with the window cell emptied and the circuit as it is, each the deck that ``signoff sim signoff/lavbiascal.toml recycle --corner typ`` wrote, run by ngspice alone, the cell emptied in a copy). The search's truncation tolerance of 14, which the window's latch-edge stops needed, costs 17% more than 40 (216 CPU-seconds for ``signoff sim signoff/lavbiascal.toml calibrate --corner typ --samples 0`` against 184 for its deck with 40).
 - 19 in the slow-ramp bench, which keeps XSPICE's tolerance of 1 for the whole ramp and now runs at typ too.
 - 12 in the model bench (fits at four temperatures, the whole comparator's offset and the tracking records), 9 in the new track bench and 1.3 in the new window bench.
 - 15 in the other whole-circuit benches (first_decision, supply_order, recycle and power), 6 in the offset bench and 2.3 in the tests.
