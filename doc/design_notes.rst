@@ -195,7 +195,7 @@ The window bench reads every window about 1.8% above its fraction at every corne
 
 - **Crowbar from VDDA into SENSE.** The first sink dumped its current into VDDA through an NMOS switch. The level shifter's OUT rises about 1.3 ns before OUTB falls, and while both switches were on about 240 µA ran from VDDA into SENSE. SENSE jumped by 83 mV at every WDN edge and was still 15 mV high 0.5 µs later. Every leg now dumps into one NMOS diode near the SENSE level (0.56 to 0.87 V over the corners and states), which two units of its own keep biased in every state, so an overlap moves only a little charge.
 - **Window figures from operating points.** The first bench read each code and window state from its own operating point. With the core, the tree and the comparator together, gmin and source stepping failed at every corner, ngspice's transient fallback took about 20 CPU-s an operating point, and the windows read -0.008 to 1.02 units at typ while the transient of the same run showed every window working. The bench is now one transient from one operating point, with the codes and the window states as phases, each read over the last microsecond of its phase.
-- **Whole-circuit runs a third slower with tracking.** The first whole run with tracking took 307.5 CPU-minutes against 191.1 for the landed circuit, measured back to back, far over the 10% that tracking may add. Every whole-circuit run took the same number of time points and iterations as before, and each iteration cost more: recycle at typ took 241 CPU-seconds on the landed circuit, 278 with the window cell emptied and 323 as built, so against the landed run the window's 78 devices cost about 19% and its three level shifters with the tracker's registers about 15%. The calibrate search's tolerance of 14, which the window's latch-edge stops needed, adds 17% to every calibrate run, and the slow ramp's tolerance of 1 doubles that run. The cost does not add device by device: with the window cell emptied and its three level shifters taken out as well, the same run took 207 CPU-seconds, less than the landed circuit, so the sparse solver's ordering of the matrix carries much of it. ngspice's KLU solver ran the circuit as built in 227 CPU-seconds with the same time points and iterations, but in a whole run the calibrate bench's slow mismatch sample 1 stopped with a timestep too small at 12.76 µs in the VDDA ramp, so the benches are back on the default solver. Not fixed yet. Collapsing the window's stacks of unit mirrors into single long devices gave 309 CPU-seconds in the same recycle run; the other candidates are one HOLDB for every level shifter, the comparator's extraction with its fingers folded and a search tolerance of 40 with the latch-edge stops mended otherwise. The CPU rule stands in ``signoff/pending`` with these figures.
+- **Whole-circuit runs a third slower with tracking.** The first whole run with tracking took 307.5 CPU-minutes against 191.1 for the landed circuit, measured back to back, far over the 10% that tracking may add. Every whole-circuit run took the same number of time points and iterations as before, and each iteration cost more: recycle at typ took 241 CPU-seconds on the landed circuit, 278 with the window cell emptied and 323 as built, so against the landed run the window's 78 devices cost about 19% and its three level shifters with the tracker's registers about 15%. The calibrate search's tolerance of 14, which the window's latch-edge stops needed, adds 17% to every calibrate run, and the slow ramp's tolerance of 1 doubles that run. The cost does not add device by device: with the window cell emptied and its three level shifters taken out as well, the same run took 207 CPU-seconds, less than the landed circuit, so the sparse solver's ordering of the matrix carries much of it. ngspice's KLU solver ran the circuit as built in 227 CPU-seconds with the same time points and iterations, but in a whole run the calibrate bench's slow mismatch sample 1 stopped with a timestep too small at 12.76 µs in the VDDA ramp, and the power bench's run took 1099 seconds against 234 in the run before (the machine was busier too), so the benches are back on the default solver. Not fixed yet. Collapsing the window's stacks of unit mirrors into single long devices gave 309 CPU-seconds in the same recycle run; the other candidates are one HOLDB for every level shifter, the comparator's extraction with its fingers folded and a search tolerance of 40 with the latch-edge stops mended otherwise. The CPU rule stands in ``signoff/pending`` with these figures.
 - **Comparator on SENSE.** With the extracted comparator parked on SENSE the run took 43 CPU-s at typ instead of 25, and no figure moved by more than 0.0005 units, so the bench leaves it out.
 - **Operating point at slow.** Without the comparator gmin stepping converges at typ and fast but fails at ss and -40 °C, where the failed steps cost about 12 CPU-s before the fallback. The bench starts the transient operating point at once, and each corner takes 25 to 27 CPU-s.
 
