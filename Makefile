@@ -28,17 +28,16 @@ $(BUILD)/sar_cells.spice: $(BUILD)/sar_cells.v flow/cells_spice.tcl
 # The kit's PCell library writes its preprocessed modules under a fixed name in the temporary
 # folder and deletes them, so every KLayout run gets a folder of its own: two layouts built at
 # once (the planted faults' builds) otherwise race for the same file.
-KLAYOUT := tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+klayout = tmp=$$(mktemp -d); TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+    klayout -zz $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 layout: build/layout/comparator.gds
 
 build/layout/comparator.gds: layout/comparator.py circuits/comparator.spice | build/layout
-	$(KLAYOUT) -rd netlist=circuits/comparator.spice -rd output=$@ -r layout/comparator.py; \
-	    status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout,-rd netlist=circuits/comparator.spice -rd output=$@ -r layout/comparator.py)
 
 doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
-	$(KLAYOUT) -rd layout=$< -rd output=$@ -r layout/picture.py; \
-	    status=$$?; rm -rf $$tmp; exit $$status
+	$(call klayout,-rd layout=$< -rd output=$@ -r layout/picture.py)
 
 $(BUILD) build/layout:
 	mkdir -p $@
